@@ -1,0 +1,86 @@
+chain: paired two-tone image rejection
+.include cells/downconverter.spice
+
+* levels and tones, set from the control block
+.param flo = 1183.875e6
+.param alo = 0
+.param atone = 0
+.param fwanted_mhz = 32.125
+.param fimage_mhz = 36.125
+
+* supply
+vdd vdd 0 {vdd}
+
+* LO, 50 ohm a side
+vlo_p lo_src_p 0 sin(0 {alo} {flo})
+vlo_n lo_src_n 0 sin(0 {-alo} {flo})
+rlo_p lo_src_p lop 50
+rlo_n lo_src_n lon 50
+
+* RF, wanted above and image below the LO, 50 ohm a side
+vwanted_p rf_mid_p 0 sin(0 {atone} {flo+fwanted_mhz*1e6})
+vimage_p rf_src_p rf_mid_p sin(0 {atone} {flo-fimage_mhz*1e6})
+vwanted_n rf_mid_n 0 sin(0 {-atone} {flo+fwanted_mhz*1e6})
+vimage_n rf_src_n rf_mid_n sin(0 {-atone} {flo-fimage_mhz*1e6})
+rrf_p rf_src_p rfp 50
+rrf_n rf_src_n rfn 50
+
+xdut vdd 0 rfp rfn lop lon outp outn downconverter
+
+* load
+cload outp outn 2p
+rload outp outn 10k
+
+.save v(vdd) v(outp) v(outn) i(vdd) v(xdut.lo_i_p) v(xdut.rf_i_p) @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+
+.control
+set wr_singlescale
+set wr_vecnames
+* set +8 dBm LO and -40 dBm tones, available from 100 ohm differential
+let alo = sqrt(0.4*10^(8/10))/sqrt(2)
+let emf = sqrt(0.4*10^(-40/10))*sqrt(2)
+let atone = emf/2
+alterparam alo = $&alo
+alterparam atone = $&atone
+let run = 1
+let wanted_list = vector(3)
+let image_list = vector(3)
+let wanted_list[0] = 32.125
+let wanted_list[1] = 36.125
+let wanted_list[2] = 40.125
+let image_list[0] = 36.125
+let image_list[1] = 40.125
+let image_list[2] = 32.125
+
+repeat 3
+  let k = run - 1
+  let fw = wanted_list[k]
+  let fi = image_list[k]
+  alterparam fwanted_mhz = $&fw
+  alterparam fimage_mhz = $&fi
+  reset
+  tran 20p 2.25u 0 20p
+
+  * conduction and power from the first run
+  if run = 1
+    let vgs = v(xdut.lo_i_p) - v(xdut.rf_i_p)
+    let on = vgs gt @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+    meas tran on_time integ on from=1.0u to=1.1u
+    let conduction_pct = 100*on_time/0.1u
+    meas tran idd avg i(vdd) from=0.25u to=2.25u
+    let power_mw = -1000*idd*mean(v(vdd))
+    echo "conduction_pct = $&conduction_pct"
+    echo "power_mw = $&power_mw"
+  end
+
+  * write the output record for the FFT reader
+  linearize v(outp) v(outn)
+  let vout = v(outp) - v(outn)
+  set index = $&run
+  wrdata chain_{$index}.dat vout
+  echo "chain_tone $&run $&fw $&fi $&emf"
+  destroy all
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* LO polyphase filter
+.subckt lo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vss
+
+* AC coupling, 10 pF is 13 ohm at 1.2 GHz against 200 ohm stages
+XCin_p lop in_p cap_cmim w=81.6u l=81.6u
+XCin_n lon in_n cap_cmim w=81.6u l=81.6u
+
+* gate bias from vblo, 20 kohm stays 100x above the stage impedance
+XRb_p in_p vblo vss rppd w=1u l=76.6u b=0
+XRb_n in_n vblo vss rppd w=1u l=76.6u b=0
+
+* stage 1, pole 1.24 GHz (200 ohm, 0.642 pF)
+* R from phase k, C from phase k+1, so the q phases lag the i phases
+XR1a in_p s1_0 vss rppd w=4u l=2.8u
+XR1b in_p s1_1 vss rppd w=4u l=2.8u
+XR1c in_n s1_2 vss rppd w=4u l=2.8u
+XR1d in_n s1_3 vss rppd w=4u l=2.8u
+XC1a in_p s1_0 cap_cmim w=20.63u l=20.63u
+XC1b in_n s1_1 cap_cmim w=20.63u l=20.63u
+XC1c in_n s1_2 cap_cmim w=20.63u l=20.63u
+XC1d in_p s1_3 cap_cmim w=20.63u l=20.63u
+
+* stage 2, pole 1.13 GHz (200 ohm, 0.704 pF)
+XR2a s1_0 lo_i_p vss rppd w=4u l=2.8u
+XR2b s1_1 lo_q_p vss rppd w=4u l=2.8u
+XR2c s1_2 lo_i_n vss rppd w=4u l=2.8u
+XR2d s1_3 lo_q_n vss rppd w=4u l=2.8u
+XC2a s1_1 lo_i_p cap_cmim w=21.61u l=21.61u
+XC2b s1_2 lo_q_p cap_cmim w=21.61u l=21.61u
+XC2c s1_3 lo_i_n cap_cmim w=21.61u l=21.61u
+XC2d s1_0 lo_q_n cap_cmim w=21.61u l=21.61u
+.ends lo_ppf

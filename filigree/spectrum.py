@@ -1,0 +1,159 @@
+# Windowed FFT tone reader
+
+import math
+from collections.abc import Mapping, Sequence
+from pathlib import Path
+
+import numpy as np
+
+WINDOW_S = 2.0e-6
+LOBE_BINS = 3
+
+# Use Nuttall's minimum-sidelobe coefficients of the four-term Blackman-Harris window (-98 dB).
+# Harris's -92 dB set leaks about -90 dB into a lobe sum 8 bins away, this set below -97 dB.
+WINDOW_TERMS = (0.3635819, 0.4891775, 0.1365995, 0.0106411)
+
+
+class SpectrumError(ValueError):
+    pass
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_record(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SpectrumError(f"{path}: no such record") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpectrumError(f"{path}: cannot read record ({error})") from None
+
+    # Parse header and rows
+    rows = []
+    columns = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if columns is not None or any(_is_number(field) for field in fields):
+                raise SpectrumError(f"{path}:{number}: garbled line {line.strip()[:60]!r}") from None
+            columns = len(fields)
+            continue
+        if columns is None:
+            columns = len(fields)
+        if len(fields) != columns or columns < 2:
+            raise SpectrumError(
+                f"{path}:{number}: {len(fields)} fields where the record has {columns} (at least 2)")
+        rows.append(values)
+
+    # Check the data
+    if not rows:
+        raise SpectrumError(f"{path}: no data rows")
+    data = np.array(rows)
+    bad = np.flatnonzero(~np.isfinite(data[:, :2]).all(axis=1))
+    if bad.size:
+        raise SpectrumError(f"{path}: non-finite value in data row {bad[0] + 1}")
+    return data[:, 0], data[:, 1]
+
+
+def analysis_window(time, value, window_s=WINDOW_S):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise SpectrumError("time and value must be 1-D arrays of one length")
+    if not (math.isfinite(window_s) and window_s > 0):
+        raise SpectrumError(f"window of {window_s} s is not a positive length")
+    if time.size < 2:
+        raise SpectrumError(f"record of {time.size} samples has no time step")
+
+    # Check the time step
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if not step > 0:
+        raise SpectrumError("time does not increase through the record")
+    # Allow for the 9 significant digits that wrdata prints.
+    tolerance = 1e-3 * step + 2e-8 * np.abs(time).max()
+    deviation = np.abs(np.diff(time) - step)
+    if deviation.max() > tolerance:
+        at = int(np.argmax(deviation))
+        raise SpectrumError(
+            f"non-uniform time step at {time[at]:.6e} s: {time[at + 1] - time[at]:.6e} s "
+            f"against {step:.6e} s (linearize before writing the record)")
+
+    # Take the last window
+    count = round(window_s / step)
+    if count > time.size:
+        raise SpectrumError(
+            f"record of {time.size} samples ({(time.size - 1) * step:.6e} s) is shorter than "
+            f"the {window_s:.6e} s window of {count} samples")
+    return step, value[-count:].copy()
+
+
+def _window(count):
+    phase = 2 * np.pi * np.arange(count) / count
+    return sum((-1) ** order * term * np.cos(order * phase) for order, term in enumerate(WINDOW_TERMS))
+
+
+def tone_amplitude(samples, step, frequency_hz):
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if samples.ndim != 1 or not np.isfinite(samples).all():
+        raise SpectrumError("samples must be a 1-D array of finite values")
+    if not (math.isfinite(step) and step > 0):
+        raise SpectrumError(f"time step {step} s is not positive")
+
+    # Check the tone lies clear of DC and Nyquist
+    bin_width = 1.0 / (count * step)
+    tone_bin = frequency_hz / bin_width if math.isfinite(frequency_hz) else math.nan
+    lowest = (LOBE_BINS + 1) * bin_width
+    highest = (count // 2 - LOBE_BINS - 1) * bin_width
+    if not lowest <= frequency_hz <= highest:
+        raise SpectrumError(
+            f"tone at {frequency_hz} Hz is outside the readable {lowest:.6e} to {highest:.6e} Hz "
+            f"of the record (Nyquist {0.5 / step:.6e} Hz)")
+
+    # Sum the power over the main lobe
+    window = _window(count)
+    spectrum = np.fft.rfft(samples * window)
+    bins = np.arange(math.ceil(tone_bin - LOBE_BINS), math.floor(tone_bin + LOBE_BINS) + 1)
+    power = np.sum(np.abs(spectrum[bins]) ** 2)
+
+    # Correct for noise bandwidth and coherent gain
+    coherent_gain = window.mean()
+    noise_bandwidth = count * np.sum(window**2) / np.sum(window) ** 2
+    return 2 * math.sqrt(power / noise_bandwidth) / (count * coherent_gain)
+
+
+def read_tone_amplitudes(path, frequencies_hz: Sequence[float], window_s=WINDOW_S):
+    time, value = read_record(path)
+    try:
+        step, samples = analysis_window(time, value, window_s)
+        return [tone_amplitude(samples, step, frequency) for frequency in frequencies_hz]
+    except SpectrumError as error:
+        raise SpectrumError(f"{path}: {error}") from None
+
+
+def rejection_db(wanted_gain, image_gain):
+    for name, gain in (("wanted", wanted_gain), ("image", image_gain)):
+        if not (math.isfinite(gain) and gain > 0):
+            raise SpectrumError(f"{name} gain {gain} is not a positive number")
+    return 20 * math.log10(wanted_gain / image_gain)
+
+
+def worst(values: Mapping[str, float]):
+    if not values:
+        raise SpectrumError("no values to pick the worst from")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise SpectrumError(f"{name} is {value}")
+    name = min(values, key=values.get)
+    return name, values[name]

@@ -1,0 +1,163 @@
+# Chain post script
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tone_records import tone_record, write_record
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "chain_post.py"
+EMF_V = 8.944e-3
+TOLERANCE_DB = 0.05
+
+# Gains in dB at each IF point, with the worst rejection in the middle
+WANTED_DB = {32.125: -11.2, 36.125: -12.4, 40.125: -13.9}
+IMAGE_DB = {32.125: -63.5, 36.125: -58.9, 40.125: -66.0}
+PLAN = {1: (32.125, 36.125), 2: (36.125, 40.125), 3: (40.125, 32.125)}
+EXPECTED = {
+    "irr_32_db": 52.3, "irr_36_db": 46.5, "irr_40_db": 52.1, "irr_min_db": 46.5,
+    "gain_32_db": -11.2, "gain_36_db": -12.4, "gain_40_db": -13.9, "gain_min_db": -13.9,
+}
+
+
+def load_chain_post():
+    spec = importlib.util.spec_from_file_location("chain_post", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+chain_post = load_chain_post()
+
+
+def tone_line(run, emf="8.944e-03"):
+    wanted, image = PLAN[run]
+    return f"chain_tone {run} {wanted} {image} {emf}"
+
+
+def write_log(run_dir, tone_lines):
+    lines = ["", "Note: No compatibility mode selected!", "", "Circuit: chain: paired two-tone image rejection",
+             "conduction_pct = 41.3", "power_mw = 6.12"]
+    for line in tone_lines:
+        lines += ["", "No. of Data Rows : 112535", line]
+    (run_dir / "run.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(scope="module")
+def template(tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("chain_run")
+    for run, (wanted, image) in PLAN.items():
+        tones = [(EMF_V * 10 ** (WANTED_DB[wanted] / 20), wanted * 1e6, 0.3 * run),
+                 (EMF_V * 10 ** (IMAGE_DB[image] / 20), image * 1e6, 1.7 * run)]
+        write_record(run_dir / f"chain_{run}.dat", *tone_record(tones, offset_v=3e-3))
+    write_log(run_dir, [tone_line(run) for run in PLAN])
+    return run_dir
+
+
+@pytest.fixture
+def run_dir(template, tmp_path):
+    return Path(shutil.copytree(template, tmp_path / "run"))
+
+
+def run_script(run_dir):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if run_dir is not None:
+        environment["SIGNOFF_DIR"] = str(run_dir)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+# End to end
+
+def test_script_prints_expected_figures(run_dir):
+    result = run_script(run_dir)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(EXPECTED)
+    for line in lines:
+        name, number = line.split(" = ")
+        assert len(number.split(".")[1]) == 3
+        assert float(number) == pytest.approx(EXPECTED[name], abs=TOLERANCE_DB), name
+
+
+def test_script_fails_on_missing_record(run_dir):
+    (run_dir / "chain_2.dat").unlink()
+    result = run_script(run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "chain_2.dat: no such record" in result.stderr
+
+
+def test_script_fails_on_missing_tone_line(run_dir):
+    write_log(run_dir, [tone_line(1), tone_line(3)])
+    result = run_script(run_dir)
+    assert result.returncode != 0
+    assert "no chain_tone line for run 2" in result.stderr
+
+
+def test_script_fails_when_records_keep_first_tones(run_dir):
+    shutil.copyfile(run_dir / "chain_1.dat", run_dir / "chain_2.dat")
+    shutil.copyfile(run_dir / "chain_1.dat", run_dir / "chain_3.dat")
+    result = run_script(run_dir)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "does not follow the tone plan" in result.stderr
+
+
+def test_script_fails_without_run_folder():
+    result = run_script(None)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+# Tone lines
+
+def test_image_above_wanted_turns_rejection_negative(run_dir):
+    figures = dict(chain_post.chain_figures(run_dir))
+    assert figures["irr_min_db"] == pytest.approx(figures["irr_36_db"])
+    assert figures["gain_min_db"] == pytest.approx(figures["gain_40_db"])
+
+    # Raise the image at 32.125 MHz above its wanted gain
+    time, value = tone_record([(EMF_V * 10 ** (WANTED_DB[40.125] / 20), 40.125e6, 0.0),
+                               (EMF_V * 10 ** (-5.0 / 20), 32.125e6, 0.0)])
+    write_record(run_dir / "chain_3.dat", time, value)
+    raised = dict(chain_post.chain_figures(run_dir))
+    assert raised["irr_32_db"] == pytest.approx(WANTED_DB[32.125] + 5.0, abs=TOLERANCE_DB)
+    assert raised["irr_min_db"] == pytest.approx(raised["irr_32_db"])
+    assert raised["irr_36_db"] == pytest.approx(EXPECTED["irr_36_db"], abs=TOLERANCE_DB)
+    assert raised["gain_min_db"] == pytest.approx(figures["gain_min_db"])
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([tone_line(1), tone_line(2), tone_line(2), tone_line(3)], "more than once"),
+    ([tone_line(1), tone_line(2), tone_line(3), "chain_tone 4 32.125 36.125 8.944e-03"], "not in the tone plan"),
+    ([tone_line(1), "chain_tone 2 36.125 32.125 8.944e-03", tone_line(3)], "the plan has 36.125 and 40.125"),
+    ([tone_line(1), "chain_tone 2 36.625 40.125 8.944e-03", tone_line(3)], "the plan has"),
+    ([tone_line(1), "chain_tone 2 36.125 40.125 ", tone_line(3)], "garbled line"),
+    ([tone_line(1), tone_line(2, emf="x"), tone_line(3)], "garbled line"),
+    ([tone_line(1), tone_line(2, emf="0"), tone_line(3)], "source EMF"),
+    ([], "no chain_tone line for run 1, 2, 3"),
+])
+def test_bad_tone_lines_fail(run_dir, lines, message):
+    write_log(run_dir, lines)
+    with pytest.raises(chain_post.ChainPostError, match=message):
+        chain_post.read_tone_lines(run_dir / "run.log")
+
+
+def test_tone_lines_read_in_any_order(run_dir):
+    write_log(run_dir, [tone_line(3), tone_line(1), tone_line(2, emf="4.472e-03")])
+    tones = chain_post.read_tone_lines(run_dir / "run.log")
+    assert tones == {1: (32.125, 36.125, 8.944e-3), 2: (36.125, 40.125, 4.472e-3), 3: (40.125, 32.125, 8.944e-3)}
+
+
+def test_missing_log_fails(run_dir):
+    (run_dir / "run.log").unlink()
+    with pytest.raises(chain_post.ChainPostError, match="cannot read"):
+        chain_post.read_tone_lines(run_dir / "run.log")
