@@ -133,13 +133,48 @@ def tone_amplitude(samples, step, frequency_hz):
     return 2 * math.sqrt(power / noise_bandwidth) / (count * coherent_gain)
 
 
-def read_tone_amplitudes(path, frequencies_hz: Sequence[float], window_s=WINDOW_S):
+def tone_phasor(samples, step, frequency_hz, cycle_tolerance=1e-3):
+    """Complex peak amplitude P of a tone v = Re(P exp(j 2 pi f t)), t from the first sample.
+
+    The record must hold a whole number of the tone's periods: the window is rectangular,
+    so that two such tones read apart however close they lie, and their phases compare.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if samples.ndim != 1 or count < 4 or not np.isfinite(samples).all():
+        raise SpectrumError("samples must be a 1-D array of at least 4 finite values")
+    if not (math.isfinite(step) and step > 0):
+        raise SpectrumError(f"time step {step} s is not positive")
+    if not (math.isfinite(frequency_hz) and 0 < frequency_hz < 0.5 / step):
+        raise SpectrumError(f"tone at {frequency_hz} Hz is not between DC and Nyquist ({0.5 / step:.6e} Hz)")
+
+    # Check the record holds whole periods
+    cycles = frequency_hz * count * step
+    if abs(cycles - round(cycles)) > cycle_tolerance:
+        raise SpectrumError(
+            f"record of {count * step:.6e} s holds {cycles:.6f} periods of {frequency_hz} Hz, "
+            "not a whole number")
+
+    # One bin of the discrete Fourier transform
+    phase = 2 * np.pi * frequency_hz * step * np.arange(count)
+    return 2 * np.sum(samples * np.exp(-1j * phase)) / count
+
+
+def _read_tones(path, frequencies_hz, window_s, reader):
     time, value = read_record(path)
     try:
         step, samples = analysis_window(time, value, window_s)
-        return [tone_amplitude(samples, step, frequency) for frequency in frequencies_hz]
+        return [reader(samples, step, frequency) for frequency in frequencies_hz]
     except SpectrumError as error:
         raise SpectrumError(f"{path}: {error}") from None
+
+
+def read_tone_phasors(path, frequencies_hz: Sequence[float], window_s):
+    return _read_tones(path, frequencies_hz, window_s, tone_phasor)
+
+
+def read_tone_amplitudes(path, frequencies_hz: Sequence[float], window_s=WINDOW_S):
+    return _read_tones(path, frequencies_hz, window_s, tone_amplitude)
 
 
 def rejection_db(wanted_gain, image_gain):

@@ -1,6 +1,5 @@
 # Chain post script
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from bench_scripts import load_post
 from tone_records import tone_record, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,14 +26,7 @@ EXPECTED = {
 }
 
 
-def load_chain_post():
-    spec = importlib.util.spec_from_file_location("chain_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-chain_post = load_chain_post()
+chain_post = load_post("chain_post")
 
 
 def tone_line(run, emf="8.944e-03"):

@@ -1,6 +1,5 @@
 # Compression post script
 
-import importlib.util
 import math
 import os
 import shutil
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from bench_scripts import load_post
 from tone_records import tone_record, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,14 +28,7 @@ LINEAR = {"levels": LEVELS_DBM, "drops": [0, 0.0, 0.01, 0.03, 0.08, 0.2, 0.45, 0
 EXPANDING = {"levels": LEVELS_DBM, "drops": [0, -0.05, -0.2, -0.4, -0.7, -0.3, 0.6, 1.8], "ip1db_dbm": -20 / 3}
 
 
-def load_compression_post():
-    spec = importlib.util.spec_from_file_location("compression_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-compression_post = load_compression_post()
+compression_post = load_post("compression_post")
 
 
 def emf_of(level_dbm):

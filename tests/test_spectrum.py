@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from filigree.spectrum import (SpectrumError, analysis_window, read_record, read_tone_amplitudes,
-                               rejection_db, tone_amplitude, worst)
+                               read_tone_phasors, rejection_db, tone_amplitude, tone_phasor, worst)
 from tone_records import STEP_S, tone_record, write_record
 
 CASES = Path(__file__).parent / "cases"
@@ -163,3 +163,85 @@ def test_unlinearized_record_fails():
     time = np.cumsum(rng.uniform(10e-12, 30e-12, 120000))
     with pytest.raises(SpectrumError, match="non-uniform time step"):
         analysis_window(time, np.zeros_like(time))
+
+
+# Phasor of a tone in a whole-period record
+
+PHASOR_WINDOW_S = 36 / 36.125e6
+PHASOR_STEP_S = PHASOR_WINDOW_S / 36864
+WANTED_HZ = 36.125e6
+INJECT_HZ = 33 * 36.125e6 / 36
+
+
+def phasor_record(tones, offset_v=0.0):
+    # 0.35 us of settling, then the window, as the noise bench writes it
+    count = round((0.35e-6 + PHASOR_WINDOW_S) / PHASOR_STEP_S) + 1
+    time = np.arange(count) * PHASOR_STEP_S
+    value = np.full(count, offset_v)
+    for amplitude, frequency, phase in tones:
+        value += amplitude * np.cos(2 * np.pi * frequency * (time - time[-1] + PHASOR_WINDOW_S) + phase)
+    value[time < 0.2e-6] += 0.5
+    return time, value
+
+
+def test_phasor_reads_amplitude_and_phase():
+    time, value = phasor_record([(AMPLITUDE_V, WANTED_HZ, 0.7)], offset_v=0.3)
+    step, samples = analysis_window(time, value, PHASOR_WINDOW_S)
+    read = tone_phasor(samples, step, WANTED_HZ)
+    assert abs(read) == pytest.approx(AMPLITUDE_V, rel=1e-4)
+    assert np.angle(read) == pytest.approx(0.7 + 2 * np.pi * WANTED_HZ * step, abs=1e-4)
+
+
+def test_phasor_of_sine_lags_cosine_by_90_degrees():
+    # v = A sin(wt) = Re(-jA exp(jwt)); a swapped sign reads +jA
+    count = 36864
+    time = np.arange(count) * PHASOR_STEP_S
+    read = tone_phasor(AMPLITUDE_V * np.sin(2 * np.pi * WANTED_HZ * time), PHASOR_STEP_S, WANTED_HZ)
+    assert read.real == pytest.approx(0, abs=1e-9)
+    assert read.imag == pytest.approx(-AMPLITUDE_V, rel=1e-6)
+    negative = tone_phasor(-AMPLITUDE_V * np.sin(2 * np.pi * WANTED_HZ * time), PHASOR_STEP_S, WANTED_HZ)
+    assert negative.imag == pytest.approx(AMPLITUDE_V, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_close_tones_read_apart_with_their_ratio(order):
+    # Ratio of two tones 3 bins apart, as the bench divides port voltage by current
+    tones = [(2.0 * AMPLITUDE_V, WANTED_HZ, 0.2), (AMPLITUDE_V, INJECT_HZ, -1.1)]
+    if order:
+        tones.reverse()
+    time, value = phasor_record(tones)
+    wanted, inject = read_tone_phasors_from(time, value)
+    assert abs(wanted) == pytest.approx(2.0 * AMPLITUDE_V, rel=1e-4)
+    assert abs(inject) == pytest.approx(AMPLITUDE_V, rel=1e-4)
+
+
+def read_tone_phasors_from(time, value):
+    step, samples = analysis_window(time, value, PHASOR_WINDOW_S)
+    return [tone_phasor(samples, step, frequency) for frequency in (WANTED_HZ, INJECT_HZ)]
+
+
+def test_phasor_needs_whole_periods():
+    count = 36864
+    samples = np.cos(2 * np.pi * WANTED_HZ * np.arange(count) * PHASOR_STEP_S)
+    with pytest.raises(SpectrumError, match="not a whole number"):
+        tone_phasor(samples, PHASOR_STEP_S, WANTED_HZ * 1.01)
+
+
+@pytest.mark.parametrize("samples", [[], [1.0, 2.0], [1.0, float("nan"), 2.0, 3.0, 4.0]])
+def test_phasor_of_bad_samples_fails(samples):
+    with pytest.raises(SpectrumError):
+        tone_phasor(samples, PHASOR_STEP_S, WANTED_HZ)
+
+
+def test_phasor_of_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(SpectrumError, match="no such record"):
+        read_tone_phasors(tmp_path / "absent.dat", [WANTED_HZ], PHASOR_WINDOW_S)
+    with pytest.raises(SpectrumError, match="garbled"):
+        read_tone_phasors(CASES / "garbled_record.dat", [WANTED_HZ], PHASOR_WINDOW_S)
+
+
+def test_phasor_of_short_record_fails(tmp_path):
+    time, value = phasor_record([(AMPLITUDE_V, WANTED_HZ, 0.0)])
+    path = write_record(tmp_path / "short.dat", time[-1000:], value[-1000:])
+    with pytest.raises(SpectrumError, match="shorter than"):
+        read_tone_phasors(path, [WANTED_HZ], PHASOR_WINDOW_S)

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each finding below gives
+the failing case, its severity, the fix that is in the design or the reason for none,
+and the row, test or run that covers it. Rows are those of ``signoff run
+signoff/downconverter.toml``; a make target is a run outside CI whose result is written
+here. Figures are from the schematic, run on 2026-12-22 (the full ``signoff run`` for
+rows, the make target named for the rest).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A resistor from vdd into the bias diode makes I = (vdd - V_SG)/R, 1.6 times
+       higher at typical than at slow_cold. Sized for one corner, the other breaks
+       10 mW or drives the input pair into triode.
+     - high
+     - I_ref = k vdd/R_ref with k = 2/3 and R_ref = 8 kohm, held by one feedback
+       amplifier in if_bias, so that the output common mode I R_D follows vdd.
+     - Rows if_pair_headroom (0.338 V worst, fast_cold), if_tail_headroom (0.119 V
+       worst, slow_cold) and bias_loop_stability (77.8 deg worst, fast_cold).
+       ``make r1`` prints pair and tail V_SD, output common mode (0.395 to 0.505 V)
+       and IF section power (5.7 to 10.9 mW) at every corner.
+   * - R2
+     - Filter B fed in A's port order adds at 90 deg to A. The wanted falls 3 dB and
+       the LO quadrature error adds, which leaves about 39 dB at the RC corners.
+     - high
+     - B takes qq as its i phase and -qi as its q phase (cells/downconverter.spice).
+     - ``make r2``: chain at typical with the LO filter stage capacitors x 0.8 reads
+       68.2, 68.8 and 66.9 dB (PASS, above 60 dB). Row if_ppf_in_phase reads
+       6.021 dB for A and B over A alone.
+   * - R3
+     - Geometric pole spacing moves the band minimum by 5 to 7 dB over R x 0.80 to
+       1.20, against the 3 dB of model_irr_spread.
+     - medium
+     - Poles placed for an equal band minimum by scripts/place_if_poles.py: 47.0,
+       39.6, 26.3 and 31.2 MHz, 82.7 dB over R x 0.80 to 1.20 in the ideal loaded
+       solve.
+     - Rows if_ppf_rejection (75.6 dB worst, slow_hot), if_ppf_rejection_r080
+       (82.7 dB) and if_ppf_rejection_r123 (75.5 dB), from the if_ppf_block bench
+       with a four-phase drive. ``make r3`` runs it at typical. The 1 % sweep of the
+       model bench is not built yet (pending, model_bench).
+   * - R4
+     - A 1 % error in one IF path leaves 52 dB, and sixteen small switches give about
+       43 dB in the worst of four samples.
+     - medium
+     - Switches 24/0.2 um, R_D and R_deg 8 and 20 um wide, tails 450/0.5 um, and an
+       LO of +8 dBm.
+     - Rows irr_32/36/40_mismatch at every corner with four samples: 42.8 dB worst
+       (typical, sample 4). The split run that puts mismatch in the paths and in the
+       filters apart is not run yet (pending, mismatch_split).
+   * - R5
+     - A drop made from vdd or from the IF bias current moves conduction from 34 %
+       to 16 % over the corners, while every other row still passes.
+     - medium
+     - lo_bias takes the drop as 0.41 of its threshold replica's voltage, with the
+       replica's source at vcm. A drop from an LO amplitude detector is not built, so
+       conduction follows the LO level (pending, lo_detector).
+     - Row conduction, 22 to 28 % at every corner, from the switch's own Vgs against
+       its model threshold: 24.6 to 25.6 %. ``make r5`` runs chain at every corner.
+   * - R6
+     - lo_stress saved no switch nets, so its measure failed at every corner, and the
+       negative swing can be the larger one.
+     - medium
+     - lo_stress saves all RF, LO and IF nets and takes the largest gate-to-net
+       voltage of either sign over every switch.
+     - Row gate_stress, 0.560 to 0.657 V. Row gate_stress_detects reads 1.661 V with
+       the LO at +20 dBm, above 1.32 V. ``make r6`` runs both.
+   * - R7
+     - Faults aimed at mismatch rows rerun 16 chain runs each and take CI past 30
+       minutes.
+     - medium
+     - Faults will aim at rows of one corner or at LVS.
+     - No fault is built yet (pending, fault_circuit_irr, fault_circuit_model,
+       fault_layout). The full ``signoff run`` without faults took 21 minutes of
+       wall time and 129 CPU minutes on 8 cores.
+   * - R8
+     - The filter's output resistance alone sets about 20 dB of noise figure, and a
+       .noise of the IF section leaves the front end out.
+     - low
+     - IF amplifier gain of 12 dB ahead of filters of 1 to 2.7 kohm, and the
+       front-end term printed apart.
+     - Stretch row noise_figure: 20.5 dB, of which the front-end term is 17.6 dB and
+       the IF section 17.4 dB (``make r8``). The figure is an estimate from .noise
+       with the front-end term added by hand. It treats the four IF ports as
+       uncorrelated, so noise that reaches them from the RF side, as the signal does,
+       can read up to 3 dB low in the front-end term.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - conduction_pct was printed but gated by no row, so a bias generator that
+       misses quarter-period conduction passes every row.
+     - medium
+     - Row conduction holds 22 to 28 % at every corner, read from the switch's Vgs
+       against its own model threshold, not against the replica.
+     - Row conduction, 24.6 to 25.6 %.
+   * - 2
+     - The rejection rows run the schematic filter, so a drawn array whose wiring
+       loads one phase more than the others is never gated.
+     - high
+     - A configuration of kind analog for if_ppf, with DRC, LVS and extraction, and
+       the chain run with the extracted filter at every corner and with mismatch.
+     - Not built yet (pending, if_ppf_layout and if_ppf_analog).
+   * - 3
+     - "Available source voltage" can mean the EMF or half of it. The matched
+       reading hides 6 dB of gain and reads the noise figure 6 dB low.
+     - high
+     - Gain is the differential IF voltage over the source's open-circuit EMF in
+       chain, compression and noise, and in the README.
+     - Rows conversion_gain (-13.6 dB worst, slow_hot) and noise_figure; the chain
+       post script's tests use the EMF.
+   * - 4
+     - At fast_cold the filter RC is already low, and a further R x 0.80 puts the
+       ideal band minimum at 51.3 dB against 82.7 dB about typical, a 31 dB spread
+       against the 3 dB row (ideal filter with the poles of cells/if_ppf_values.json).
+     - medium
+     - R error is taken about the typical R and C at every corner, and only the
+       other parameters come from the corner.
+     - Not built yet. The rule stands in the pending row of model_irr_spread.
