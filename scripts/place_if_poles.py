@@ -284,6 +284,7 @@ def main():
     say(f"  MIM of both filters: {mim * 1e12:.1f} pF, {area:.0f} um2")
 
     values = {
+        "generated_by": "scripts/place_if_poles.py (make poles); do not edit by hand",
         "source_ohm": source,
         "load": {"resistor_ohm": LOAD_RESISTOR, "capacitor_f": LOAD_CAPACITOR, "wire_f": WIRE},
         "temperature_c": TEMPERATURE,
