@@ -210,14 +210,15 @@ def test_close_tones_read_apart_with_their_ratio(order):
     if order:
         tones.reverse()
     time, value = phasor_record(tones)
-    wanted, inject = read_tone_phasors_from(time, value)
+    step, samples = analysis_window(time, value, PHASOR_WINDOW_S)
+    wanted, inject = (tone_phasor(samples, step, frequency) for frequency in (WANTED_HZ, INJECT_HZ))
     assert abs(wanted) == pytest.approx(2.0 * AMPLITUDE_V, rel=1e-4)
     assert abs(inject) == pytest.approx(AMPLITUDE_V, rel=1e-4)
 
-
-def read_tone_phasors_from(time, value):
-    step, samples = analysis_window(time, value, PHASOR_WINDOW_S)
-    return [tone_phasor(samples, step, frequency) for frequency in (WANTED_HZ, INJECT_HZ)]
+    # Check the ratio's phase, which the bench's port impedance takes
+    expected = 1.3 + 2 * np.pi * (WANTED_HZ - INJECT_HZ) * step
+    assert abs(wanted / inject) == pytest.approx(2.0, rel=1e-4)
+    assert np.angle(wanted / inject) == pytest.approx(expected, abs=1e-4)
 
 
 def test_phasor_needs_whole_periods():
