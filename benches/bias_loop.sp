@@ -3,8 +3,9 @@ bias_loop: loop gain of the IF bias reference
 * The loop is broken at the amplifier's input: a large inductor closes it at DC between ref
 * and sense, and a large capacitor injects the test signal into sense.
 vdd vdd 0 {vdd}
-rcm_top vdd vcm 30k
-rcm_bot vcm 0 10k
+
+* input common mode from the LO bias, as the mixers pass it on
+xlo_bias vdd 0 vcm vblo lo_bias
 
 xcore vdd 0 vbp ref sense if_bias_core
 lbreak ref sense 1e6
@@ -19,24 +20,12 @@ xamp1 vdd 0 vcm vcm op1 on1 vbp if_amp
 xamp2 vdd 0 vcm vcm op2 on2 vbp if_amp
 xamp3 vdd 0 vcm vcm op3 on3 vbp if_amp
 xamp4 vdd 0 vcm vcm op4 on4 vbp if_amp
+xwire_vbp vbp 0 cparasitic c=60f
 
-* filter stand-in, 1.5 kohm and 4 pF an output
-rl1p op1 l1p 1.5k
-cl1p l1p 0 4p
-rl1n on1 l1n 1.5k
-cl1n l1n 0 4p
-rl2p op2 l2p 1.5k
-cl2p l2p 0 4p
-rl2n on2 l2n 1.5k
-cl2n l2n 0 4p
-rl3p op3 l3p 1.5k
-cl3p l3p 0 4p
-rl3n on3 l3n 1.5k
-cl3n l3n 0 4p
-rl4p op4 l4p 1.5k
-cl4p l4p 0 4p
-rl4n on4 l4n 1.5k
-cl4n l4n 0 4p
+* the IF filters and the output load, as in the chain; B takes qq and -qi
+xif_ppf op1 op2 on1 on2 op4 on3 on4 op3 outp outn 0 if_ppf
+cload outp outn 2p
+rload outp outn 10k
 
 .save v(ref) v(sense) v(vbp) v(vbp_closed)
 

@@ -3,7 +3,9 @@ chain: paired two-tone image rejection
 
 * levels and tones, set from the control block
 .param flo = 1183.875e6
-.param alo = 0
+.param plo_dbm = 8
+.param plo = {plo_dbm}
+.param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
 .param atone = 0
 .param fwanted_mhz = 32.125
 .param fimage_mhz = 36.125
@@ -36,11 +38,9 @@ rload outp outn 10k
 .control
 set wr_singlescale
 set wr_vecnames
-* set +8 dBm LO and -40 dBm tones, available from 100 ohm differential
-let alo = sqrt(0.4*10^(8/10))/sqrt(2)
+* set -40 dBm tones, available from 100 ohm differential; the LO level is plo_dbm
 let emf = sqrt(0.4*10^(-40/10))*sqrt(2)
 let atone = emf/2
-alterparam alo = $&alo
 alterparam atone = $&atone
 let run = 1
 let wanted_list = vector(3)

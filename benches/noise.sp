@@ -56,12 +56,6 @@ rnqi_n nvcm nqi_n {rfe/2} noisy=0
 rnqq_p nvcm nqq_p {rfe/2} noisy=0
 rnqq_n nvcm nqq_n {rfe/2} noisy=0
 
-* the mixers' hold capacitors, 1 pF across each port
-cnii nii_p nii_n 1p
-cniq niq_p niq_n 1p
-cnqi nqi_p nqi_n 1p
-cnqq nqq_p nqq_n 1p
-
 xnamp_ii vdd 0 nii_p nii_n nii_op nii_on nvbp if_amp
 xnamp_iq vdd 0 niq_p niq_n niq_op niq_on nvbp if_amp
 xnamp_qi vdd 0 nqi_p nqi_n nqi_op nqi_on nvbp if_amp

@@ -7,10 +7,10 @@ Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vss lo_ppf
 Xlo_bias vdd vss vcm vblo lo_bias
 
 * mixers, RF phase times LO phase
-Xmix_ii rf_i_p rf_i_n lo_i_p lo_i_n ii_p ii_n vss mixer
-Xmix_iq rf_i_p rf_i_n lo_q_p lo_q_n iq_p iq_n vss mixer
-Xmix_qi rf_q_p rf_q_n lo_i_p lo_i_n qi_p qi_n vss mixer
-Xmix_qq rf_q_p rf_q_n lo_q_p lo_q_n qq_p qq_n vss mixer
+Xmix_ii rf_i_p rf_i_n lo_i_p lo_i_n ii_p ii_n vcm vss mixer
+Xmix_iq rf_i_p rf_i_n lo_q_p lo_q_n iq_p iq_n vcm vss mixer
+Xmix_qi rf_q_p rf_q_n lo_i_p lo_i_n qi_p qi_n vcm vss mixer
+Xmix_qq rf_q_p rf_q_n lo_q_p lo_q_n qq_p qq_n vcm vss mixer
 
 * IF amplifiers
 Xif_bias vdd vss vbp if_bias
@@ -22,7 +22,7 @@ Xamp_qq vdd vss qq_p qq_n qq_op qq_on vbp if_amp
 * IF filters; B takes qq as its i phase and -qi as its q phase, so that it adds in phase with A
 Xif_ppf ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn vss if_ppf
 
-* wire loads, estimated
+* wire loads, estimated; the IF filter's ports take theirs from its extracted layout
 XWrf_ip rf_i_p vss cparasitic c=20f
 XWrf_qp rf_q_p vss cparasitic c=20f
 XWrf_in rf_i_n vss cparasitic c=20f
@@ -39,15 +39,5 @@ XWqi_p qi_p vss cparasitic c=15f
 XWqi_n qi_n vss cparasitic c=15f
 XWqq_p qq_p vss cparasitic c=15f
 XWqq_n qq_n vss cparasitic c=15f
-XWii_op ii_op vss cparasitic c=40f
-XWii_on ii_on vss cparasitic c=40f
-XWiq_op iq_op vss cparasitic c=40f
-XWiq_on iq_on vss cparasitic c=40f
-XWqi_op qi_op vss cparasitic c=40f
-XWqi_on qi_on vss cparasitic c=40f
-XWqq_op qq_op vss cparasitic c=40f
-XWqq_on qq_on vss cparasitic c=40f
-XWoutp outp vss cparasitic c=50f
-XWoutn outn vss cparasitic c=50f
 XWvbp vbp vss cparasitic c=60f
 .ends downconverter

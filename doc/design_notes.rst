@@ -101,3 +101,104 @@ A ``.save`` line in the netlist also applies to the noise analysis, which then h
 vector to keep and stops with "no data saved for Noise analysis". The saves of the
 transient are now made with ``save`` in the control block and cleared with
 ``delete all`` before the noise sweep.
+
+IF filter links of unequal length
+---------------------------------
+
+The first layout placed each cap's risers at fixed offsets from the cap's own edge.
+Because the stages have different cap and arm sizes, the link from the left cap of one
+stage to the left cap of the next was then up to 10 um shorter than the link between the
+right caps, and the phases of a stage differed by up to 0.02 ohm. The risers are now
+placed at fixed offsets from the centre of the stage, so every link between two stages
+has one length.
+
+Notch at the stepped riser
+--------------------------
+
+A riser on the nearer link level steps sideways to keep its length equal to the others.
+The step first sat 1 um above the cap's top plate, which left a TopMetal1 notch that
+broke TM1.b (1.64 um). The step now starts 2 um above the plate.
+
+Extracted IF filter below 70 dB at the high RC corner
+-----------------------------------------------------
+
+With the stages 3 um apart and the two link levels 6 um apart, the block bench gave
+77.9 dB at typical and 69.1 dB at rc_high on the extracted filter, against 82.7 and
+75.6 dB on the schematic. Moving every coupling between signal nodes to ground brought
+it back to 75.7 dB at rc_high, so the loss came from coupling, not from the wire load.
+The largest couplings (4 to 8 fF) were between the facing plates and the parallel links of
+neighbouring stages. In the upper row they join a phase to the inverted phase of the next
+stage, and in the lower row to the same phase, so they unbalance the phases. The stages are now 20 um
+apart, the link levels 12 um apart with a grounded shield between them, and the
+extracted filter gives 79.6 dB at typical and 73.0 dB at rc_high.
+
+Combiner bar too close to the last riser
+----------------------------------------
+
+The bar that joins the two link levels of each filter's output first sat 1.3 um from the
+top-plate riser of the last stage, which broke TM1.b and TM2.b. The bar and the two
+crossing joins were moved towards the centre, the bar by 5 um and the joins by 2 um.
+
+Transient operating point in every chain bench
+----------------------------------------------
+
+With the LO sources at zero every switch is off, and the IF nodes of the first cut had no
+DC path at all, so the operating point failed and ngspice fell back to a transient one in
+chain, compression, lo_stress and noise. Each mixer now ties its IF nodes to vcm through
+200 kohm of rhigh. That alone was not enough: gmin stepping still failed, because one
+branch current would not settle within the default absolute tolerance of 1 pA. With
+``abstol=3e-12`` in the configuration's options the operating point is found by dynamic
+gmin stepping at every corner, and the note is gone from the four benches. The 200 kohm
+resistors load a port of about 2 kohm, so they cost under 1 % of gain, the same in every
+path.
+
+Switch mismatch through the IF node's pole
+------------------------------------------
+
+The first cut met the mismatch rows by under 1 dB in a held-out run of 16 samples
+(worst 40.9 dB, median 49.6 dB at typical). The split in doc/matching.rst put the
+switches alone at 42.5 dB worst and 49.1 dB median, with the IF amplifiers next at
+61.3 dB median. The switches reach the image through the pole of the IF node, which
+carried the 1 pF hold capacitor and a 704/0.2 um PMOS pair with its Miller capacitance,
+and sat near 40 MHz.
+
+Attempt 1 removed the hold capacitor and halved the IF input pair to 352/0.2 um. The pair
+then runs at gm/ID 14 instead of 18, which costs 1.5 dB of amplifier gain, but the
+higher pole gives back 1.9 dB in the mixer, so the chain gains 1.8 dB at typical and
+2.3 dB at slow_hot. Power, headroom and compression barely move. With every block
+mismatched, 16 samples of seed 11 on the schematic (``make mismatch16``, 2026-12-22)
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut, worst / median
+     - Attempt 1, worst / median
+     - Attempt 1, nominal gain
+   * - typical
+     - 40.9 / 49.6 dB (held-out seed)
+     - 51.0 / 57.2 dB
+     - -9.9 dB
+   * - slow_hot
+     - not run
+     - 50.8 / 56.7 dB
+     - -11.3 dB
+
+The aim of 46 dB for the worst of 16 samples is met at both corners, so no second
+attempt was made. The IF input device's length is now the largest single term (doc/matching.rst).
+
+LO level as a parameter of the chain
+------------------------------------
+
+The chain bench set its LO amplitude inside the control block, so no run could change the
+LO level. The amplitude is now a ``.param`` of ``plo_dbm`` (default +8 dBm), so that
+``--at plo_dbm=6,10`` reaches it. signoff accepts a parameter only where the deck uses it
+in braces, so the deck carries ``.param plo = {plo_dbm}``, as lo_stress does.
+
+Compression run cut off by its time-out
+---------------------------------------
+
+A compression run at slow_cold on a fully loaded machine reached its sixth level in the
+20 minutes that the bench allowed, and the row read as not measured. The bench needs eight
+levels to pass its 1 dB point at about -6 dBm. Its time-out is now 30 minutes.
