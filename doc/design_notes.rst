@@ -196,9 +196,13 @@ LO level. The amplitude is now a ``.param`` of ``plo_dbm`` (default +8 dBm), so 
 ``--at plo_dbm=6,10`` reaches it. signoff accepts a parameter only where the deck uses it
 in braces, so the deck carries ``.param plo = {plo_dbm}``, as lo_stress does.
 
-Compression run cut off by its time-out
----------------------------------------
+Runs cut off by their time-out
+------------------------------
 
 A compression run at slow_cold on a fully loaded machine reached its sixth level in the
 20 minutes that the bench allowed, and the row read as not measured. The bench needs eight
-levels to pass its 1 dB point at about -6 dBm. Its time-out is now 30 minutes.
+levels to pass its 1 dB point at about -6 dBm. One chain run of a 16-sample set with the
+extracted IF filter also stopped at 20 minutes while other runs shared the cores, although
+a chain run takes 9 to 11 minutes when eight run side by side. The extracted filter adds 72
+equations to the 671 of the chain, with the same number of time points. Both benches now
+allow 30 minutes.

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each finding below gives
-the failing case, its severity, the fix that is in the design or the reason for none,
-and the row, test or run that covers it. Rows are those of ``signoff run
-signoff/downconverter.toml``; a make target is a run outside CI whose result is written
-here. Figures are from the schematic, run on 2026-12-22 (the full ``signoff run`` for
-rows, the make target named for the rest).
+The plan was reviewed twice before and during the first cut, and the first cut was then
+reviewed on its netlists, benches and waveforms. Each finding below gives the failing
+case, its severity, the fix that is in the design or the reason for none, and the row,
+test or run that covers it. Rows are those of ``signoff run`` on the configurations in
+signoff/; a make target is a run outside CI whose result is written here. The figures of
+the first two tables are those of the first cut (schematic, 2026-12-22) unless a cell
+names a later run. The third table gives the figures of the present design.
 
 First review
 ------------
@@ -55,10 +56,10 @@ First review
        43 dB in the worst of four samples.
      - medium
      - Switches 24/0.2 um, R_D and R_deg 8 and 20 um wide, tails 450/0.5 um, and an
-       LO of +8 dBm.
-     - Rows irr_32/36/40_mismatch at every corner with four samples: 42.8 dB worst
-       (typical, sample 4). The split run that puts mismatch in the paths and in the
-       filters apart is not run yet (pending, mismatch_split).
+       LO of +8 dBm. The split below (R9) then moved the IF pole.
+     - ``make split``: the switches alone gave 42.5 dB worst and 49.1 dB median of 16
+       samples, the IF amplifiers 51.5 and 61.3 dB, the RF and LO filters 73.0 and
+       76.5 dB, the IF filters 65.0 and 73.6 dB (doc/matching.rst).
    * - R5
      - A drop made from vdd or from the IF bias current moves conduction from 34 %
        to 16 % over the corners, while every other row still passes.
@@ -80,10 +81,10 @@ First review
      - Faults aimed at mismatch rows rerun 16 chain runs each and take CI past 30
        minutes.
      - medium
-     - Faults will aim at rows of one corner or at LVS.
-     - No fault is built yet (pending, fault_circuit_irr, fault_circuit_model,
-       fault_layout). The full ``signoff run`` without faults took 21 minutes of
-       wall time and 129 CPU minutes on 8 cores.
+     - The circuit fault aims at irr_36_typical (one chain run) and the layout fault
+       at LVS of if_ppf.
+     - The whole ``.ci/run`` with both faults took {CI_WALL} minutes on 8 cores
+       ({CI_DATE}, README).
    * - R8
      - The filter's output resistance alone sets about 20 dB of noise figure, and a
        .noise of the IF section leaves the front end out.
@@ -138,3 +139,73 @@ Second review
      - R error is taken about the typical R and C at every corner, and only the
        other parameters come from the corner.
      - Not built yet. The rule stands in the pending row of model_irr_spread.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A held-out run of 16 samples at typical gave 40.9 dB worst and 49.6 dB median,
+       under 1 dB above the 40 dB rows.
+     - high
+     - The split put the switches first. Their error reaches the image through the
+       IF node's pole near 40 MHz, so the 1 pF hold capacitor was removed and the IF
+       input pair halved to 352/0.2 um (doc/design_notes.rst, attempt 1).
+     - ``make mismatch16`` (schematic filter): 51.0 dB worst and 57.2 dB median at
+       typical, 50.8 and 56.7 dB at slow_hot. With the extracted filter at typical:
+       {M16_EXT}. Rows irr_32/36/40_mismatch, four samples at every corner on the
+       extracted filter: {CI_MISMATCH}.
+   * - R10
+     - More degeneration costs 3.75 dB of gain, power or pair headroom.
+     - medium
+     - Not used. R_deg stays at 42 ohm.
+     - Rows conversion_gain ({CI_GAIN}) and if_pair_headroom ({CI_PAIR}).
+   * - R11
+     - Wider switches starve conduction while the drop is a fixed fraction of the
+       replica voltage, and ΔL sets a floor that W does not lower.
+     - high
+     - The switches were not widened. The drop still follows the replica, not the LO
+       (pending, lo_detector).
+     - Row conduction ({CI_COND}). ``make crossings``: 23.5 to 27.4 % at the
+       crossings, and {LO6} at +6 dBm and {LO10} at +10 dBm (doc/crossings.rst).
+   * - R12
+     - Split layout units fail LVS and shift the staggered poles.
+     - high
+     - One drawn device for each schematic device, B at A's point reflection, series
+       wire resistance equal across phases and printed by scripts/draw_if_ppf.py
+       (doc/if_ppf_layout.rst).
+     - ``signoff run signoff/if_ppf.toml``: zero DRC errors, LVS match of 64 devices,
+       row if_ppf_rejection on the extracted filter ({CI_PPF}). Every row of
+       signoff/downconverter.toml runs the extracted filter.
+   * - R13
+     - A mismatch-included model spread hides the 10 dB move of rejection over RC.
+     - high
+     - The model takes its spread without mismatch.
+     - Not built yet (pending, model_bench and model_irr_spread).
+   * - R14
+     - With the LO off the IF nodes floated, and every transient bench started from
+       ngspice's transient fallback.
+     - low
+     - 200 kohm from each IF node to vcm in the mixer, and abstol of 3 pA
+       (doc/design_notes.rst).
+     - The full ``signoff run`` notes no transient operating point in chain,
+       compression, lo_stress or noise.
+   * - R15
+     - bias_loop loaded the amplifiers with resistors and capacitors.
+     - low
+     - The bench takes vcm from lo_bias and loads the amplifiers with if_ppf and the
+       output load.
+     - Row bias_loop_stability ({CI_PM}); ``make crossings``: 75.1 to 82.5 deg.
+   * - R16
+     - The noise estimate's front-end term treats the four IF ports as uncorrelated.
+     - medium
+     - The model's noise figure will bound that term.
+     - Not built yet (pending, model_bench). Stretch row noise_figure: {CI_NF}.

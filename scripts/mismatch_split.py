@@ -2,6 +2,7 @@
 # Chain mismatch with one group of blocks at a time
 
 import argparse
+import math
 import re
 import shutil
 import statistics
@@ -22,6 +23,10 @@ KIT_DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\
 FIGURES = ("irr_32_db", "irr_36_db", "irr_40_db", "irr_min_db")
 
 
+class SplitError(Exception):
+    pass
+
+
 def progress(message):
     print(f"mismatch_split: {message}", flush=True)
 
@@ -37,7 +42,7 @@ def quiet_cell(path):
             count += 1
         lines.append(line)
     if count == 0:
-        sys.exit(f"mismatch_split: no kit device found in {path}")
+        raise SplitError(f"no kit device found in {path}")
     path.write_text("\n".join(lines) + "\n")
     return count
 
@@ -49,14 +54,30 @@ def read_values(out):
         figures = {}
         for line in log.read_text(errors="replace").splitlines():
             match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match and match.group(1) in FIGURES:
-                figures[match.group(1)] = float(match.group(2))
+            if not match or match.group(1) not in FIGURES:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SplitError(f"{log}: garbled line {line.strip()!r}") from None
+            if not math.isfinite(value) or match.group(1) in figures:
+                raise SplitError(f"{log}: line {line.strip()!r} is not finite or repeats a figure")
+            figures[match.group(1)] = value
         if set(figures) != set(FIGURES):
-            sys.exit(f"mismatch_split: {log} lacks {sorted(set(FIGURES) - set(figures))}")
+            raise SplitError(f"{log} lacks {sorted(set(FIGURES) - set(figures))}")
         runs[str(log.parent.relative_to(out / "spec" / "chain"))] = figures
     if not runs:
-        sys.exit(f"mismatch_split: no post.log under {out}, the run did not finish")
+        raise SplitError(f"no post.log under {out}, the run did not finish")
     return runs
+
+
+def summarise(samples):
+    """Worst and median of each figure over the samples."""
+    if not samples:
+        raise SplitError("no samples to summarise")
+    worst = {figure: min(values[figure] for values in samples.values()) for figure in FIGURES}
+    median = {figure: statistics.median(values[figure] for values in samples.values()) for figure in FIGURES}
+    return worst, median
 
 
 def main():
@@ -105,9 +126,8 @@ def main():
         print(f"{arguments.group} {name}: " + ", ".join(f"{key} {value:.2f}" for key, value in figures.items()))
     samples = {name: figures for name, figures in runs.items() if name != arguments.corner}
     if len(samples) != arguments.samples:
-        sys.exit(f"mismatch_split: {len(samples)} samples read, {arguments.samples} were run")
-    worst = {figure: min(values[figure] for values in samples.values()) for figure in FIGURES}
-    median = {figure: statistics.median(values[figure] for values in samples.values()) for figure in FIGURES}
+        raise SplitError(f"{len(samples)} samples read, {arguments.samples} were run")
+    worst, median = summarise(samples)
     for figure in FIGURES:
         print(f"{arguments.group} {arguments.corner} {figure}: worst {worst[figure]:.2f} dB, "
               f"median {median[figure]:.2f} dB")
@@ -115,4 +135,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except SplitError as error:
+        sys.exit(f"mismatch_split: {error}")

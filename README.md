@@ -19,38 +19,15 @@ plus and minus 20 % of absolute RC spread.
 ```
 
 Filter B takes the RF-Q pair rotated by one phase (qq as its i phase, -qi as its q
-phase), so that it adds in phase with filter A.
+phase), so that it adds in phase with filter A. Both IF filters are drawn as one array,
+with B at the point reflection of A about the array centre, and every row is simulated
+with that array extracted.
+
+![IF filter array](doc/if_ppf_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/downconverter.toml` on 2026-12-22, on the schematic
-with estimated wire loads; the IF filters are not drawn yet. Mismatch rows take four
-fixed-seed samples at each corner. Gain is the differential IF voltage over the
-open-circuit EMF of the 100 ohm source, never over the matched voltage.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Image rejection, 32.125 / 36.125 / 40.125 MHz, typical | ≥ 48 dB | 78.6 / 79.3 / 76.2 dB | typical |
-| Image rejection, every corner, mismatch | ≥ 40 dB | 43.9 / 43.2 / 42.8 dB | typical, sample 4 |
-| Conversion gain, worst IF point | ≥ -16 dB | -13.6 dB | slow_hot |
-| Supply power | ≤ 10 mW | 7.98 mW | typical |
-| Input 1 dB compression | ≥ -20 dBm | -6.7 dBm | slow_cold |
-| Gate-to-channel voltage, LO at +10 dBm | ≤ 1.32 V | 0.657 V | slow_cold |
-| Phase margin of the IF bias loop | ≥ 60° | 77.8° | fast_cold |
-| Switch conduction, share of the LO period | 22 to 28 % | 24.6 to 25.6 % | all corners |
-| Noise figure, estimate from .noise (stretch) | ≤ 22 dB | 20.5 dB | typical |
-| Model gain agreement and rejection spread | ≤ 1 dB, ≤ 3 dB | not built | |
-
-The noise figure is an estimate from .noise. The front end's term (17.6 dB) is added by
-hand from the impedance and gain of one IF port, measured in a transient, with the four
-ports taken as uncorrelated; that reading can be up to 3 dB low in the front-end term.
-Outside CI, `make other-corners` (2026-12-22) ran noise and compression at the corners
-that their rows leave out, with no ngspice error. Input 1 dB compression reads -5.1 dBm at
-slow_hot and -6.2 dBm at fast_cold. The noise figure estimate reads 19.1 dB at slow_cold,
-22.5 dB at slow_hot and 18.9 dB at fast_cold.
-
-The run ends in SIGNOFF OPEN: every row that fails, and every part not built yet, is
-listed in signoff/pending with its reason. Only SIGNOFF PASS is signed off.
+{RESULTS}
 
 ## Use
 
@@ -62,25 +39,35 @@ judged by. From a fresh clone, this runs the chain at typical and prints its fig
 make chain
 ```
 
-This runs the tests and the whole sign-off, as CI does (about 25 minutes on 8 cores):
+This draws the IF filter array, runs the tests and both sign-off configurations, as CI
+does ({CI_WALL} minutes on 8 cores, with both planted faults):
 
 ```
 make test
 ```
 
-`make review` reruns the design review's runs outside CI (doc/design_review.rst).
+`make layout` draws the IF filter array into build/gds/if_ppf.gds (KLayout makes the kit's
+PCells, gdstk places and wires them) and prints each phase's wire resistance and
+capacitance. These targets run outside CI, and their results are written in doc/:
+
+| Target | Runs | Results |
+|---|---|---|
+| `make review` | the design review's runs | doc/design_review.rst |
+| `make split` | chain mismatch in one block group at a time, 16 samples | doc/matching.rst |
+| `make mismatch16` | chain mismatch in every block, 16 samples at typical and slow_hot | doc/design_notes.rst |
+| `make crossings` | each block's shortest bench at the crossings, and the LO at +6 and +10 dBm | doc/crossings.rst |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top cell downconverter |
-| benches/ | ngspice decks and their post scripts |
+| benches/ | ngspice decks, their post scripts, and the crossing corners (crossings.toml) |
 | filigree/ | The FFT tone reader and the ideal polyphase filter solver |
-| scripts/ | gm/ID tables from the kit's models, IF filter pole placement, the LO capacitor skew run |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | The design review table and the design notes |
-| tests/ | pytest tests, with test inputs in tests/cases/ |
+| scripts/ | gm/ID tables from the kit's models, IF filter pole placement and layout, the mismatch split, the LO capacitor skew run |
+| signoff/ | The sign-off configurations (the chain, and the drawn IF filter alone), the locked limits and the pending list |
+| doc/ | The design review table, the design notes, matching, crossings and the IF filter layout |
+| tests/ | pytest tests, with test inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Ports
 
