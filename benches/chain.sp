@@ -1,6 +1,9 @@
 chain: paired two-tone image rejection
 .include cells/downconverter.spice
 
+* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
+.options klu
+
 * levels and tones, set from the control block
 .param flo = 1183.875e6
 .param plo_dbm = 8

@@ -1,6 +1,9 @@
 compression: input 1 dB compression point
 .include cells/downconverter.spice
 
+* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
+.options klu
+
 * tone and LO, set from the control block
 .param flo = 1183.875e6
 .param fif = 36.125e6

@@ -206,3 +206,16 @@ extracted IF filter also stopped at 20 minutes while other runs shared the cores
 a chain run takes 9 to 11 minutes when eight run side by side. The extracted filter adds 72
 equations to the 671 of the chain, with the same number of time points. Both benches now
 allow 30 minutes.
+
+Chain runs slower with the extracted IF filter
+----------------------------------------------
+
+With the extracted filter in place, a chain run at typical took 12.5 minutes instead of
+about 9, which would have taken CI past its time. The time points and Newton iterations
+were the same as with the schematic filter (53,119 against 53,113 in the first
+microsecond), but each iteration cost 1.6 times as much, because the extraction's coupling
+capacitors fill in the default sparse solver's factors. The chain, compression and
+lo_stress decks now select KLU, which ran the same first microsecond in 92 s against
+160 s. A whole chain run at typical then took 8.5 minutes, and its figures moved by at most
+0.2 dB of rejection (at 80 to 92 dB) and 0.001 dB of gain. The noise bench keeps the
+default solver, because KLU breaks ngspice's .noise.

@@ -175,7 +175,7 @@ Review of the first cut
      - The switches were not widened. The drop still follows the replica, not the LO
        (pending, lo_detector).
      - Row conduction ({CI_COND}). ``make crossings``: 23.5 to 27.4 % at the
-       crossings, and {LO6} at +6 dBm and {LO10} at +10 dBm (doc/crossings.rst).
+       crossings, and 14.0 % at +6 dBm and 30.7 % at +10 dBm (typical) (doc/crossings.rst).
    * - R12
      - Split layout units fail LVS and shift the staggered poles.
      - high
