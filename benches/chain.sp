@@ -1,8 +1,10 @@
 chain: paired two-tone image rejection
 .include cells/downconverter.spice
 
-* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
-.options klu
+* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times.
+* reltol 1e-3 and a 40 ps step (21 a LO period) halve the run: against reltol 1e-4 and
+* 20 ps, gain reads 0.09 dB lower and rejection below 65 dB within 0.4 dB (doc/design_notes.rst).
+.options klu reltol=1e-3
 
 * levels and tones, set from the control block
 .param flo = 1183.875e6
@@ -62,7 +64,7 @@ repeat 3
   alterparam fwanted_mhz = $&fw
   alterparam fimage_mhz = $&fi
   reset
-  tran 20p 2.25u 0 20p
+  tran 20p 2.25u 0 40p
 
   * conduction and power from the first run
   if run = 1

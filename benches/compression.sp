@@ -1,8 +1,10 @@
 compression: input 1 dB compression point
 .include cells/downconverter.spice
 
-* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
-.options klu
+* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times.
+* reltol 1e-3 and a 40 ps step (21 a LO period) halve the run: against reltol 1e-4 and
+* 20 ps, gain reads 0.09 dB lower and rejection below 65 dB within 0.4 dB (doc/design_notes.rst).
+.options klu reltol=1e-3
 
 * tone and LO, set from the control block
 .param flo = 1183.875e6
@@ -55,7 +57,7 @@ while step < 8
   let atone = emf/2
   alterparam atone = $&atone
   reset
-  tran 20p 1.3u 0 20p
+  tran 20p 1.3u 0 40p
 
   * estimate the gain from the output swing, to stop early
   let vout = v(outp) - v(outn)

@@ -219,3 +219,46 @@ lo_stress decks now select KLU, which ran the same first microsecond in 92 s aga
 160 s. A whole chain run at typical then took 8.5 minutes, and its figures moved by at most
 0.2 dB of rejection (at 80 to 92 dB) and 0.001 dB of gain. The noise bench keeps the
 default solver, because KLU breaks ngspice's .noise.
+
+CI past its time with the extracted filter
+------------------------------------------
+
+The first whole ``.ci/run`` with the extracted IF filter took 39 minutes in the spec
+group alone (2026-12-22, on a clean clone), before the planted faults: 20 chain runs of 10
+to 13 minutes each with eight side by side, and a 15-minute compression run. With the
+fault's own chain run after it, CI would have taken about 50 minutes against 35. The runs
+spend three quarters of their time in device evaluation at 3.5 Newton iterations a time
+point, with the step held at 20 ps by the deck. With ``reltol=1e-3`` in the chain and
+compression decks the iterations fall to 3.4 a point and no time point is rejected, and a
+40 ps step (21 points a LO period) halves the points. A 0.3 us run then took 17 s against
+31 s. Against reltol 1e-4 and 20 ps, chain at typical with four mismatch samples
+(2026-12-23) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol 1e-4, 20 ps (CI, 2026-12-22)
+     - reltol 1e-3, 40 ps
+   * - typical, worst IF point
+     - 80.3 dB, gain -10.07 dB
+     - 80.5 dB, gain -10.16 dB
+   * - typical sample 1
+     - 63.3 dB
+     - 63.3 dB
+   * - typical sample 3
+     - 69.7 dB
+     - 72.8 dB
+   * - typical sample 4
+     - 56.2 dB
+     - 56.6 dB
+   * - run time
+     - 10 to 13 min, eight side by side
+     - 5.4 to 6 min, five side by side
+
+Gain falls with the step about as its square (-10.07 dB at 20 ps with reltol 1e-4, and
+-10.10 and -10.16 dB at 30 and 40 ps with reltol 1e-3, nominal at typical), so the 40 ps runs read gain about 0.1 dB low. Rejection agrees within 0.4 dB
+where it is below 65 dB; above that, both settings scatter by a few dB, which is the
+numerical floor of the run and sits far above every row. Conduction moved by 0.2 % and
+power by under 0.001 mW. The noise and lo_stress decks keep reltol 1e-4.
+Compression at slow_cold read -6.727 dBm against -6.717 dBm, in 7.4 minutes on its own.
