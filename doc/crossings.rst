@@ -114,19 +114,21 @@ LO level
      - +10 dBm
    * - Rejection, worst IF point
      - 83.0 dB
-     - {CI_IRR_TYP}
+     - 80.5 dB
      - 84.3 dB
    * - Conversion gain, worst IF point
      - -11.7 dB
-     - {CI_GAIN_TYP}
+     - -10.2 dB
      - -10.3 dB
    * - Switch conduction
      - 14.0 %
-     - {CI_COND_TYP}
+     - 24.7 %
      - 30.7 %
 
-The chain keeps its rejection and gain from +6 to +10 dBm, but conduction misses the
-22 to 28 % row at both ends. The gate bias sits a fixed drop below the replica threshold
+The +8 dBm column is CI's typical chain run (2026-12-23), made at reltol 1e-3 and 40 ps
+steps, and the others come from ``make crossings`` at reltol 1e-4 and 20 ps (2026-12-22),
+which read gain about 0.1 dB higher (doc/design_notes.rst). The chain keeps its rejection
+and gain from +6 to +10 dBm, but conduction misses the 22 to 28 % row at both ends. The gate bias sits a fixed drop below the replica threshold
 instead of A_LO sin 45 degrees below it, so the conduction angle follows the LO level.
 This stays open in signoff/pending (lo_detector) until the drop is taken from the LO
 itself.

@@ -166,8 +166,8 @@ Attempt 1 removed the hold capacitor and halved the IF input pair to 352/0.2 um.
 then runs at gm/ID 14 instead of 18, which costs 1.5 dB of amplifier gain, but the
 higher pole gives back 1.9 dB in the mixer, so the chain gains 1.8 dB at typical and
 2.3 dB at slow_hot. Power, headroom and compression barely move. With every block
-mismatched, 16 samples of seed 11 on the schematic (``make mismatch16``, 2026-12-22)
-gave:
+mismatched, 16 samples of seed 11 with the IF filter from its schematic (run before the filter
+was drawn, 2026-12-22) gave:
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,9 @@ gave:
      - -11.3 dB
 
 The aim of 46 dB for the worst of 16 samples is met at both corners, so no second
-attempt was made. The IF input device's length is now the largest single term (doc/matching.rst).
+attempt was made. With the extracted IF filter, ``make mismatch16`` at typical (2026-12-22,
+reltol 1e-4 and 20 ps steps) gave 51.4 dB worst and 58.2 dB median; slow_hot was not rerun
+with the extracted filter. The IF input device's length is now the largest single term (doc/matching.rst).
 
 LO level as a parameter of the chain
 ------------------------------------
@@ -261,4 +263,6 @@ Gain falls with the step about as its square (-10.07 dB at 20 ps with reltol 1e-
 where it is below 65 dB; above that, both settings scatter by a few dB, which is the
 numerical floor of the run and sits far above every row. Conduction moved by 0.2 % and
 power by under 0.001 mW. The noise and lo_stress decks keep reltol 1e-4.
+The whole ``.ci/run`` on a clean clone then took 26.5 minutes (2026-12-23), of which the
+spec group took 20 minutes and the circuit fault's chain run 5 minutes.
 Compression at slow_cold read -6.727 dBm against -6.717 dBm, in 7.4 minutes on its own.

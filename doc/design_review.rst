@@ -83,8 +83,8 @@ First review
      - medium
      - The circuit fault aims at irr_36_typical (one chain run) and the layout fault
        at LVS of if_ppf.
-     - The whole ``.ci/run`` with both faults took {CI_WALL} minutes on 8 cores
-       ({CI_DATE}, README).
+     - The whole ``.ci/run`` with both faults took 26.5 minutes on 8 cores
+       (2026-12-23, README).
    * - R8
      - The filter's output resistance alone sets about 20 dB of noise figure, and a
        .noise of the IF section leaves the front end out.
@@ -159,22 +159,22 @@ Review of the first cut
      - The split put the switches first. Their error reaches the image through the
        IF node's pole near 40 MHz, so the 1 pF hold capacitor was removed and the IF
        input pair halved to 352/0.2 um (doc/design_notes.rst, attempt 1).
-     - ``make mismatch16`` (schematic filter): 51.0 dB worst and 57.2 dB median at
-       typical, 50.8 and 56.7 dB at slow_hot. With the extracted filter at typical:
-       {M16_EXT}. Rows irr_32/36/40_mismatch, four samples at every corner on the
-       extracted filter: {CI_MISMATCH}.
+     - 16 samples of seed 11, schematic filter: 51.0 dB worst and 57.2 dB median at
+       typical, 50.8 and 56.7 dB at slow_hot. ``make mismatch16``, extracted filter, typical:
+       51.4 dB worst and 58.2 dB median (2026-12-22). Rows irr_32/36/40_mismatch, four samples at every corner on the
+       extracted filter: 55.6 dB worst, at slow_hot sample 4 (2026-12-23).
    * - R10
      - More degeneration costs 3.75 dB of gain, power or pair headroom.
      - medium
      - Not used. R_deg stays at 42 ohm.
-     - Rows conversion_gain ({CI_GAIN}) and if_pair_headroom ({CI_PAIR}).
+     - Rows conversion_gain (-11.5 dB worst, slow_hot) and if_pair_headroom (0.376 V worst, fast_cold).
    * - R11
      - Wider switches starve conduction while the drop is a fixed fraction of the
        replica voltage, and ΔL sets a floor that W does not lower.
      - high
      - The switches were not widened. The drop still follows the replica, not the LO
        (pending, lo_detector).
-     - Row conduction ({CI_COND}). ``make crossings``: 23.5 to 27.4 % at the
+     - Row conduction (24.6 to 26.2 % at the four corners). ``make crossings``: 23.5 to 27.4 % at the
        crossings, and 14.0 % at +6 dBm and 30.7 % at +10 dBm (typical) (doc/crossings.rst).
    * - R12
      - Split layout units fail LVS and shift the staggered poles.
@@ -183,7 +183,7 @@ Review of the first cut
        wire resistance equal across phases and printed by scripts/draw_if_ppf.py
        (doc/if_ppf_layout.rst).
      - ``signoff run signoff/if_ppf.toml``: zero DRC errors, LVS match of 64 devices,
-       row if_ppf_rejection on the extracted filter ({CI_PPF}). Every row of
+       row if_ppf_rejection on the extracted filter (73.0 dB worst, rc_high). Every row of
        signoff/downconverter.toml runs the extracted filter.
    * - R13
      - A mismatch-included model spread hides the 10 dB move of rejection over RC.
@@ -203,9 +203,9 @@ Review of the first cut
      - low
      - The bench takes vcm from lo_bias and loads the amplifiers with if_ppf and the
        output load.
-     - Row bias_loop_stability ({CI_PM}); ``make crossings``: 75.1 to 82.5 deg.
+     - Row bias_loop_stability (76.5 deg worst, fast_cold); ``make crossings``: 75.1 to 82.5 deg.
    * - R16
      - The noise estimate's front-end term treats the four IF ports as uncorrelated.
      - medium
      - The model's noise figure will bound that term.
-     - Not built yet (pending, model_bench). Stretch row noise_figure: {CI_NF}.
+     - Not built yet (pending, model_bench). Stretch row noise_figure: 19.6 dB at typical.

@@ -27,7 +27,33 @@ with that array extracted.
 
 ## Results
 
-{RESULTS}
+Figures from `.ci/run` on a clean clone of commit 653d972 (2026-12-23), from
+build/signoff/downconverter/spec/table.md and build/signoff/if_ppf/spec/table.md. Every chain
+row simulates the schematic of every block except the IF filters, which are extracted from
+their drawn array (capacitance only). The mismatch rows take four fixed-seed samples at each
+corner.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Image rejection at 32.125, 36.125, 40.125 MHz, every corner, mismatch | at least 40 dB | 55.6 dB | slow_hot sample 4 | schematic, IF filters extracted |
+| Image rejection at each IF point, typical, no mismatch | at least 48 dB | 80.5 dB (36.125 MHz) | typical | schematic, IF filters extracted |
+| Image rejection, worst IF point, typical (stretch) | at least 55 dB | 80.5 dB | typical | schematic, IF filters extracted |
+| Conversion gain, worst IF point | at least -16 dB | -11.5 dB | slow_hot | schematic, IF filters extracted |
+| Supply power | at most 10 mW | 7.93 mW | typical | schematic, IF filters extracted |
+| Input 1 dB compression point | at least -20 dBm | -6.7 dBm | slow_cold | schematic, IF filters extracted |
+| Gate-to-channel voltage of any switch, LO at +10 dBm | at most 1.32 V | 0.68 V | slow_cold | schematic, IF filters extracted |
+| Phase margin of the IF bias loop | at least 60 deg | 76.5 deg | fast_cold | schematic, IF filters extracted |
+| Noise figure, estimate from .noise (stretch) | at most 22 dB | 19.6 dB | typical | schematic, IF filters extracted |
+| Switch conduction, share of the LO period | 22 to 28 % | 24.6 to 26.2 % | every corner | schematic, IF filters extracted |
+| IF amplifier pair source-drain voltage | at least 0.25 V | 0.376 V | fast_cold | schematic |
+| IF amplifier tail margin above saturation | at least 0.05 V | 0.091 V | slow_cold | schematic |
+| IF filter band rejection, four-phase drive | at least 70 dB | 73.0 dB | rc_high (if_ppf), slow_hot | extracted |
+| Model gain against the transistors | at most 1 dB | not built | | model |
+| Model rejection spread over R x 0.80 to 1.20 | at most 3 dB | not built | | model |
+
+The IF filter array has zero DRC errors and an LVS match of 64 devices and 11 ports. Both
+planted faults are caught: one mixer's LO pair swapped reads -0.48 dB at irr_36_typical, and
+one filter unit wired to the wrong phase fails LVS. signoff/pending lists what is still open.
 
 ## Use
 
@@ -40,7 +66,7 @@ make chain
 ```
 
 This draws the IF filter array, runs the tests and both sign-off configurations, as CI
-does ({CI_WALL} minutes on 8 cores, with both planted faults):
+does (26.5 minutes on 8 cores, with both planted faults):
 
 ```
 make test
