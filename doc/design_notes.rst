@@ -266,3 +266,24 @@ power by under 0.001 mW. The noise and lo_stress decks keep reltol 1e-4.
 The whole ``.ci/run`` on a clean clone then took 26.5 minutes (2026-12-23), of which the
 spec group took 20 minutes and the circuit fault's chain run 5 minutes.
 Compression at slow_cold read -6.727 dBm against -6.717 dBm, in 7.4 minutes on its own.
+
+Model gain 1.3 dB above the transistors
+---------------------------------------
+
+The first model took each RF phase as its open-circuit voltage behind the real part of
+its output impedance, and each IF node as fed by the mean and fundamental of the switch
+path's conductance. It read -8.44 dB at typical against -9.76 dB from the chain. The RF
+filter's output impedance is about 128 - j128 ohm at 1.22 GHz, so the RF phase node
+carries about 0.5 pF that shares charge with the IF node at every switching edge, which
+a resistive source leaves out. The model now solves the four RF phases (the filter's 4 x 4
+Norton form, G + j w C about the LO, with the switches' source capacitance) and the eight IF
+nodes together, switched at the LO, for their periodic response. This read -9.18 dB, and
+the extracted filter's wire capacitance to vss at each stage node brought it to -9.35 dB.
+
+Control-language variables lost between analyses
+------------------------------------------------
+
+The model bench first stepped the switch's gate bias in a ``while`` loop with ``let``
+variables. Each ``ac`` made a new plot, so the loop variable was gone after the first step
+and ngspice stopped on an invalid expression. The bench now writes one ``alter`` and one
+``ac`` line for each gate bias.

@@ -22,7 +22,9 @@ class Network:
     The combiner joins output phases i_p and q_p to out_p, and i_n and q_n to out_n,
     through one resistor each; a combiner of 0 ties them directly, and None leaves
     the last stage open (only phases() applies). The load is differential, and
-    `wire` is the capacitance of each output to ground.
+    `wire` is the capacitance of each output to ground. `input_capacitor` loads each
+    input pin to ground behind the source resistance (a driver's output capacitance).
+    `stage_wire` gives each stage output node but the last its capacitance to ground.
     """
 
     resistors: tuple
@@ -33,6 +35,8 @@ class Network:
     load_capacitor: float = 0.0
     wire: float = 0.0
     filters: int = 1
+    input_capacitor: float = 0.0
+    stage_wire: tuple = ()
 
     def __post_init__(self):
         if len(self.resistors) != len(self.capacitors) or not self.resistors:
@@ -44,8 +48,13 @@ class Network:
             raise ValueError("combiner resistor must not be negative")
         if not self.source >= 0 or not self.load_resistor > 0:
             raise ValueError("source resistance must not be negative, load must be positive")
-        if not self.load_capacitor >= 0 or not self.wire >= 0:
-            raise ValueError("load and wire capacitance must not be negative")
+        if not self.load_capacitor >= 0 or not self.wire >= 0 or not self.input_capacitor >= 0:
+            raise ValueError("load, wire and input capacitance must not be negative")
+        if self.input_capacitor > 0 and not self.source > 0:
+            raise ValueError("an input capacitor needs a source resistance in front of it")
+        if self.stage_wire and (len(self.stage_wire) != len(self.resistors) - 1
+                                or not all(c >= 0 for c in self.stage_wire)):
+            raise ValueError("stage wire needs one capacitance >= 0 for every stage but the last")
         if self.filters < 1:
             raise ValueError("need at least one filter")
 
@@ -96,6 +105,8 @@ class _Circuit:
                 if network.source > 0:
                     pin = self._node(("pin", filt, phase))
                     self.conductances.append((source, pin, 1 / network.source))
+                    if network.input_capacitor > 0:
+                        self.capacitances.append((pin, None, network.input_capacitor))
                 else:
                     self.nodes[("pin", filt, phase)] = source
 
@@ -109,6 +120,8 @@ class _Circuit:
                         self.nodes[("stage", filt, stage, phase)] = out
                     else:
                         out = self._node(("stage", filt, stage, phase))
+                        if network.stage_wire and network.stage_wire[stage] > 0:
+                            self.capacitances.append((out, None, network.stage_wire[stage]))
                     self.conductances.append((self.nodes[(*before, phase)], out, 1 / r))
                     self.capacitances.append((self.nodes[(*before, (phase - 1) % 4)], out, c))
 

@@ -1,0 +1,510 @@
+# Model bench: block simulations, the chain model and one single-tone chain run
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from filigree import model, ppf  # noqa: E402
+from filigree.spectrum import SpectrumError, read_tone_amplitudes  # noqa: E402
+
+IF_HZ = 36.125e6
+LO_DBM = 8.0
+TONE_DBM = -40.0
+LOAD_OHM = 10e3
+LOAD_F = 2e-12
+RF_WIRE_F = 20e-15
+LO_WIRE_F = 30e-15
+IF_WIRE_F = 15e-15
+RF_MIXERS_PER_PHASE = 2
+MISMATCH_SAMPLES = 32
+MISMATCH_SEED = 7
+SWITCH_STEP_V = 0.01
+GATE_STEP_V = 0.1
+TIMEOUT_S = 900
+CELLS = ROOT / "cells"
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"model_bench: {message}", file=sys.stderr)
+
+
+def source_emf(level_dbm):
+    """Peak differential EMF of a 100 ohm source that makes level_dbm available."""
+    return math.sqrt(0.4 * 10 ** (level_dbm / 10)) * math.sqrt(2)
+
+
+# Cell values
+
+def read_elements(path):
+    """Geometry of each rppd, rhigh and cap_cmim instance of a cell file, by instance name."""
+    elements = {}
+    pattern = re.compile(r"^(X\S+)\s.*\s(rppd|rhigh|cap_cmim)\s+(.*)$", re.I)
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        line = line.split(";")[0].strip()
+        match = pattern.match(line)
+        if not match:
+            continue
+        params = dict(re.findall(r"(\w+)=([\d.]+)u", match.group(3)))
+        if "w" not in params or "l" not in params:
+            raise BenchError(f"{path}: no w and l on {line!r}")
+        elements[match.group(1)] = (match.group(2).lower(), float(params["w"]), float(params["l"]))
+    if not elements:
+        raise BenchError(f"{path}: no rppd or cap_cmim instances")
+    return elements
+
+
+def one_geometry(elements, names, path):
+    missing = [name for name in names if name not in elements]
+    if missing:
+        raise BenchError(f"{path}: no instance {', '.join(missing)}")
+    shapes = {elements[name] for name in names}
+    if len(shapes) != 1:
+        raise BenchError(f"{path}: {', '.join(names)} differ in size, which the model does not hold")
+    return shapes.pop()
+
+
+def polyphase_geometry(path):
+    elements = read_elements(path)
+    stages = sorted({int(name[2]) for name in elements if re.match(r"XR\d[a-d]$", name)})
+    if not stages:
+        raise BenchError(f"{path}: no stage resistors XR1a to XR1d")
+    return {
+        "coupling": one_geometry(elements, ["XCin_p", "XCin_n"], path),
+        "bias": one_geometry(elements, ["XRb_p", "XRb_n"], path),
+        "resistors": [one_geometry(elements, [f"XR{s}{k}" for k in "abcd"], path) for s in stages],
+        "capacitors": [one_geometry(elements, [f"XC{s}{k}" for k in "abcd"], path) for s in stages],
+    }
+
+
+def if_filter_geometry(path):
+    elements = read_elements(path)
+    stages = sorted({int(name[3]) for name in elements if re.match(r"XRa\d_i_p$", name)})
+    if len(stages) < 1:
+        raise BenchError(f"{path}: no stage resistors XRa1_i_p")
+    names = lambda kind, s: [f"X{kind}{f}{s}_{p}" for f in "ab" for p in ("i_p", "q_p", "i_n", "q_n")]
+    return {
+        "resistors": [one_geometry(elements, names("R", s), path) for s in stages],
+        "capacitors": [one_geometry(elements, names("C", s), path) for s in stages],
+    }
+
+
+def extracted_wire(netlist):
+    """Mean capacitance to vss of the IF filters' pins, stage nodes and outputs, as extracted.
+
+    A schematic filter has none, and every figure is then zero.
+    """
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error}") from None
+    if ".subckt if_ppf " not in text:
+        raise BenchError(f"{netlist}: no if_ppf subcircuit")
+    body = text.split(".subckt if_ppf ", 1)[1].split(".ends", 1)[0]
+    totals = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+            continue
+        nodes = [node for node in fields[1:3] if node != "vss"]
+        if len(nodes) != 1:
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BenchError(f"{netlist}: garbled capacitor {line.strip()!r}") from None
+        totals[nodes[0]] = totals.get(nodes[0], 0.0) + value
+
+    def mean(names):
+        return float(np.mean([totals.get(name, 0.0) for name in names]))
+
+    phases = ("i_p", "q_p", "i_n", "q_n")
+    stages = [mean([f"{f}{s}_{p}" for f in "ab" for p in phases]) for s in (1, 2, 3)]
+    return {"pins": mean([f"{f}_{p}" for f in "ab" for p in phases]), "stages": tuple(stages),
+            "output": mean(["out_p", "out_n"])}
+
+
+# Simulation
+
+class Simulator:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"no such file {path}")
+        self.corner_header = self.header.read_text()
+
+    def typical_header(self):
+        """The corner's header with the resistors at their typical corner and 25 C."""
+        text, count = re.subn(r"(cornerRES\.lib\s+)res_\w+", r"\1res_typ", self.corner_header)
+        if count != 1:
+            raise BenchError(f"{self.header}: found {count} cornerRES lines, expected one")
+        text, count = re.subn(r"^\.temp\s+\S+", ".temp 25", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"{self.header}: found {count} .temp lines, expected one")
+        path = self.folder / "header_typical_res.spice"
+        path.write_text(text)
+        return path
+
+    def run(self, name, body, header=None, extra=()):
+        includes = [header or self.header, self.netlist, *extra]
+        deck = "\n".join([f"{name}", *(f".include {path}" for path in includes), body, ".end", ""])
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        progress(f"running {path.name}")
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{path.name}: ngspice ran past {TIMEOUT_S} s") from None
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"{path.name}: ngspice exit status {result.returncode}")
+        for line in log.splitlines():
+            if re.search(r"\berror\b", line, re.I) or "Transient op" in line:
+                raise BenchError(f"{path.name}: {line.strip()}")
+        return log
+
+
+def read_values(log, names, where):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{where}: garbled value in {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{where}: no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise BenchError(f"{where}: {', '.join(bad)} not finite")
+    return values
+
+
+def measure_elements(simulator, shapes, header=None, tag="corner"):
+    """Resistance (DC) and capacitance (at 100 MHz) of each distinct element shape."""
+    lines = []
+    names = []
+    for index, (kind, w, l) in enumerate(shapes):
+        if kind == "cap_cmim":
+            lines += [f"vel{index} nel{index} 0 dc 0 ac 1", f"xel{index} nel{index} 0 cap_cmim w={w}u l={l}u"]
+        else:
+            lines += [f"vel{index} nel{index} 0 dc 1", f"xel{index} nel{index} 0 0 {kind} w={w}u l={l}u b=0"]
+        names.append(f"el{index}")
+    control = [".control", "op"]
+    for index, (kind, _, _) in enumerate(shapes):
+        if kind != "cap_cmim":
+            control += [f"let el{index} = -1/vel{index}#branch", f"echo \"el{index} = $&el{index}\""]
+    control += ["ac lin 1 100e6 100e6"]
+    for index, (kind, _, _) in enumerate(shapes):
+        if kind == "cap_cmim":
+            control += [f"let el{index} = abs(imag(vel{index}#branch))/(2*pi*100e6)",
+                        f"echo \"el{index} = $&el{index}\""]
+    control += [".endc"]
+    log = simulator.run(f"elements_{tag}", "\n".join(lines + control), header=header)
+    values = read_values(log, names, f"elements_{tag}")
+    return {shape: values[f"el{index}"] for index, shape in enumerate(shapes)}
+
+
+def measure_bias(simulator):
+    body = """vdd vdd 0 {vdd}
+xbias vdd 0 vcm vblo lo_bias
+.control
+op
+let vcm = v(vcm)
+let vblo = v(vblo)
+echo "vcm = $&vcm"
+echo "vblo = $&vblo"
+.endc"""
+    log = simulator.run("lo_bias_op", body)
+    return read_values(log, ["vcm", "vblo"], "lo_bias_op")
+
+
+def measure_switch(simulator, vcm, vblo):
+    """Channel conductance and gate capacitance of one switch, and the IF node's own capacitance."""
+    gate_rows = ""
+    for step in range(int(round(1.6 / GATE_STEP_V)) + 1):
+        vgs = -0.4 + step * GATE_STEP_V
+        gate_rows += (f"alter vlop dc = {vcm + vgs:.4f}\n"
+                      f"ac lin 1 {model.LO_HZ} {model.LO_HZ}\n"
+                      f"let cg = abs(imag(vlop#branch))/(2*pi*{model.LO_HZ})\n"
+                      f"echo \"gate_row {vgs:.4f} $&cg\"\n")
+    body = f"""vrf rf 0 dc {vcm}
+vrfn rfn 0 dc {vcm}
+vifp ifp 0 dc {vcm + 1e-3} ac 0
+vifn ifn 0 dc {vcm}
+vlop lop 0 dc {vblo} ac 0
+vlon lon 0 dc 0
+vvcm vcm 0 dc {vcm}
+xmix rf rfn lop lon ifp ifn vcm 0 mixer
+.control
+op
+let vth = @n.xmix.xm1.nsg13_lv_nmos[vth]
+echo "vth = $&vth"
+dc vlop {vcm - 0.4:.4f} {vcm + 1.2:.4f} {SWITCH_STEP_V}
+let g = -vifp#branch/1e-3
+let vgs = v(lop) - {vcm}
+wrdata switch_conductance.dat g
+alter vlon dc = {vblo}
+alter vifp dc = {vcm}
+alter vifp ac = 1
+ac lin 1 {IF_HZ} {IF_HZ}
+let cif = abs(imag(vifp#branch))/(2*pi*{IF_HZ})
+let gif = abs(real(vifp#branch))
+echo "if_node_f = $&cif"
+echo "if_node_s = $&gif"
+alter vifp ac = 0
+alter vrf ac = 1
+ac lin 1 {model.LO_HZ} {model.LO_HZ}
+let crf = abs(imag(vrf#branch))/(2*pi*{model.LO_HZ})
+echo "rf_node_f = $&crf"
+alter vrf ac = 0
+alter vlop ac = 1
+{gate_rows}.endc"""
+    log = simulator.run("switch", body)
+    values = read_values(log, ["vth", "if_node_f", "if_node_s", "rf_node_f"], "switch")
+
+    # Conductance table
+    path = simulator.folder / "switch_conductance.dat"
+    try:
+        rows = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path.name}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] < 2 or rows.shape[0] < 10:
+        raise BenchError(f"{path.name}: expected a sweep of conductance against gate voltage")
+    vgs = rows[:, 0] - vcm
+    conductance = np.clip(rows[:, 1], 0.0, None)
+
+    # Gate capacitance table
+    gate = []
+    for line in log.splitlines():
+        if line.startswith("gate_row"):
+            try:
+                gate.append([float(field) for field in line.split()[1:3]])
+            except ValueError:
+                raise BenchError(f"switch: garbled line {line.strip()!r}") from None
+    if len(gate) < 5:
+        raise BenchError(f"switch: {len(gate)} gate capacitance rows, expected at least 5")
+    gate = np.array(gate)
+
+    # The switch's gate drives two switches (M1, M2), so take half for one
+    switch = model.Switch(tuple(vgs), tuple(conductance), tuple(gate[:, 0]), tuple(gate[:, 1] / 2))
+    return switch, values["vth"], values["if_node_f"], values["if_node_s"], values["rf_node_f"]
+
+
+def measure_amplifier(simulator, vcm, if_filter_netlist_ports):
+    """Open-circuit gain and output impedance at 36 MHz, and the input capacitance with the
+    real IF filters and load on four amplifiers driven in the wanted sequence."""
+    body = f"""vdd vdd 0 {{vdd}}
+vinp inp 0 dc {vcm} ac 0.5
+vinn inn 0 dc {vcm} ac -0.5
+xbias vdd 0 vbp if_bias
+xamp vdd 0 inp inn outp outn vbp if_amp
+iop 0 outp dc 0 ac 0
+ion 0 outn dc 0 ac 0
+.control
+ac lin 1 {IF_HZ} {IF_HZ}
+let a = v(outp) - v(outn)
+let a_re = real(a)
+let a_im = imag(a)
+echo "amp_gain_re = $&a_re"
+echo "amp_gain_im = $&a_im"
+alter vinp ac = 0
+alter vinn ac = 0
+alter iop ac = 1
+alter ion ac = -1
+ac lin 1 {IF_HZ} {IF_HZ}
+let z = v(outp) - v(outn)
+let y = 2/z
+let g_out = real(y)
+let c_out = imag(y)/(2*pi*{IF_HZ})
+echo "amp_output_s = $&g_out"
+echo "amp_output_f = $&c_out"
+.endc"""
+    log = simulator.run("if_amp", body)
+    values = read_values(log, ["amp_gain_re", "amp_gain_im", "amp_output_s", "amp_output_f"], "if_amp")
+
+    # Input capacitance in place, four amplifiers into the IF filters and the load
+    phases = {"ii": 0, "iq": 90, "qi": -90, "qq": 0}
+    lines = ["vdd vdd 0 {vdd}", "xbias vdd 0 vbp if_bias"]
+    for name, angle in phases.items():
+        lines += [f"v{name}p {name}_p 0 dc {vcm} ac 0.5 {angle}",
+                  f"v{name}n {name}_n 0 dc {vcm} ac 0.5 {angle + 180}",
+                  f"xamp_{name} vdd 0 {name}_p {name}_n {name}_op {name}_on vbp if_amp"]
+    lines += [f"xppf {if_filter_netlist_ports} 0 if_ppf",
+              f"rload outp outn {LOAD_OHM}", f"cload outp outn {LOAD_F}"]
+    body = "\n".join(lines) + f"""
+.control
+ac lin 1 {IF_HZ} {IF_HZ}
+let y = -viip#branch/v(ii_p)
+let c_in = imag(y)/(2*pi*{IF_HZ})
+let out = v(outp) - v(outn)
+let section = abs(out)/abs(v(ii_p) - v(ii_n))
+echo "amp_input_f = $&c_in"
+echo "section_gain = $&section"
+.endc"""
+    log = simulator.run("if_section", body)
+    values.update(read_values(log, ["amp_input_f", "section_gain"], "if_section"))
+    return values
+
+
+def measure_chain(simulator):
+    """One chain transient with the wanted tone alone at 36.125 MHz."""
+    top = CELLS / "downconverter.spice"
+    emf = source_emf(TONE_DBM)
+    alo = math.sqrt(0.4 * 10 ** (LO_DBM / 10)) / math.sqrt(2)
+    flo = model.LO_HZ
+    body = f"""vdd vdd 0 {{vdd}}
+vlo_p lo_src_p 0 sin(0 {alo} {flo})
+vlo_n lo_src_n 0 sin(0 {-alo} {flo})
+rlo_p lo_src_p lop 50
+rlo_n lo_src_n lon 50
+vrf_p rf_src_p 0 sin(0 {emf / 2} {flo + IF_HZ})
+vrf_n rf_src_n 0 sin(0 {-emf / 2} {flo + IF_HZ})
+rrf_p rf_src_p rfp 50
+rrf_n rf_src_n rfn 50
+xdut vdd 0 rfp rfn lop lon outp outn downconverter
+cload outp outn {LOAD_F}
+rload outp outn {LOAD_OHM}
+.options klu reltol=1e-3
+.save v(outp) v(outn)
+.control
+tran 20p 2.25u 0 40p
+linearize v(outp) v(outn)
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata model_chain.dat vout
+.endc"""
+    simulator.run("model_chain", body, extra=[top])
+    try:
+        (amplitude,) = read_tone_amplitudes(simulator.folder / "model_chain.dat", [IF_HZ])
+    except SpectrumError as error:
+        raise BenchError(str(error)) from None
+    return 20 * math.log10(amplitude / emf)
+
+
+# Model
+
+def amp_source_gain(amp):
+    """Source voltage behind R_out and C_out that gives the measured open-circuit gain."""
+    open_gain = complex(amp["amp_gain_re"], amp["amp_gain_im"])
+    return open_gain * (1 + 2j * math.pi * IF_HZ * amp["amp_output_f"] / amp["amp_output_s"])
+
+
+def build_chain(simulator):
+    rf_shapes = polyphase_geometry(CELLS / "rf_ppf.spice")
+    lo_shapes = polyphase_geometry(CELLS / "lo_ppf.spice")
+    if_shapes = if_filter_geometry(CELLS / "if_ppf.spice")
+    shapes = sorted({rf_shapes["coupling"], rf_shapes["bias"], lo_shapes["coupling"], lo_shapes["bias"],
+                     *rf_shapes["resistors"], *rf_shapes["capacitors"],
+                     *lo_shapes["resistors"], *lo_shapes["capacitors"],
+                     *if_shapes["resistors"], *if_shapes["capacitors"]})
+    corner = measure_elements(simulator, shapes)
+    typical = measure_elements(simulator, shapes, header=simulator.typical_header(), tag="typical_res")
+
+    # Resistors at their typical value, capacitors at the corner; r_scale moves every rppd
+    def typical_r(shape):
+        return typical[shape] if shape[0] != "cap_cmim" else corner[shape]
+
+    def polyphase(shapes_of, load, values):
+        return model.Polyphase(
+            coupling=values(shapes_of["coupling"]), bias=values(shapes_of["bias"]),
+            resistors=tuple(values(s) for s in shapes_of["resistors"]),
+            capacitors=tuple(values(s) for s in shapes_of["capacitors"]),
+            source=model.RF_SOURCE_OHM, load=load)
+
+    bias = measure_bias(simulator)
+    switch, vth, drain_f, drain_s, source_f = measure_switch(simulator, bias["vcm"], bias["vblo"])
+    ports = "ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn"
+    amp = measure_amplifier(simulator, bias["vcm"], ports)
+
+    wire = extracted_wire(simulator.netlist)
+
+    def chain_with(values):
+        if_filter = ppf.Network(
+            resistors=tuple(values(s) for s in if_shapes["resistors"]),
+            capacitors=tuple(values(s) for s in if_shapes["capacitors"]),
+            combiner=0.0, load_resistor=LOAD_OHM, load_capacitor=LOAD_F,
+            wire=wire["output"], filters=2, stage_wire=wire["stages"])
+        return model.Chain(
+            rf=polyphase(rf_shapes, RF_WIRE_F, values), lo=polyphase(lo_shapes, LO_WIRE_F, values),
+            lo_emf=source_emf(LO_DBM), vcm=bias["vcm"], b_lo=bias["vblo"], vth=vth, switch=switch,
+            rf_node_capacitance=RF_MIXERS_PER_PHASE * source_f,
+            if_capacitance=drain_f + amp["amp_input_f"] + IF_WIRE_F,
+            if_resistance=1 / drain_s,
+            amp_gain=amp_source_gain(amp),
+            amp_output_resistance=1 / amp["amp_output_s"],
+            amp_output_capacitance=max(amp["amp_output_f"], 0.0) + wire["pins"],
+            if_filter=if_filter)
+
+    return chain_with(lambda s: corner[s]), chain_with(typical_r), amp
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        print("model_bench: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    try:
+        simulator = Simulator(folder, header, netlist)
+        chain, typical_r_chain, amp = build_chain(simulator)
+
+        # Gain against the transistors
+        model_gain = model.gain_db(chain, IF_HZ)
+        chain_gain = measure_chain(simulator)
+        progress(f"gain {model_gain:.3f} dB in the model, {chain_gain:.3f} dB in the chain")
+
+        # Rejection at the corner and its spread over R
+        rejections = {f"model_irr_{round(f / 1e6)}_db": model.rejection_db(chain, f) for f in model.IF_POINTS_HZ}
+        scales, minima, spread = model.rejection_spread(typical_r_chain)
+        rms, sampled = model.rms_rejection_db(chain, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED)
+        lo = model.lo_phasors(chain)
+        conduction = min(model.conduction(chain.b_lo, chain.vcm, chain.vth, abs(v)) for v in lo)
+    except (BenchError, model.ModelError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    figures = [("model_gain_db", model_gain), ("chain_gain_db", chain_gain),
+               ("gain_error_db", abs(model_gain - chain_gain)), *rejections.items(),
+               ("model_irr_min_db", min(rejections.values())),
+               ("irr_spread_db", spread), ("irr_spread_least_db", minima.min()),
+               ("irr_spread_greatest_db", minima.max()),
+               ("irr_rms_db", rms), ("irr_mismatch_median_db", float(np.median(sampled))),
+               ("irr_mismatch_worst_db", float(sampled.min())),
+               ("model_conduction_pct", 100 * conduction),
+               ("section_gain_db", 20 * math.log10(amp["section_gain"]))]
+    with open(Path(folder) / "spread.dat", "w") as record:
+        record.write("r_scale band_min_db\n")
+        for scale, minimum in zip(scales, minima):
+            record.write(f"{scale:.3f} {minimum:.4f}\n")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

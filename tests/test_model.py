@@ -1,0 +1,254 @@
+# Chain model
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench_scripts import load_post
+
+from filigree import model, ppf
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+model_bench = load_post("model_bench")
+
+
+def one_stage(r=200.0, c=0.65e-12):
+    # Large coupling and bias, tiny source, so the stage alone sets the phases
+    return model.Polyphase(coupling=1e-6, bias=1e9, resistors=(r,), capacitors=(c,), source=1e-3)
+
+
+def ideal_switch():
+    # 1 mS when the overdrive is positive, nothing below
+    return model.Switch(vgs=(-2.0, -1e-9, 0.0, 2.0), conductance=(0.0, 0.0, 1e-3, 1e-3),
+                        gate_vgs=(-2.0, 2.0), gate_capacitance=(0.0, 0.0))
+
+
+def ideal_if_network():
+    values = (1000.0, 1000.0, 1000.0, 1000.0)
+    poles = (26e6, 31e6, 40e6, 47e6)
+    capacitors = tuple(1 / (2 * math.pi * r * f) for r, f in zip(values, poles))
+    return ppf.Network(values, capacitors, combiner=0.0, load_resistor=10e3, load_capacitor=2e-12, filters=2)
+
+
+WANTED_PATHS = {"ii": 1.0, "iq": 1j, "qi": -1j, "qq": 1.0}
+IMAGE_PATHS = {"ii": 1.0, "iq": -1j, "qi": 1j, "qq": 1.0}
+
+
+# Filter stage
+
+def test_stage_at_its_pole_gives_equal_quadrature_phases():
+    stage = one_stage()
+    pole = 1 / (2 * math.pi * 200.0 * 0.65e-12)
+    phases = model.polyphase_outputs(stage, pole)
+    ratio = phases[1] / phases[0]
+    print(f"q over i at the pole: {abs(ratio):.4f}, {math.degrees(np.angle(ratio)):.2f} deg")
+    assert abs(ratio) == pytest.approx(1.0, abs=1e-3)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-90.0, abs=0.1)
+
+
+def test_stage_off_its_pole_turns_the_phase():
+    # A stage fed in_p, in_p, in_n, in_n is an all-pass: q turns by -2 atan(f / f_pole)
+    stage = one_stage()
+    pole = 1 / (2 * math.pi * 200.0 * 0.65e-12)
+    phases = model.polyphase_outputs(stage, 2 * pole)
+    ratio = phases[1] / phases[0]
+    turn = math.degrees(np.angle(ratio))
+    print(f"q over i at twice the pole: {abs(ratio):.4f}, {turn:.2f} deg")
+    assert abs(ratio) == pytest.approx(1.0, abs=1e-3)
+    assert turn == pytest.approx(-2 * math.degrees(math.atan(2.0)), abs=0.1)
+
+
+def test_ports_give_back_the_open_voltages():
+    stage = model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.64e-12, 0.70e-12), 50.0, 20e-15)
+    current, admittance = model.polyphase_ports(stage, 1.22e9)
+    open_voltages = model.polyphase_outputs(stage, 1.22e9)
+    assert np.allclose(np.linalg.solve(admittance, current), open_voltages, rtol=1e-9)
+    print("Norton ports agree with the open-circuit solve")
+
+
+def test_bad_polyphase_values_fail():
+    with pytest.raises(model.ModelError, match="positive"):
+        model.Polyphase(10e-12, 20e3, (200.0, -1.0), (0.64e-12, 0.70e-12), 50.0)
+    with pytest.raises(model.ModelError, match="every stage"):
+        model.Polyphase(10e-12, 20e3, (200.0,), (0.64e-12, 0.70e-12), 50.0)
+
+
+# Sampling mixer
+
+def sampled_gain(duty, capacitance=1e-9):
+    """One switch from an ideal RF source into a slow IF node, conducting for `duty` of the period."""
+    points = 720
+    theta = 2 * math.pi * np.arange(points) / points
+    half_width = math.pi * duty
+    on = (np.minimum(theta, 2 * math.pi - theta) < half_width).astype(float)
+    source = 1e3
+    conductance = np.zeros((points, 2, 2), dtype=complex)
+    conductance[:, 0, 0] = source + 1e-3 * on
+    conductance[:, 1, 1] = 1e-3 * on
+    conductance[:, 0, 1] = -1e-3 * on
+    conductance[:, 1, 0] = -1e-3 * on
+    capacitance = np.diag([1e-15, capacitance]).astype(complex)
+    drive = np.zeros((points, 2), dtype=complex)
+    drive[:, 0] = source * np.exp(1j * theta)
+    return model.periodic_mean(capacitance, conductance, drive, 0.0)[1]
+
+
+@pytest.mark.parametrize("duty", [0.25, 0.5])
+def test_sampling_gain_matches_closed_form(duty):
+    gain = sampled_gain(duty)
+    expected = math.sin(math.pi * duty) / (math.pi * duty)
+    print(f"duty {duty}: gain {abs(gain):.4f}, closed form {expected:.4f}")
+    assert abs(gain) == pytest.approx(expected, rel=5e-3)
+    assert abs(np.angle(gain)) < math.radians(1.0)
+
+
+def test_conduction_of_a_quarter_period():
+    amplitude = 0.4
+    b_lo = 0.3 + 0.45 - amplitude * math.sin(math.pi / 4)
+    assert model.conduction(b_lo, 0.3, 0.45, amplitude) == pytest.approx(0.25, abs=1e-9)
+    assert model.conduction(b_lo + 0.1, 0.3, 0.45, amplitude) > 0.25
+    with pytest.raises(model.ModelError):
+        model.conduction(b_lo, 0.3, 0.45, 0.0)
+
+
+def test_switch_table_must_rise():
+    with pytest.raises(model.ModelError, match="rise"):
+        model.Switch((0.0, 0.5, 0.4), (0.0, 1e-3, 2e-3), (0.0, 1.0), (0.0, 0.0))
+    with pytest.raises(model.ModelError, match="columns"):
+        model.Switch((0.0, 0.5), (0.0,), (0.0, 1.0), (0.0, 0.0))
+
+
+# Paths and rejection
+
+@pytest.mark.parametrize("delta", [0.01, 0.03])
+def test_single_path_error_gives_four_over_delta(delta):
+    network = ideal_if_network()
+    for name in ("ii", "qi"):
+        wanted = dict(WANTED_PATHS)
+        image = dict(IMAGE_PATHS)
+        wanted[name] *= 1 + delta
+        image[name] *= 1 + delta
+        out_wanted = model.combine(network, 1.0, wanted, 36e6)
+        out_image = model.combine(network, 1.0, image, 36e6)
+        rejection = 20 * math.log10(abs(out_wanted) / abs(out_image))
+        print(f"{name} off by {delta}: {rejection:.2f} dB against {model.single_path_rejection_db(delta):.2f} dB")
+        assert rejection == pytest.approx(model.single_path_rejection_db(delta), abs=0.5)
+
+
+def test_balanced_paths_reject_by_the_filter_alone():
+    network = ideal_if_network()
+    out_wanted = model.combine(network, 1.0, WANTED_PATHS, 36e6)
+    out_image = model.combine(network, 1.0, IMAGE_PATHS, 36e6)
+    rejection = 20 * math.log10(abs(out_wanted) / abs(out_image))
+    filter_alone = ppf.rejection_db(network, 36e6)[0]
+    print(f"balanced paths: {rejection:.1f} dB, filter alone {filter_alone:.1f} dB")
+    assert rejection == pytest.approx(filter_alone, abs=0.1)
+
+
+def test_filter_b_without_rotation_loses_three_db():
+    network = ideal_if_network()
+    rotated = model.combine(network, 1.0, WANTED_PATHS, 36e6)
+    # B fed qi and qq in A's places: its inputs then lag A's by 90 degrees
+    qi, qq = WANTED_PATHS["qi"], WANTED_PATHS["qq"]
+    drive = [[0.5, 0.5j, -0.5, -0.5j], [0.5 * qi, 0.5 * qq, -0.5 * qi, -0.5 * qq]]
+    plain = ppf.output(network, 36e6, np.array(drive))[0]
+    loss = 20 * math.log10(abs(rotated) / abs(plain))
+    print(f"loss without the rotation: {loss:.2f} dB")
+    assert loss == pytest.approx(3.01, abs=0.05)
+
+
+def test_single_path_rejection_needs_a_positive_error():
+    assert model.single_path_rejection_db(0.01) == pytest.approx(52.04, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.single_path_rejection_db(0.0)
+
+
+@pytest.mark.parametrize("minima", [[70.0, 75.0, 72.0], [75.0, 70.0, 72.0], [72.0, 70.0, 75.0]])
+def test_spread_is_largest_minus_smallest_in_any_order(minima):
+    assert model.spread_db(minima) == pytest.approx(5.0)
+
+
+def test_spread_refuses_too_few_or_bad_values():
+    with pytest.raises(model.ModelError):
+        model.spread_db([70.0])
+    with pytest.raises(model.ModelError):
+        model.spread_db([70.0, math.nan])
+
+
+# Bench readers
+
+def test_bench_reads_printed_values():
+    log = "noise\nvcm = 2.741650e-01\nvblo = 3.61e-01\n"
+    assert model_bench.read_values(log, ["vcm", "vblo"], "lo_bias_op") == {"vcm": 0.274165, "vblo": 0.361}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("vcm = 0.27\n", "no value for vblo"),
+    ("vcm = 0.27\nvblo = x\n", "garbled"),
+    ("vcm = 0.27\nvblo = nan\n", "not finite"),
+    ("", "no value for vcm, vblo"),
+])
+def test_bench_refuses_missing_or_garbled_values(log, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.read_values(log, ["vcm", "vblo"], "lo_bias_op")
+
+
+def test_bench_reads_the_filter_cells():
+    rf = model_bench.polyphase_geometry(ROOT / "cells" / "rf_ppf.spice")
+    lo = model_bench.polyphase_geometry(ROOT / "cells" / "lo_ppf.spice")
+    filters = model_bench.if_filter_geometry(ROOT / "cells" / "if_ppf.spice")
+    assert len(rf["resistors"]) == len(lo["resistors"]) == 2
+    assert len(filters["resistors"]) == 4
+    assert rf["coupling"][0] == "cap_cmim" and rf["bias"][0] == "rppd"
+    print(f"RF stages {rf['capacitors']}, IF stages {filters['resistors']}")
+
+
+def test_bench_refuses_a_filter_with_unequal_phases(tmp_path):
+    text = (ROOT / "cells" / "rf_ppf.spice").read_text()
+    path = tmp_path / "rf_ppf.spice"
+    path.write_text(text.replace("XR1c in_n s1_2 vss rppd w=4u l=2.8u", "XR1c in_n s1_2 vss rppd w=4u l=3.8u"))
+    with pytest.raises(model_bench.BenchError, match="differ in size"):
+        model_bench.polyphase_geometry(path)
+
+
+def test_bench_refuses_a_missing_cell(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.polyphase_geometry(tmp_path / "none.spice")
+
+
+# Mismatch
+
+def toy_chain():
+    vgs = np.linspace(-0.5, 1.5, 201)
+    switch = model.Switch(tuple(vgs), tuple(np.where(vgs > 0.4, 0.036 * (vgs - 0.4), 0.0)),
+                          (-0.5, 0.4, 1.5), (30e-15, 40e-15, 60e-15))
+    rf = model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.637e-12, 0.692e-12), 50.0, 20e-15)
+    lo = model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.642e-12, 0.704e-12), 50.0, 30e-15)
+    network = ppf.Network((983.0, 1378.0, 1932.0, 2300.0), (3.45e-12, 2.91e-12, 3.13e-12, 2.2e-12),
+                          combiner=0.0, load_resistor=10e3, load_capacitor=2e-12, filters=2)
+    amplitude = 0.4
+    return model.Chain(rf=rf, lo=lo, lo_emf=2.25, vcm=0.275, b_lo=0.275 + 0.4 - 0.707 * amplitude, vth=0.4,
+                       switch=switch, rf_node_capacitance=70e-15, if_capacitance=0.95e-12, if_resistance=200e3,
+                       amp_gain=4.2, amp_output_resistance=480.0, amp_output_capacitance=0.2e-12,
+                       if_filter=network)
+
+
+def test_rejection_falls_with_mismatch():
+    chain = toy_chain()
+    figures = [model.rms_rejection_db(chain, scale=scale, samples=8, seed=3)[0] for scale in (0, 1, 2)]
+    print("rms rejection at sigma x 0, 1, 2: " + ", ".join(f"{value:.1f} dB" for value in figures))
+    assert figures[0] > figures[1] + 10
+    # The leak grows in proportion to sigma, so doubling it costs 6 dB
+    assert figures[1] - figures[2] == pytest.approx(6.02, abs=0.7)
+
+
+def test_mismatch_draws_repeat_with_their_seed():
+    chain = toy_chain()
+    first = model.rms_rejection_db(chain, samples=2, seed=5)
+    second = model.rms_rejection_db(chain, samples=2, seed=5)
+    assert first[0] == second[0] and np.array_equal(first[1], second[1])
