@@ -9,7 +9,7 @@ CORNERS := typical slow_cold slow_hot fast_cold
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
 SPLIT_GROUPS := switches if_amp rf_lo if_ppf
 
-.PHONY: all test pytest signoff chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 clean
+.PHONY: all test pytest signoff chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -87,6 +87,10 @@ poles:
 # IF filter array: build/gds/if_ppf.gds and doc/if_ppf_layout.png
 layout:
 	$(PYTHON) scripts/draw_if_ppf.py
+
+# datasheet curves in doc/ from the sign-off outputs in build/
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# Datasheet curves
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
+
+BUILD = Path("build/signoff/downconverter/spec")
+LO_LEVEL = Path("build/crossings/lo_level/spec")
+DOC = Path("doc")
+
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
+IF_MHZ = {"32": 32.125, "36": 36.125, "40": 40.125}
+IRR_FIGURES = tuple(f"irr_{name}_db" for name in IF_MHZ)
+GAIN_FIGURES = tuple(f"gain_{name}_db" for name in IF_MHZ)
+NOMINAL_LO_DBM = 8.0
+LO_LEVELS_DBM = (6.0, 10.0)
+R_SCALE_RANGE = (0.80, 1.20)
+
+# Limits of the specification
+IRR_TYPICAL_MIN_DB = 48
+IRR_MISMATCH_MIN_DB = 40
+GAIN_MIN_DB = -16
+CONDUCTION_PCT = (22, 28)
+IRR_SPREAD_MAX_DB = 3
+
+CHAIN_SOURCE = "transistors, schematic with extracted IF filters"
+MODEL_SOURCE = "model"
+WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
+PALETTE_COLOURS = 128
+
+PROGRESS_LINE = re.compile(r"\w+: .*")
+FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+STEP_LINE = re.compile(r"compression_post: step (\d+): (\S+) dBm, gain (\S+) dB, drop (\S+) dB")
+# The log rounds gain and drop to 1 mdB, so their sum may be off by 1.5 mdB.
+DROP_TOLERANCE_DB = 0.005
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"datasheet_plots: {message}", flush=True)
+
+
+def read_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    progress(f"reading {path}")
+    return path.read_text(errors="replace").splitlines()
+
+
+def garbled(path, number, line):
+    return DatasheetError(f"{path}:{number}: cannot parse {line.strip()!r}")
+
+
+def to_number(text, path, number, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise garbled(path, number, line) from None
+
+
+def read_figures(path, names, every_line=True):
+    """Figures "name = value" of one log, every one of names exactly once.
+
+    With every_line, each line must be a progress line or a figure; a simulator
+    log is read with every_line False, where only the named figures are parsed.
+    """
+    values = {}
+    for number, line in enumerate(read_lines(path), start=1):
+        text = line.strip()
+        head = re.match(r"\w+", text)
+        wanted = head is not None and head.group(0) in names
+        if not text or not (wanted or every_line):
+            continue
+
+        match = FIGURE_LINE.fullmatch(text)
+        if match is None:
+            if wanted or not PROGRESS_LINE.fullmatch(text):
+                raise garbled(path, number, line)
+            continue
+        value = to_number(match.group(2), path, number, line)
+        if not wanted:
+            continue
+
+        if match.group(1) in values:
+            raise DatasheetError(f"{path}:{number}: {match.group(1)} given twice")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {match.group(1)} is not finite")
+        values[match.group(1)] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DatasheetError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def read_compression(path):
+    """Input levels (dBm), gains (dB) and the 1 dB compression point (dBm)."""
+    levels, gains, drops = [], [], []
+    ip1db = None
+    for number, line in enumerate(read_lines(path), start=1):
+        text = line.strip()
+        if not text:
+            continue
+
+        # compression steps, in order
+        if text.startswith("compression_post: step"):
+            match = STEP_LINE.fullmatch(text)
+            if match is None:
+                raise garbled(path, number, line)
+            level, gain, drop = (to_number(match.group(index), path, number, line) for index in (2, 3, 4))
+            if not all(math.isfinite(value) for value in (level, gain, drop)):
+                raise DatasheetError(f"{path}:{number}: step is not finite")
+            if int(match.group(1)) != len(levels) + 1:
+                raise DatasheetError(f"{path}:{number}: step {match.group(1)} out of order")
+            if levels and level <= levels[-1]:
+                raise DatasheetError(f"{path}:{number}: input level does not rise")
+            levels.append(level)
+            gains.append(gain)
+            drops.append(drop)
+            continue
+
+        # figures and progress lines
+        match = FIGURE_LINE.fullmatch(text)
+        if match is None:
+            if not PROGRESS_LINE.fullmatch(text):
+                raise garbled(path, number, line)
+            continue
+        value = to_number(match.group(2), path, number, line)
+        if match.group(1) == "ip1db_dbm":
+            if ip1db is not None:
+                raise DatasheetError(f"{path}:{number}: ip1db_dbm given twice")
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: ip1db_dbm is not finite")
+            ip1db = value
+
+    if len(levels) < 2:
+        raise DatasheetError(f"{path} lacks compression steps")
+    if ip1db is None:
+        raise DatasheetError(f"{path} lacks ip1db_dbm")
+
+    # check each drop against the first step's gain
+    for step, (gain, drop) in enumerate(zip(gains, drops), start=1):
+        if abs(gains[0] - gain - drop) > DROP_TOLERANCE_DB:
+            raise DatasheetError(f"{path}: step {step} gives a drop of {drop} dB, its gain one of {gains[0] - gain:.3f} dB")
+    return levels, gains, ip1db
+
+
+def read_spread(path):
+    """R scales and band-minimum rejections (dB) of the model's R sweep."""
+    lines = read_lines(path)
+    rows = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows or rows[0][1].split() != ["r_scale", "band_min_db"]:
+        raise DatasheetError(f"{path} lacks the header 'r_scale band_min_db'")
+
+    scales, minima = [], []
+    for number, line in rows[1:]:
+        fields = line.split()
+        if len(fields) != 2:
+            raise garbled(path, number, line)
+        scale, minimum = (to_number(field, path, number, line) for field in fields)
+        if not (math.isfinite(scale) and math.isfinite(minimum)):
+            raise DatasheetError(f"{path}:{number}: value is not finite")
+        scales.append(scale)
+        minima.append(minimum)
+
+    # The sweep must cover the whole range on an even grid, so that a lost line shows.
+    if len(scales) < 3:
+        raise DatasheetError(f"{path} holds {len(scales)} points")
+    steps = [after - before for before, after in zip(scales, scales[1:])]
+    if min(steps) <= 0 or max(steps) - min(steps) > 1e-6:
+        raise DatasheetError(f"{path}: r_scale is not an even rising grid")
+    if abs(scales[0] - R_SCALE_RANGE[0]) > 1e-6 or abs(scales[-1] - R_SCALE_RANGE[1]) > 1e-6:
+        raise DatasheetError(f"{path}: r_scale runs from {scales[0]} to {scales[-1]}, "
+                             f"not {R_SCALE_RANGE[0]:.2f} to {R_SCALE_RANGE[1]:.2f}")
+    return scales, minima
+
+
+def lo_level_folder(lo_level, level_dbm):
+    return Path(lo_level) / "chain" / f"typical_plo_dbm_{level_dbm:.1f}"
+
+
+def gather(build, lo_level, model):
+    """Every figure the curves need, read before anything is drawn."""
+    build, lo_level, model = Path(build), Path(lo_level), Path(model)
+    data = {"chain": {}, "spread": {}, "model_irr": {}}
+
+    # chain figures at each nominal corner
+    for corner in CORNERS:
+        data["chain"][corner] = read_figures(build / "chain" / corner / "post.log",
+                                             IRR_FIGURES + GAIN_FIGURES + ("irr_min_db",))
+
+    data["compression"] = read_compression(build / "compression" / "slow_cold" / "post.log")
+
+    # switch conduction against LO level
+    conduction = {NOMINAL_LO_DBM: build / "chain" / "typical" / "run.log"}
+    conduction.update({level: lo_level_folder(lo_level, level) / "run.log" for level in LO_LEVELS_DBM})
+    data["conduction"] = {level: read_figures(path, ("conduction_pct",), every_line=False)["conduction_pct"]
+                          for level, path in sorted(conduction.items())}
+
+    # model sweeps and band minima
+    for corner in CORNERS:
+        folder = model / "model" / corner
+        data["spread"][corner] = read_spread(folder / "spread.dat")
+        data["model_irr"][corner] = read_figures(folder / "command.log", ("model_irr_min_db",))["model_irr_min_db"]
+    return data
+
+
+def new_plot(title, source):
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    axes.set_title(f"{title}\n{source}", fontsize=10)
+    axes.grid(True, color="0.85")
+    return figure, axes
+
+
+def save(figure, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+
+    # Store a palette image, because full colour puts a plot of many curves over 60 kB.
+    figure.canvas.draw()
+    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
+    plt.close(figure)
+    image.convert("RGB").quantize(colors=PALETTE_COLOURS).save(path, optimize=True)
+    progress(f"wrote {path} ({path.stat().st_size / 1024:.0f} kB)")
+
+
+def limit_line(axes, value, label):
+    axes.axhline(value, color="0.3", linestyle="--", linewidth=1)
+    axes.annotate(label, (0, value), xycoords=("axes fraction", "data"), xytext=(4, 3),
+                  textcoords="offset points", fontsize=8, color="0.3")
+
+
+def draw_rejection(data, path):
+    figure, axes = new_plot("Image rejection against IF", CHAIN_SOURCE)
+    for corner in CORNERS:
+        axes.plot(list(IF_MHZ.values()), [data["chain"][corner][name] for name in IRR_FIGURES], "o-", label=corner)
+    limit_line(axes, IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch")
+    limit_line(axes, IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, every corner with mismatch")
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Image rejection (dB)")
+    axes.set_xticks(list(IF_MHZ.values()))
+    axes.legend(fontsize=8, loc="best", ncol=2)
+    save(figure, path)
+
+
+def draw_gain(data, path):
+    figure, axes = new_plot("Conversion gain against IF", CHAIN_SOURCE)
+    for corner in CORNERS:
+        axes.plot(list(IF_MHZ.values()), [data["chain"][corner][name] for name in GAIN_FIGURES], "o-", label=corner)
+    limit_line(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_xticks(list(IF_MHZ.values()))
+    axes.legend(fontsize=8, loc="best", ncol=2)
+    save(figure, path)
+
+
+def draw_compression(data, path):
+    levels, gains, ip1db = data["compression"]
+    figure, axes = new_plot("Conversion gain against input level, slow_cold", CHAIN_SOURCE)
+    axes.plot(levels, gains, "o-", label="conversion gain")
+    axes.axhline(gains[0] - 1, color="0.6", linestyle=":", linewidth=1)
+    axes.plot([ip1db], [gains[0] - 1], "D", color="tab:red", label=f"1 dB compression, {ip1db:.1f} dBm")
+    axes.set_xlabel("Input level (dBm)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.legend(fontsize=8, loc="best")
+    save(figure, path)
+
+
+def draw_spread(data, path):
+    figure, axes = new_plot("Band-minimum image rejection against R scale",
+                            f"{MODEL_SOURCE}, spread limit {IRR_SPREAD_MAX_DB} dB")
+    for corner in CORNERS:
+        scales, minima = data["spread"][corner]
+        axes.plot(scales, minima, "-", label=f"{corner}, spread {max(minima) - min(minima):.1f} dB")
+    axes.set_xlabel("R scale (1 = nominal)")
+    axes.set_ylabel("Band-minimum rejection (dB)")
+    axes.set_xlim(*R_SCALE_RANGE)
+    axes.legend(fontsize=8, loc="best", ncol=2)
+    save(figure, path)
+
+
+def draw_conduction(data, path):
+    levels = list(data["conduction"])
+    figure, axes = new_plot("Switch conduction against LO level, typical", CHAIN_SOURCE)
+    axes.plot(levels, [data["conduction"][level] for level in levels], "o-", label="conduction")
+    axes.axhspan(*CONDUCTION_PCT, color="tab:green", alpha=0.12,
+                 label=f"limits {CONDUCTION_PCT[0]} to {CONDUCTION_PCT[1]} %")
+    for value in CONDUCTION_PCT:
+        axes.axhline(value, color="0.3", linestyle="--", linewidth=1)
+    axes.set_xlabel("LO level (dBm)")
+    axes.set_ylabel("Switch conduction (% of LO period)")
+    axes.set_xticks(levels)
+    axes.legend(fontsize=8, loc="best")
+    save(figure, path)
+
+
+def draw_model_vs_chain(data, path):
+    figure, axes = new_plot("Worst image rejection over IF without mismatch",
+                            f"{MODEL_SOURCE} against {CHAIN_SOURCE}")
+    chain = [data["chain"][corner]["irr_min_db"] for corner in CORNERS]
+    model = [data["model_irr"][corner] for corner in CORNERS]
+    low, high = min(chain + model) - 2, max(chain + model) + 2
+    axes.plot([low, high], [low, high], "--", color="0.4", linewidth=1, label="y = x")
+    for corner, x, y in zip(CORNERS, chain, model):
+        axes.plot([x], [y], "o", markersize=7, label=corner)
+    axes.set_xlim(low, high)
+    axes.set_ylim(low, high)
+    axes.set_xlabel("Transistor chain irr_min_db (dB)")
+    axes.set_ylabel("Model model_irr_min_db (dB)")
+    axes.legend(fontsize=8, loc="best")
+    save(figure, path)
+
+
+PLOTS = (
+    ("datasheet_rejection.png", draw_rejection),
+    ("datasheet_gain.png", draw_gain),
+    ("datasheet_compression.png", draw_compression),
+    ("datasheet_spread.png", draw_spread),
+    ("datasheet_conduction.png", draw_conduction),
+    ("datasheet_model_vs_chain.png", draw_model_vs_chain),
+)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet curves from the sign-off outputs.")
+    parser.add_argument("--build", type=Path, default=BUILD, help="sign-off spec folder (chain, compression)")
+    parser.add_argument("--lo-level", type=Path, default=LO_LEVEL, help="spec folder of the LO level runs")
+    parser.add_argument("--model", type=Path, help="folder holding model/<corner>/ (default: --build)")
+    parser.add_argument("--out", type=Path, default=DOC, help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+
+    try:
+        data = gather(arguments.build, arguments.lo_level, arguments.model or arguments.build)
+        for name, draw in PLOTS:
+            draw(data, arguments.out / name)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet_plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
