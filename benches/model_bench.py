@@ -369,6 +369,27 @@ echo "section_gain = $&section"
     return values
 
 
+def measure_if_noise(simulator, vcm, feed_ohm):
+    """Output noise of the IF section alone at 36.125 MHz, each node fed through a noiseless
+    feed_ohm from vcm, so that only the amplifiers, filters and loads make noise."""
+    lines = ["vdd vdd 0 {vdd}", "xbias vdd 0 vbp if_bias", f"vcm ncm 0 dc {vcm}",
+             "vnin nin ncm dc 0 ac 1"]
+    for name in model.MIXERS:
+        feed_p = "nin" if name == "ii" else "ncm"
+        lines += [f"r{name}p {feed_p} {name}_p {feed_ohm} noisy=0", f"r{name}n ncm {name}_n {feed_ohm} noisy=0",
+                  f"xamp_{name} vdd 0 {name}_p {name}_n {name}_op {name}_on vbp if_amp"]
+    lines += ["xppf ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn 0 if_ppf",
+              f"rload outp outn {LOAD_OHM} noisy=0", f"cload outp outn {LOAD_F}"]
+    body = "\n".join(lines) + f"""
+.control
+noise v(outp,outn) vnin lin 1 {IF_HZ} {IF_HZ}
+let onoise = onoise_spectrum^2
+echo "if_noise = $&onoise"
+.endc"""
+    log = simulator.run("if_noise", body)
+    return read_values(log, ["if_noise"], "if_noise")["if_noise"]
+
+
 def measure_chain(simulator):
     """One chain transient with the wanted tone alone at 36.125 MHz."""
     top = CELLS / "downconverter.spice"
@@ -482,6 +503,12 @@ def main():
         rejections = {f"model_irr_{round(f / 1e6)}_db": model.rejection_db(chain, f) for f in model.IF_POINTS_HZ}
         scales, minima, spread = model.rejection_spread(typical_r_chain)
         rms, sampled = model.rms_rejection_db(chain, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED)
+
+        # Noise with the source's noise in every path
+        feed = float(np.mean(model.node_impedances(chain, IF_HZ).real))
+        if_noise = measure_if_noise(simulator, chain.vcm, feed)
+        temperature = float(os.environ.get("SIGNOFF_TEMP", "25")) + 273.15
+        nf, nf_plain, _ = model.noise_figure(chain, IF_HZ, if_noise, temperature)
         lo = model.lo_phasors(chain)
         conduction = min(model.conduction(chain.b_lo, chain.vcm, chain.vth, abs(v)) for v in lo)
     except (BenchError, model.ModelError, ValueError, np.linalg.LinAlgError) as error:
@@ -496,6 +523,7 @@ def main():
                ("irr_rms_db", rms), ("irr_mismatch_median_db", float(np.median(sampled))),
                ("irr_mismatch_worst_db", float(sampled.min())),
                ("model_conduction_pct", 100 * conduction),
+               ("nf_db", nf), ("nf_uncorrelated_db", nf_plain), ("if_node_ohm", feed),
                ("section_gain_db", 20 * math.log10(amp["section_gain"]))]
     with open(Path(folder) / "spread.dat", "w") as record:
         record.write("r_scale band_min_db\n")

@@ -287,3 +287,16 @@ The model bench first stepped the switch's gate bias in a ``while`` loop with ``
 variables. Each ``ac`` made a new plot, so the loop variable was gone after the first step
 and ngspice stopped on an invalid expression. The bench now writes one ``alter`` and one
 ``ac`` line for each gate bias.
+
+Front-end noise taken as uncorrelated
+-------------------------------------
+
+The noise bench adds the front end by hand as four uncorrelated ports, although the
+source's noise reaches every path together, as the signal does. The model bench now takes
+the front end's noise at each IF node as 4 k T Re(Z) of the switched network behind it,
+splits off the share that comes from the 100 ohm source, and adds that share once through
+the chain's own gain, in both sidebands. At typical (model bench, 2026-12-23) the model
+gives 19.45 dB with the source correlated and 19.41 dB with every node uncorrelated, against
+19.6 dB from the noise bench. The source's share of each node's noise is small beside the
+RF filter, the switches and the IF section, so the uncorrelated estimate reads low by only
+0.04 dB, not the 3 dB it could have.

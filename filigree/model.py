@@ -11,6 +11,9 @@ LO_HZ = 1183.875e6
 IF_POINTS_HZ = (32.125e6, 36.125e6, 40.125e6)
 LO_SOURCE_OHM = 50.0
 RF_SOURCE_OHM = 50.0
+SOURCE_OHM = 100.0
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0
 
 # Mixer names: RF pair, then LO pair
 MIXERS = ("ii", "iq", "qi", "qq")
@@ -300,25 +303,46 @@ def switch_network(chain, points):
     return theta, conductance.astype(complex), capacitance
 
 
-def mixer_outputs(chain, if_hz, image=False, points=512):
-    """Differential IF node phasors of the four mixers for a 1 V RF source EMF.
-
-    The RF filter enters as its Norton form at the tone's frequency, G + j w C about the LO.
-    """
-    rf_hz = LO_HZ - if_hz if image else LO_HZ + if_hz
+def _loaded_network(chain, rf_hz, points):
     current, admittance = polyphase_ports(chain.rf, rf_hz)
     theta, conductance, capacitance = switch_network(chain, points)
     omega = 2 * math.pi * rf_hz
     conductance[:, :4, :4] += admittance.real
     capacitance[:4, :4] += admittance.imag / omega
+    return theta, conductance, capacitance, current
+
+
+def node_voltages(chain, if_hz, image=False, points=512):
+    """IF node phasors (ii_p, ii_n, iq_p, ... qq_n) for a 1 V RF source EMF.
+
+    The RF filter enters as its Norton form at the tone's frequency, G + j w C about the LO.
+    """
+    rf_hz = LO_HZ - if_hz if image else LO_HZ + if_hz
+    theta, conductance, capacitance, current = _loaded_network(chain, rf_hz, points)
 
     # The image is the conjugate source turning backwards
     turn = np.exp(-1j * theta) if image else np.exp(1j * theta)
     source = np.conj(current) if image else current
     drive = np.zeros((points, capacitance.shape[0]), dtype=complex)
     drive[:, :4] = turn[:, None] * source[None, :]
-    mean = periodic_mean(capacitance, conductance, drive, if_hz)
-    return {name: mean[4 + 2 * index] - mean[5 + 2 * index] for index, name in enumerate(MIXERS)}
+    return periodic_mean(capacitance, conductance, drive, if_hz)[4:]
+
+
+def mixer_outputs(chain, if_hz, image=False, points=512):
+    """Differential IF node phasors of the four mixers for a 1 V RF source EMF."""
+    nodes = node_voltages(chain, if_hz, image, points)
+    return {name: nodes[2 * index] - nodes[2 * index + 1] for index, name in enumerate(MIXERS)}
+
+
+def node_impedances(chain, if_hz, points=512):
+    """Impedance of each IF node to ground at the IF, the switched front end behind it."""
+    theta, conductance, capacitance, _ = _loaded_network(chain, LO_HZ + if_hz, points)
+    impedances = []
+    for node in range(4, capacitance.shape[0]):
+        drive = np.zeros((points, capacitance.shape[0]), dtype=complex)
+        drive[:, node] = 1.0
+        impedances.append(periodic_mean(capacitance, conductance, drive, if_hz)[node])
+    return np.array(impedances)
 
 
 def if_network(chain):
@@ -396,6 +420,43 @@ def rms_rejection_db(chain, sigma=Sigma(), scale=1.0, samples=32, seed=7):
         minima.append(-20 * math.log10(max(ratios.values())))
     worst = max(np.mean(values) for values in leaks.values())
     return -10 * math.log10(worst), np.array(minima)
+
+
+def noise_figure(chain, if_hz, if_section_noise, temperature_k=T0_K):
+    """Noise figure (dB) with the source's noise reaching the four paths as the signal does.
+
+    The front end seen from each IF node makes 4 k T Re(Z) of noise. The part of it that
+    comes from the 100 ohm source reaches all eight nodes together, in both sidebands, as the
+    signal does, and is taken as one correlated source term; the rest is taken as each node's
+    own. if_section_noise is the IF section's own output noise (V^2/Hz) with the nodes fed
+    through noiseless Re(Z). Returns the figure, the same figure with every node's noise taken
+    as uncorrelated (as the noise bench takes it), and the terms (V^2/Hz at the output).
+    """
+    if not (math.isfinite(if_section_noise) and if_section_noise >= 0):
+        raise ModelError(f"IF section noise {if_section_noise} V^2/Hz is not a number >= 0")
+    network = if_network(chain)
+    wanted = abs(output(chain, if_hz)) ** 2
+    image = abs(output(chain, if_hz, image=True)) ** 2
+    source = 4 * BOLTZMANN * T0_K * SOURCE_OHM * (wanted + image)
+
+    # Each node's own front-end noise, less the source's share, through to the output
+    through = []
+    for index, name in enumerate(MIXERS):
+        single = {other: 0.0 for other in MIXERS}
+        single[name] = 1.0
+        gain = abs(combine(network, chain.amp_gain, single, if_hz)) ** 2
+        through += [gain, gain]
+    nodes_wanted = np.abs(node_voltages(chain, if_hz)) ** 2
+    nodes_image = np.abs(node_voltages(chain, if_hz, image=True)) ** 2
+    own = 4 * BOLTZMANN * temperature_k * node_impedances(chain, if_hz).real
+    share = 4 * BOLTZMANN * T0_K * SOURCE_OHM * (nodes_wanted + nodes_image)
+    front_end = float(np.sum(np.clip(own - share, 0.0, None) * np.array(through)))
+    uncorrelated = float(np.sum(own * np.array(through)))
+
+    figure = 10 * math.log10((source + front_end + if_section_noise) / source)
+    plain = 10 * math.log10((uncorrelated + if_section_noise) / source)
+    return figure, plain, {"source": source, "front_end": front_end, "if_section": if_section_noise,
+                           "uncorrelated_front_end": uncorrelated}
 
 
 def path_errors(chain, if_hz):

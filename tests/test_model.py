@@ -252,3 +252,25 @@ def test_mismatch_draws_repeat_with_their_seed():
     first = model.rms_rejection_db(chain, samples=2, seed=5)
     second = model.rms_rejection_db(chain, samples=2, seed=5)
     assert first[0] == second[0] and np.array_equal(first[1], second[1])
+
+
+# Noise
+
+def test_noise_figure_adds_the_if_section_as_power():
+    chain = toy_chain()
+    base, plain, terms = model.noise_figure(chain, 36.125e6, 0.0)
+    total = terms["source"] + terms["front_end"]
+    louder, _, _ = model.noise_figure(chain, 36.125e6, 9 * total)
+    print(f"front end alone {base:.2f} dB, uncorrelated {plain:.2f} dB, with 9x the IF section {louder:.2f} dB")
+    assert base > 0
+    assert louder - base == pytest.approx(10.0, abs=1e-6)
+    # The source's noise is signal-like, so its source term matches 4 k T0 R |G|^2
+    wanted = abs(model.output(chain, 36.125e6)) ** 2
+    assert terms["source"] >= 4 * model.BOLTZMANN * model.T0_K * 100.0 * wanted
+
+
+def test_noise_figure_refuses_bad_section_noise():
+    with pytest.raises(model.ModelError):
+        model.noise_figure(toy_chain(), 36.125e6, -1e-18)
+    with pytest.raises(model.ModelError):
+        model.noise_figure(toy_chain(), 36.125e6, math.nan)
