@@ -4,8 +4,9 @@ bias_loop: loop gain of the IF bias reference
 * and sense, and a large capacitor injects the test signal into sense.
 vdd vdd 0 {vdd}
 
-* input common mode from the LO bias, as the mixers pass it on
-xlo_bias vdd 0 vcm vblo lo_bias
+* input common mode from the LO bias, as the mixers pass it on; its LO detector inputs
+* idle, because only vcm reaches the amplifiers
+xlo_bias vdd 0 vcm vblo 0 0 0 0 lo_bias
 
 xcore vdd 0 vbp ref sense if_bias_core
 lbreak ref sense 1e6

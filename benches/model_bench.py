@@ -25,6 +25,8 @@ LO_WIRE_F = 30e-15
 IF_WIRE_F = 15e-15
 RF_MIXERS_PER_PHASE = 2
 MISMATCH_SAMPLES = 32
+BIAS_SETTLE_S = 1.0e-6
+BIAS_READ_S = 0.1e-6
 MISMATCH_SEED = 7
 SWITCH_STEP_V = 0.01
 GATE_STEP_V = 0.1
@@ -187,7 +189,7 @@ class Simulator:
 def read_values(log, names, where):
     values = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
         if match and match.group(1) in names:
             try:
                 values[match.group(1)] = float(match.group(2))
@@ -228,17 +230,27 @@ def measure_elements(simulator, shapes, header=None, tag="corner"):
 
 
 def measure_bias(simulator):
-    body = """vdd vdd 0 {vdd}
-xbias vdd 0 vcm vblo lo_bias
+    """vcm and the gate bias with the LO running, because the bias follows the LO amplitude."""
+    alo = math.sqrt(0.4 * 10 ** (LO_DBM / 10)) / math.sqrt(2)
+    mixers = "\n".join(f"xmix_{name} vcm vcm lo_{name[1]}_p lo_{name[1]}_n vcm vcm vcm 0 mixer"
+                        for name in model.MIXERS)
+    body = f"""vdd vdd 0 {{vdd}}
+vlo_p lo_src_p 0 sin(0 {alo} {model.LO_HZ})
+vlo_n lo_src_n 0 sin(0 {-alo} {model.LO_HZ})
+rlo_p lo_src_p lop {model.LO_SOURCE_OHM}
+rlo_n lo_src_n lon {model.LO_SOURCE_OHM}
+xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo 0 lo_ppf
+xbias vdd 0 vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
+{mixers}
+.options klu
+.save v(vcm) v(vblo)
 .control
-op
-let vcm = v(vcm)
-let vblo = v(vblo)
-echo "vcm = $&vcm"
-echo "vblo = $&vblo"
+tran 20p {BIAS_SETTLE_S + BIAS_READ_S} 0 40p
+meas tran vcm avg v(vcm) from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}
+meas tran vblo avg v(vblo) from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}
 .endc"""
-    log = simulator.run("lo_bias_op", body)
-    return read_values(log, ["vcm", "vblo"], "lo_bias_op")
+    log = simulator.run("lo_bias_tran", body)
+    return read_values(log, ["vcm", "vblo"], "lo_bias_tran")
 
 
 def measure_switch(simulator, vcm, vblo):

@@ -40,8 +40,9 @@ rload outp outn 10k
 
 * IF section on its own, for .noise
 
-* input common mode from a copy of the LO bias, as the mixers give it
-xnbias vdd 0 nvcm nvblo lo_bias
+* input common mode from a copy of the LO bias, as the mixers give it; its LO detector
+* inputs idle, because only vcm reaches the amplifiers
+xnbias vdd 0 nvcm nvblo 0 0 0 0 lo_bias
 xnifb vdd 0 nvbp if_bias
 
 * Feed each port through a noiseless rfe, so that .noise holds the IF section's own noise.

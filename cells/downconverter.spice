@@ -4,7 +4,7 @@
 * quadrature generation
 Xrf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss rf_ppf
 Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vss lo_ppf
-Xlo_bias vdd vss vcm vblo lo_bias
+Xlo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
 
 * mixers, RF phase times LO phase
 Xmix_ii rf_i_p rf_i_n lo_i_p lo_i_n ii_p ii_n vcm vss mixer

@@ -9,24 +9,27 @@ XCin_n rfn in_n cap_cmim w=81.6u l=81.6u
 XRb_p in_p vcm vss rppd w=1u l=76.6u b=0
 XRb_n in_n vcm vss rppd w=1u l=76.6u b=0
 
-* stage 1, pole 1.25 GHz (200 ohm, 0.637 pF)
+* The RF notches sit at the ends of R x 0.80 to 1.20 and the LO notches inside it, so that
+* the product of the RF and LO quadrature errors stays small over the whole range.
+
+* stage 1, pole 1.42 GHz (200 ohm, 0.563 pF), notch on the band for R x 1.20
 * R from phase k, C from phase k+1, so the q phases lag the i phases
 XR1a in_p s1_0 vss rppd w=4u l=2.8u
 XR1b in_p s1_1 vss rppd w=4u l=2.8u
 XR1c in_n s1_2 vss rppd w=4u l=2.8u
 XR1d in_n s1_3 vss rppd w=4u l=2.8u
-XC1a in_p s1_0 cap_cmim w=20.55u l=20.55u
-XC1b in_n s1_1 cap_cmim w=20.55u l=20.55u
-XC1c in_n s1_2 cap_cmim w=20.55u l=20.55u
-XC1d in_p s1_3 cap_cmim w=20.55u l=20.55u
+XC1a in_p s1_0 cap_cmim w=19.32u l=19.32u
+XC1b in_n s1_1 cap_cmim w=19.32u l=19.32u
+XC1c in_n s1_2 cap_cmim w=19.32u l=19.32u
+XC1d in_p s1_3 cap_cmim w=19.32u l=19.32u
 
-* stage 2, pole 1.15 GHz (200 ohm, 0.692 pF)
+* stage 2, pole 0.947 GHz (200 ohm, 0.845 pF), notch on the band for R x 0.80
 XR2a s1_0 rf_i_p vss rppd w=4u l=2.8u
 XR2b s1_1 rf_q_p vss rppd w=4u l=2.8u
 XR2c s1_2 rf_i_n vss rppd w=4u l=2.8u
 XR2d s1_3 rf_q_n vss rppd w=4u l=2.8u
-XC2a s1_1 rf_i_p cap_cmim w=21.43u l=21.43u
-XC2b s1_2 rf_q_p cap_cmim w=21.43u l=21.43u
-XC2c s1_3 rf_i_n cap_cmim w=21.43u l=21.43u
-XC2d s1_0 rf_q_n cap_cmim w=21.43u l=21.43u
+XC2a s1_1 rf_i_p cap_cmim w=23.68u l=23.68u
+XC2b s1_2 rf_q_p cap_cmim w=23.68u l=23.68u
+XC2c s1_3 rf_i_n cap_cmim w=23.68u l=23.68u
+XC2d s1_0 rf_q_n cap_cmim w=23.68u l=23.68u
 .ends rf_ppf

@@ -300,3 +300,370 @@ gives 19.45 dB with the source correlated and 19.41 dB with every node uncorrela
 19.6 dB from the noise bench. The source's share of each node's noise is small beside the
 RF filter, the switches and the IF section, so the uncorrelated estimate reads low by only
 0.04 dB, not the 3 dB it could have.
+
+Rejection spread over R, analysis
+---------------------------------
+
+The row model_irr_spread scales every rppd together from R x 0.80 to 1.20 about its
+typical value while the capacitors stay at the corner, so at the slow corners (cap wcs,
+about C x 1.1) it reaches RC x 1.32, and at fast_cold (cap bcs) RC x 0.72. The model bench's
+element values at each corner (2026-12-23) split the spread in two:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IF filters alone, ideal drive
+     - RF and LO filters scaled, IF filters at typical R
+     - Whole chain
+   * - typical
+     - 1.9 dB
+     - 15.2 dB
+     - 14.0 dB
+   * - slow_cold
+     - 22.3 dB
+     - 13.9 dB
+     - 19.8 dB
+   * - slow_hot
+     - 22.4 dB
+     - 13.9 dB
+     - 20.3 dB
+   * - fast_cold
+     - 23.9 dB
+     - 21.6 dB
+     - 24.7 dB
+
+The IF filters hold 82.7 dB within 1.9 dB over the RC range they were placed for (R x 0.80
+to 1.23 at typical C), but fall to 62 dB at RC x 1.32 and 61 dB at RC x 0.72. At those
+corners the row therefore needs IF filters placed for RC x 0.72 to 1.32, which means new
+poles, a new array and a new extraction. At typical the RF and LO filters set the spread.
+With the RF and LO phases scaled by R x 0.80 alone, the LO's quadrature error reaches about
+3 degrees and the RF's about 2.8 degrees, and the model's path phases add them as the
+double-quadrature product predicts; the paths also differ in gain by 0.2 to 0.3 %, which
+leaks at first order (20 log(4/delta) is 62 dB at 0.3 %). The LO gate amplitudes stay equal,
+and with the LO filter alone at R x 0.80 (typical) the model reads 75.5 dB, with iq and qi
+off in gain by -0.18 % and +0.21 % and the LO phase off by 1.6 degrees. Those two mixers pair
+an RF phase with the other LO phase, so the gain error comes from the RF phase node that two
+mixers share, whose state at the start of each window follows the LO phase error. Cutting
+the switches' own source capacitance on that node by ten times leaves it unchanged, so the
+memory sits in the RF filter's output impedance.
+
+Gate bias cell left out of the netlist
+--------------------------------------
+
+The first cut of the tracking gate bias kept the four-port ``lo_bias`` for vcm and put the
+detector in a second subcircuit of another name, which the downconverter instantiated.
+signoff takes a cell's file into a bench only for the cells that the bench instantiates, so
+the whole file was left out and ngspice stopped on an unknown subcircuit. The block now
+keeps the name ``lo_bias`` and takes the four LO phases as ports.
+
+vcm rose when the divider was removed
+-------------------------------------
+
+The fixed divider below the replica drew about 6 uA from vrep. Without it the replica
+carried the whole string current, and vcm rose from 0.274 V to 0.357 V at typical. The
+divider now stays as a plain string load, and a mirror output returns to vrep the current
+that the detector's PMOS replica takes. vcm is 0.275 V at typical, 0.196 V at slow_cold and
+0.311 V at fast_cold, against 0.274 V, 0.191 V and 0.313 V before (operating point of the
+block alone, 2026-12-23).
+
+Gate bias settling over microseconds
+------------------------------------
+
+With 1 uA in the valley detector, vblo at +8 dBm and typical still fell 4 mV every 100 ns
+at 1 us, and the i switch's conduction read 25.8 % in the chain's window at 1.0 to 1.1 us
+against 21.5 % at 2.1 to 2.2 us. The detector's output resistance, about nVt/I or 35 kohm
+at 1 uA, worked into the 20 pF
+that sits behind the LO filter's two 20 kohm bias resistors. The detector now runs at
+8 uA in 8/0.3 um devices, with the coupling capacitors scaled to match, and vblo moves by
+less than 0.5 mV in the last 100 ns of a 1.1 us run at every corner and level.
+
+Detector replica out of headroom
+--------------------------------
+
+A PMOS replica at the detectors' density at 8 uA would leave vdet = vrep - Vsg near
+0.10 V at slow_cold (from the Vsg of a diode-connected PMOS at slow_cold), too little for
+the current sink below it. The replica was widened to a
+fraction of that density, which lifts vblo by a fixed step, and the coupling ratio was
+set against it. The first setting (40/0.3 um) left fast_cold at 28.04 % for the i switch at
++6 dBm. 32/0.3 um moved the points down by 0.3 to 2.7 %, 0.8 % at that one, and gives the
+figures below.
+
+LO gate bias from a valley detector
+-----------------------------------
+
+The gate bias now follows the LO amplitude, so that vblo = vcm + Vth - A_LO sin 45 degrees
+and each switch conducts for a quarter of the period at any LO level. Each of the four LO
+phases drives a 300 fF coupling capacitor into a 46 fF shunt and the gate of a PMOS
+detector (8/0.3 um), biased through 200 kohm at vdet, one PMOS Vsg below the threshold
+replica. The four detectors share their source, which is vblo, and an 8 uA pull-up. vblo
+therefore sits one Vsg above the deepest of the four coupled gates, which is vrep minus a
+fixed share of A_LO. The network is the same on every phase, so the LO filter's quadrature
+balance is kept, and it adds no feedback loop: the detector sees only the LO's AC
+amplitude, and the reference is a resistor-fed mirror, so no start-up check applies. The
+only path from vblo back to the detector is the switches' gate capacitance, which moves
+A_LO slightly with vblo. The cell adds 25 uA at typical.
+
+The sizes are in cells/lo_bias.spice. The downconverter's instance is
+``Xlo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias``. The bias_loop and noise
+benches use the block for vcm alone and tie its four LO inputs to ground; with that line,
+bias_loop gave 79.2 degrees at typical and 78.7 degrees at slow_cold (2026-12-23). The model
+bench now reads vcm and vblo from a 1.1 us run of lo_ppf, lo_bias and the four mixers' gates
+with the LO at +8 dBm, because with no LO the block's vblo sits near 0.6 V.
+
+The bench ``benches/lo_conduction.sp`` drives the LO alone with the RF ports idle and
+measures an i switch (mixer ii) and a q switch (mixer iq) as the chain does, in the last
+100 ns of a 1.1 us run. A shorter run reads the bias before it settles, because the
+operating point has no LO. It prints conduction_i_pct, conduction_q_pct and their lower
+value as conduction_pct. On the present cells it reads 24.86 % at typical and +8 dBm
+(2026-12-23), against the chain's 24.7 %.
+
+Every figure below comes from ``signoff sim signoff/downconverter.toml BENCH --corner
+CORNER --samples 0 -j 1`` (with ``--at plo_dbm=6`` and ``10`` for the LO levels), run on
+2026-12-23 from a copy of the project with the new cell and the instance line above, and
+with the LO filter's earlier stage poles at 1.24 and 1.13 GHz; the rows at the new poles
+come from CI. The detector's load on each phase
+belongs in the LO filter's gate load when its poles are placed.
+
+.. list-table:: Conduction, i and q switch, lo_conduction
+   :header-rows: 1
+
+   * - Corner
+     - +6 dBm
+     - +8 dBm
+     - +10 dBm
+   * - typical
+     - 24.2 %, 24.5 %
+     - 24.5 %, 25.0 %
+     - 25.4 %, 24.3 %
+   * - slow_cold
+     - 24.7 %, 24.7 %
+     - 24.9 %, 24.6 %
+     - 24.8 %, 24.4 %
+   * - fast_cold
+     - 27.3 %, 27.2 %
+     - 26.9 %, 26.5 %
+     - 26.5 %, 26.3 %
+
+Before, the chain at typical gave 14.0 % at +6 dBm and 30.7 % at +10 dBm (see Crossings, LO
+level).
+
+.. list-table:: Chain and gate stress
+   :header-rows: 1
+
+   * - Figure
+     - Fixed fraction
+     - Valley detector
+   * - Rejection, worst IF point, typical
+     - 80.5 dB
+     - 80.7 dB
+   * - Conversion gain, worst IF point, typical
+     - -10.16 dB
+     - -10.20 dB
+   * - Supply power, typical
+     - 7.93 mW
+     - 7.96 mW
+   * - Conduction in the chain, typical
+     - 24.7 %
+     - 24.7 %
+   * - Gate-to-channel voltage, +10 dBm, typical
+     - not rerun
+     - 0.667 V
+   * - Gate-to-channel voltage, +10 dBm, slow_cold
+     - not rerun
+     - 0.761 V
+
+The chain ran at typical only, and the fixed-fraction column is CI's typical chain run.
+The gate stress stays far inside the 1.32 V limit. The detector loads each LO phase with
+about 60 fF, and the gate amplitude at +8 dBm falls from 0.417 V to 0.402 V (lo_conduction
+at typical on both cells), while the chain's gain falls by 0.04 dB. The detector gates swing
+to about 0.2 V below ground at +10 dBm, which no junction sees. Not run: the mismatch rows, slow_hot, the compression and noise benches, and the
+conduction at slow_hot. fast_cold sits 2 to 3 % above typical at every level, so the
+margin to the 28 % bound is 0.7 % at +6 dBm. The i and q readings differ by up to 1.3 %
+at +10 dBm.
+
+RF and LO filter poles for the rejection spread
+-----------------------------------------------
+
+Both quadrature filters keep their two 200 ohm stages, their AC coupling and their bias
+resistors. Only the stage capacitors moved, so that the four notches are spread over
+R x 0.80 to 1.20. The RF filter takes the two outer notches and the LO filter the two inner
+ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First cut
+     - Now
+     - Notch on the carrier at
+   * - RF stage 1
+     - 1.25 GHz (20.55 um side)
+     - 1.42 GHz (19.32 um side)
+     - R x 1.20
+   * - RF stage 2
+     - 1.15 GHz (21.43 um side)
+     - 0.947 GHz (23.68 um side)
+     - R x 0.80
+   * - LO stage 1
+     - 1.24 GHz (20.63 um side)
+     - 1.34 GHz (19.9 um side)
+     - R x 1.13 with the gate load
+   * - LO stage 2
+     - 1.13 GHz (21.61 um side)
+     - 1.00 GHz (23.04 um side)
+     - R x 0.84 with the gate load
+
+The LO poles were chosen in the chain model, with the 16 gates as load, for an equal LO
+phase error over the range. A transient of the whole chain with the LO alone (+8 dBm,
+typical, LO stage resistors scaled, 2026-12-23) reads the phase error at the gates as
++0.53, -0.60 and +0.59 degrees at R x 0.80, 1.00 and 1.20, against +1.42 and -0.06 degrees
+at R x 0.80 and 1.00 for the first cut. The four gate amplitudes stay equal within 0.01 %
+in both.
+
+The first-order LO term
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The LO phase error reaches the image at first order through the RF filter's output
+admittance. Each RF phase node is shared by two mixers whose windows follow each other, and
+the node's state at the start of a window depends on how long ago the other window closed.
+That time follows the LO phase error. The RF filter's first stage is driven from two nodes
+only, behind the 50 ohm source, so its I and Q outputs do not see the same admittance
+(in the first cut's model, 4.73 + j5.27 mS against 5.43 + j4.90 mS at 1220 MHz, and
+unequal coupling to the opposite phase). The RF-I and RF-Q mixers then respond differently to the same LO phase error, and
+the double-quadrature sum no longer cancels it. The LO amplitude is not the cause, because
+the four gate amplitudes stay equal, and neither is the RF filter's own quadrature error
+under load, which a transient of the first cut with one tone at 1220 MHz and the LO running
+reads as -63.5 dB (against -68.0 dB in .ac with the switches off).
+
+The chain model shows the mechanism. With the LO filter alone at R x 0.70 it reads 68.0 dB.
+With a stiff RF source, or with the RF filter's 4 x 4 output admittance replaced by its
+rotation-symmetric part, it reads 90.6 to 91.2 dB and no longer moves with the LO error.
+The transistors agree. All runs below are ``signoff sim signoff/downconverter.toml chain
+--corner typical --samples 0 -j 1`` in a copy of the project with the changed cells, without
+mismatch, with the chain deck at reltol 1e-3 and 40 ps steps, on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the first cut
+     - irr_min_db
+     - gain_min_db
+   * - as it is
+     - 80.5 dB
+     - -10.16 dB
+   * - LO stage resistors x 0.80 (phase error 1.42 degrees)
+     - 80.9 dB
+     - -10.22 dB
+   * - LO stage capacitors x 0.80, as the LO capacitor skew run
+     - 80.2 dB
+     - -10.12 dB
+   * - LO stage resistors x 0.70 (phase error 3.6 degrees in the model)
+     - 70.4 dB
+     - -10.28 dB
+   * - LO stage resistors x 0.70, RF stages 400 ohm then 100 ohm at the same poles
+     - 84.0 dB
+     - -15.74 dB
+
+The LO capacitor skew run read 66.9 dB on the first cut, which still had the 1 pF hold
+capacitor, at reltol 1e-4 and 20 ps. On today's mixer the same skew reads 80.2 dB, at the
+numerical floor of the 40 ps deck, so the term is weaker now but has not gone. At
+R x 0.70 it is plain, and an RF filter with a high-impedance first stage and a
+low-impedance second stage, whose output admittance is closer to rotation-symmetric,
+removes it. That filter costs 5.5 dB of gain, so it is not used.
+
+Attempt 1
+~~~~~~~~~
+
+The poles above, with the stage resistors and impedances of the first cut. Chain runs as
+above, without mismatch, 2026-12-23. The R x 0.80 and 1.20 points scale every rppd length
+of every block in the copy, with the contact heads (35 ohm um over w at each end) held, so
+that each value scales exactly. They run with ``--schematic``, because the extracted IF
+filter's lengths come from its layout, and are compared with a schematic run at R x 1.00.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First cut, irr_min_db
+     - Attempt 1, irr_min_db
+     - Attempt 1, gain_min_db
+     - Attempt 1, conduction
+   * - typical
+     - 80.5 dB
+     - 76.3 dB
+     - -10.60 dB
+     - 23.6 %
+   * - fast_cold
+     - 77.9 dB
+     - 81.6 dB
+     - -9.49 dB
+     - 24.1 %
+   * - slow_hot
+     - 72.9 dB
+     - 75.6 dB
+     - -11.94 dB
+     - 23.7 %
+   * - slow_cold
+     - not run
+     - 75.4 dB
+     - -9.96 dB
+     - 25.3 %
+   * - typical, schematic, R x 0.80
+     - 73.7 dB
+     - 80.6 dB
+     - -10.60 dB
+     - 22.9 %
+   * - typical, schematic, R x 1.00
+     - 85.0 dB
+     - 77.9 dB
+     - -10.37 dB
+     - 23.6 %
+   * - typical, schematic, R x 1.20
+     - 70.8 dB
+     - 72.9 dB
+     - -10.15 dB
+     - 24.2 %
+
+Over the three R points the band minimum moves by 14.2 dB in the first cut and by 7.7 dB in
+attempt 1. The model bench (``signoff sim signoff/downconverter.toml model --corner
+typical --samples 0 -j 1``, 2026-12-23) reads irr_spread_db 8.27 dB (76.9 to 85.1 dB)
+against 14.02 dB for the first cut, and gain_error_db 0.41 dB. Power at typical stays
+7.93 mW. With the LO at +10 dBm, ``signoff sim signoff/downconverter.toml lo_stress --corner
+typical,slow_cold,slow_hot,fast_cold --samples 0 -j 1`` (2026-12-23) reads vgc_max_v 0.59,
+0.67, 0.59 and 0.57 V. Every transistor row of the chain and lo_stress is met at the four
+corners. The mismatch rows were not rerun.
+
+Attempt 1 misses the 3 dB of model_irr_spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause: a search of the two LO poles in the model (200 ohm stages, gates as load) finds no
+pair that holds the LO phase error below 0.6 degrees over the 1.5 to 1 range of R, and
+through the RF filter's output admittance 0.6 degrees still leaks at about -77 dB. The band minimum therefore swings between 77 dB, where the LO error
+peaks, and the IF filters' own 82 to 85 dB, where it crosses zero. The typical rejection
+also fell from 80.5 to 76.3 dB, because the equal-ripple LO leaves 0.6 degrees at R x 1.00.
+Fix, not yet made: lower the coefficient rather than the LO error. In the model, RF stages
+of 300 then 200 ohm cut the spread to 7.5 dB for 0.75 dB of gain, and 400 then 150 ohm to
+about 4.9 dB (on a 5 % grid of R) for 3.3 dB, so element values alone lower the coefficient
+only with a costly impedance step. An RF filter whose output admittance is
+rotation-symmetric would remove the term, but that needs a change of topology, not of
+values.
+At R x 1.20 the chain reads lower than the model (72.9 against 77.4 dB). The same
+schematic run at R x 1.20 reads 72.7 dB with only the three filters scaled, 75.0 dB with
+only the RF and LO filters and 77.8 dB with only the IF filters (2026-12-23), so both parts
+add there, and the IF filters lose more in the chain than in the model's ideal drive.
+Attempts 2 and 3 for the rejection spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both were evaluated in the model only, with attempt 1's poles and the present cells, and
+neither was adopted. Attempt 2 raises the RF stages to 300 then 200 ohm at the same poles:
+the spread at typical falls to 7.5 dB for 0.75 dB of gain. Attempt 3 takes 400 then
+150 ohm: about 4.9 dB for 3.3 dB of gain, which would leave slow_hot near -15.2 dB against
+the -16 dB row and still miss 3 dB. Neither reaches the row at the other corners either,
+because there the capacitors sit at wcs or bcs and the R sweep carries the IF filters to
+RC x 1.32 or 0.72, outside the range they were placed for (see Rejection spread over R,
+analysis): with the present cells and the LO detector in place the model bench reads
+8.5 dB at typical and 22.6 dB at fast_cold (2026-12-23). Closing the row needs both a
+rotation-symmetric RF filter output and IF filters placed for RC x 0.72 to 1.32, which
+means new poles, a new array and a new extraction. The row stays pending with attempt 1's
+design and its figures.

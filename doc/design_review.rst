@@ -188,8 +188,12 @@ Review of the first cut
    * - R13
      - A mismatch-included model spread hides the 10 dB move of rejection over RC.
      - high
-     - The model takes its spread without mismatch.
-     - Not built yet (pending, model_bench and model_irr_spread).
+     - The model bench takes its spread without mismatch, every rppd scaled together
+       about its typical value with the capacitors at the corner, and prints the rms
+       rejection with the kit's sigma beside it, with no limit.
+     - Row model_irr_spread ({CI_SPREAD}), still unmet and pending. Model rms rejection
+       at typical {CI_RMS} against the 16-sample median of 58.2 dB. Tests at sigma x 0,
+       1 and 2 in tests/test_model.py.
    * - R14
      - With the LO off the IF nodes floated, and every transient bench started from
        ngspice's transient fallback.
@@ -207,5 +211,8 @@ Review of the first cut
    * - R16
      - The noise estimate's front-end term treats the four IF ports as uncorrelated.
      - medium
-     - The model's noise figure will bound that term.
-     - Not built yet (pending, model_bench). Stretch row noise_figure: 19.6 dB at typical.
+     - The model's noise figure takes the source's share of each IF node's noise once,
+       through the chain's own gain, and the rest of the node's noise as its own.
+     - Model bench at typical: {CI_NF_MODEL} with the source correlated,
+       {CI_NF_PLAIN} with every node uncorrelated; stretch row noise_figure
+       {CI_NF} from the noise bench.

@@ -1,0 +1,63 @@
+lo_conduction: switch conduction with the LO alone
+.include cells/downconverter.spice
+
+* KLU, reltol 1e-3 and 40 ps steps, as the chain deck runs (doc/design_notes.rst)
+.options klu reltol=1e-3
+
+* LO level, set per row
+.param plo_dbm = 8
+.param plo = {plo_dbm}
+.param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
+.param flo = 1183.875e6
+
+vdd vdd 0 {vdd}
+
+* LO, 50 ohm a side
+vlo_p lo_src_p 0 sin(0 {alo} {flo})
+vlo_n lo_src_n 0 sin(0 {-alo} {flo})
+rlo_p lo_src_p lop 50
+rlo_n lo_src_n lon 50
+
+* RF idle, 50 ohm a side
+rrf_p rfp 0 50
+rrf_n rfn 0 50
+
+xdut vdd 0 rfp rfn lop lon outp outn downconverter
+cload outp outn 2p
+rload outp outn 10k
+
+.save v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.rf_i_p) v(xdut.vblo)
++ @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth] @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
+
+.control
+* Run to 1.1 us and read the last 100 ns, as the chain does. The operating point has no LO,
+* so vblo starts high and the gates take their DC through the LO filter's 20 kohm and 10 pF;
+* 300 ns would read the bias before it settles.
+tran 20p 1.1u 0 40p
+
+* i-phase switch, mixer ii
+let vgs_i = v(xdut.lo_i_p) - v(xdut.rf_i_p)
+let on_i = vgs_i gt @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+meas tran on_time_i integ on_i from=1.0u to=1.1u
+
+* q-phase switch, mixer iq
+let vgs_q = v(xdut.lo_q_p) - v(xdut.rf_i_p)
+let on_q = vgs_q gt @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
+meas tran on_time_q integ on_q from=1.0u to=1.1u
+
+* bias and LO level at the gates
+meas tran vblo_v avg v(xdut.vblo) from=1.0u to=1.1u
+meas tran vblo_before avg v(xdut.vblo) from=0.9u to=1.0u
+meas tran lo_swing pp v(xdut.lo_i_p) from=1.0u to=1.1u
+let vblo_drift_mv = 1000*(vblo_v - vblo_before)
+let lo_crest_v = lo_swing/2
+let conduction_i_pct = 100*on_time_i/0.1u
+let conduction_q_pct = 100*on_time_q/0.1u
+let conduction_pct = min(conduction_i_pct, conduction_q_pct)
+echo "conduction_i_pct = $&conduction_i_pct"
+echo "conduction_q_pct = $&conduction_q_pct"
+echo "conduction_pct = $&conduction_pct"
+echo "lo_crest_v = $&lo_crest_v"
+echo "vblo_drift_mv = $&vblo_drift_mv"
+.endc
+.end

@@ -82,17 +82,18 @@ capacitance. These targets run outside CI, and their results are written in doc/
 | `make split` | chain mismatch in one block group at a time, 16 samples | doc/matching.rst |
 | `make mismatch16` | chain mismatch in every block, 16 samples at typical and slow_hot | doc/design_notes.rst |
 | `make crossings` | each block's shortest bench at the crossings, and the LO at +6 and +10 dBm | doc/crossings.rst |
+| `make datasheet` | the datasheet's curves, from the build folder of a sign-off run | doc/datasheet.rst |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the top cell downconverter |
-| benches/ | ngspice decks, their post scripts, and the crossing corners (crossings.toml) |
-| filigree/ | The FFT tone reader and the ideal polyphase filter solver |
-| scripts/ | gm/ID tables from the kit's models, IF filter pole placement and layout, the mismatch split, the LO capacitor skew run |
+| benches/ | ngspice decks, their post scripts, the model bench (model_bench.py) and the crossing corners (crossings.toml) |
+| filigree/ | The FFT tone reader, the polyphase filter solver and the chain model |
+| scripts/ | gm/ID tables from the kit's models, IF filter pole placement and layout, the mismatch split, the LO capacitor skew run, the datasheet curves |
 | signoff/ | The sign-off configurations (the chain, and the drawn IF filter alone), the locked limits and the pending list |
-| doc/ | The design review table, the design notes, matching, crossings and the IF filter layout |
+| doc/ | The datasheet, the porting note, the design review table, the design notes, matching, crossings and the IF filter layout |
 | tests/ | pytest tests, with test inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Ports
