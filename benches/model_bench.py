@@ -25,6 +25,9 @@ LO_WIRE_F = 30e-15
 IF_WIRE_F = 15e-15
 RF_MIXERS_PER_PHASE = 2
 MISMATCH_SAMPLES = 32
+# One tone alone needs no close bin spacing, so 1 us of record is enough
+CHAIN_SETTLE_S = 0.25e-6
+CHAIN_WINDOW_S = 1.0e-6
 BIAS_SETTLE_S = 1.0e-6
 BIAS_READ_S = 0.1e-6
 MISMATCH_SEED = 7
@@ -423,7 +426,7 @@ rload outp outn {LOAD_OHM}
 .options klu reltol=1e-3
 .save v(outp) v(outn)
 .control
-tran 20p 2.25u 0 40p
+tran 20p {CHAIN_SETTLE_S + CHAIN_WINDOW_S} 0 40p
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
@@ -432,7 +435,8 @@ wrdata model_chain.dat vout
 .endc"""
     simulator.run("model_chain", body, extra=[top])
     try:
-        (amplitude,) = read_tone_amplitudes(simulator.folder / "model_chain.dat", [IF_HZ])
+        (amplitude,) = read_tone_amplitudes(simulator.folder / "model_chain.dat", [IF_HZ],
+                                            window_s=CHAIN_WINDOW_S)
     except SpectrumError as error:
         raise BenchError(str(error)) from None
     return 20 * math.log10(amplitude / emf)

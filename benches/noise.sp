@@ -1,6 +1,9 @@
 noise: noise figure, an estimate from .noise with the front-end term added by hand
 .include cells/downconverter.spice
 
+* reltol 1e-3 and 40 ps steps, as the chain deck runs (doc/design_notes.rst); .noise is linear
+.options reltol=1e-3
+
 * levels and tones, set from the control block
 .param flo = 1183.875e6
 .param alo = 0
@@ -89,7 +92,7 @@ let tstart = 0.35e-6
 let tstop = tstart + window
 * the saves go before delete all, which clears them for .noise
 save v(outp) v(outn) v(xdut.ii_p) v(xdut.ii_n)
-tran $&step $&tstop $&tstart $&step
+tran $&step $&tstop $&tstart 40p
 
 linearize v(outp) v(outn) v(xdut.ii_p) v(xdut.ii_n)
 let vout = v(outp) - v(outn)

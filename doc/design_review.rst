@@ -81,10 +81,11 @@ First review
      - Faults aimed at mismatch rows rerun 16 chain runs each and take CI past 30
        minutes.
      - medium
-     - The circuit fault aims at irr_36_typical (one chain run) and the layout fault
-       at LVS of if_ppf.
-     - The whole ``.ci/run`` with both faults took 26.5 minutes on 8 cores
-       (2026-12-23, README).
+     - The circuit faults aim at irr_36_typical (one chain run) and at
+       model_gain_agreement (the model bench, about 2 minutes a corner), and the layout
+       fault at LVS of if_ppf.
+     - The whole ``.ci/run`` with its three planted faults took {CI_WALL} minutes on 8 cores
+       ({CI_DATE}, README).
    * - R8
      - The filter's output resistance alone sets about 20 dB of noise figure, and a
        .noise of the IF section leaves the front end out.
@@ -162,20 +163,23 @@ Review of the first cut
      - 16 samples of seed 11, schematic filter: 51.0 dB worst and 57.2 dB median at
        typical, 50.8 and 56.7 dB at slow_hot. ``make mismatch16``, extracted filter, typical:
        51.4 dB worst and 58.2 dB median (2026-12-22). Rows irr_32/36/40_mismatch, four samples at every corner on the
-       extracted filter: 55.6 dB worst, at slow_hot sample 4 (2026-12-23).
+       extracted filter: {CI_MISMATCH}.
    * - R10
      - More degeneration costs 3.75 dB of gain, power or pair headroom.
      - medium
      - Not used. R_deg stays at 42 ohm.
-     - Rows conversion_gain (-11.5 dB worst, slow_hot) and if_pair_headroom (0.376 V worst, fast_cold).
+     - Rows conversion_gain ({CI_GAIN}) and if_pair_headroom ({CI_PAIR}).
    * - R11
      - Wider switches starve conduction while the drop is a fixed fraction of the
        replica voltage, and ΔL sets a floor that W does not lower.
      - high
-     - The switches were not widened. The drop still follows the replica, not the LO
-       (pending, lo_detector).
-     - Row conduction (24.6 to 26.2 % at the four corners). ``make crossings``: 23.5 to 27.4 % at the
-       crossings, and 14.0 % at +6 dBm and 30.7 % at +10 dBm (typical) (doc/crossings.rst).
+     - The switches were not widened. The drop now follows the LO: a valley detector on
+       the four LO phases sets vblo one PMOS Vsg above the deepest coupled gate, below
+       the threshold replica (doc/design_notes.rst, LO gate bias from a valley detector).
+     - Row conduction at +8 dBm ({CI_COND}), and rows conduction_i/q_lo_6dbm and
+       _10dbm at typical, slow_cold and fast_cold ({CI_COND_LO}). Before the detector,
+       ``make crossings`` read 14.0 % at +6 dBm and 30.7 % at +10 dBm (typical,
+       2026-12-22, doc/crossings.rst).
    * - R12
      - Split layout units fail LVS and shift the staggered poles.
      - high
@@ -183,7 +187,7 @@ Review of the first cut
        wire resistance equal across phases and printed by scripts/draw_if_ppf.py
        (doc/if_ppf_layout.rst).
      - ``signoff run signoff/if_ppf.toml``: zero DRC errors, LVS match of 64 devices,
-       row if_ppf_rejection on the extracted filter (73.0 dB worst, rc_high). Every row of
+       row if_ppf_rejection on the extracted filter ({CI_PPF}). Every row of
        signoff/downconverter.toml runs the extracted filter.
    * - R13
      - A mismatch-included model spread hides the 10 dB move of rejection over RC.
@@ -207,7 +211,7 @@ Review of the first cut
      - low
      - The bench takes vcm from lo_bias and loads the amplifiers with if_ppf and the
        output load.
-     - Row bias_loop_stability (76.5 deg worst, fast_cold); ``make crossings``: 75.1 to 82.5 deg.
+     - Row bias_loop_stability ({CI_PM}); ``make crossings``: 75.1 to 82.5 deg.
    * - R16
      - The noise estimate's front-end term treats the four IF ports as uncorrelated.
      - medium

@@ -66,7 +66,7 @@ make chain
 ```
 
 This draws the IF filter array, runs the tests and both sign-off configurations, as CI
-does (26.5 minutes on 8 cores, with both planted faults):
+does ({CI_WALL} minutes on 8 cores, with the three planted faults):
 
 ```
 make test
