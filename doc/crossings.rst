@@ -130,5 +130,7 @@ steps, and the others come from ``make crossings`` at reltol 1e-4 and 20 ps (202
 which read gain about 0.1 dB higher (doc/design_notes.rst). The chain keeps its rejection
 and gain from +6 to +10 dBm, but conduction misses the 22 to 28 % row at both ends. The gate bias sits a fixed drop below the replica threshold
 instead of A_LO sin 45 degrees below it, so the conduction angle follows the LO level.
-This stays open in signoff/pending (lo_detector) until the drop is taken from the LO
-itself.
+The gate bias now takes its drop from the LO itself (doc/design_notes.rst, LO gate bias
+from a valley detector), and the rows conduction_i/q_lo_6dbm and _10dbm hold 22 to 28 % at
+typical, slow_cold and fast_cold in every CI run. The crossings were not rerun with the new
+gate bias or with the RF and LO filters' new poles.

@@ -267,6 +267,15 @@ The whole ``.ci/run`` on a clean clone then took 26.5 minutes (2026-12-23), of w
 spec group took 20 minutes and the circuit fault's chain run 5 minutes.
 Compression at slow_cold read -6.727 dBm against -6.717 dBm, in 7.4 minutes on its own.
 
+With the model bench, its planted fault and the conduction rows added, the whole ``.ci/run``
+took 36.7 minutes (2026-12-23, commit e1c3655): 28.5 minutes of spec group and 6.7 minutes
+of faults, which run one after the other. The noise bench, which started last because its
+row comes late in the locked list, ran 8.7 minutes at the end. The noise deck now runs at
+reltol 1e-3 with 40 ps steps (19.775 against 19.749 dB at typical), the model bench's own
+chain run keeps a 1 us record for its single tone (-10.216 against -10.213 dB), and the
+compression bench leaves out its -30 and -24 dBm steps, where the gain is flat within
+0.02 dB. The next whole run took 31.8 minutes (2026-12-23).
+
 Model gain 1.3 dB above the transistors
 ---------------------------------------
 

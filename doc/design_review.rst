@@ -84,8 +84,8 @@ First review
      - The circuit faults aim at irr_36_typical (one chain run) and at
        model_gain_agreement (the model bench, about 2 minutes a corner), and the layout
        fault at LVS of if_ppf.
-     - The whole ``.ci/run`` with its three planted faults took {CI_WALL} minutes on 8 cores
-       ({CI_DATE}, README).
+     - The whole ``.ci/run`` with its three planted faults took 31.8 minutes on 8 cores
+       (2026-12-23, README).
    * - R8
      - The filter's output resistance alone sets about 20 dB of noise figure, and a
        .noise of the IF section leaves the front end out.
@@ -163,12 +163,12 @@ Review of the first cut
      - 16 samples of seed 11, schematic filter: 51.0 dB worst and 57.2 dB median at
        typical, 50.8 and 56.7 dB at slow_hot. ``make mismatch16``, extracted filter, typical:
        51.4 dB worst and 58.2 dB median (2026-12-22). Rows irr_32/36/40_mismatch, four samples at every corner on the
-       extracted filter: {CI_MISMATCH}.
+       extracted filter: 49.1 dB worst, at slow_hot sample 2 (2026-12-23).
    * - R10
      - More degeneration costs 3.75 dB of gain, power or pair headroom.
      - medium
      - Not used. R_deg stays at 42 ohm.
-     - Rows conversion_gain ({CI_GAIN}) and if_pair_headroom ({CI_PAIR}).
+     - Rows conversion_gain (-12.0 dB worst, slow_hot) and if_pair_headroom (0.376 V worst, fast_cold).
    * - R11
      - Wider switches starve conduction while the drop is a fixed fraction of the
        replica voltage, and ΔL sets a floor that W does not lower.
@@ -176,8 +176,8 @@ Review of the first cut
      - The switches were not widened. The drop now follows the LO: a valley detector on
        the four LO phases sets vblo one PMOS Vsg above the deepest coupled gate, below
        the threshold replica (doc/design_notes.rst, LO gate bias from a valley detector).
-     - Row conduction at +8 dBm ({CI_COND}), and rows conduction_i/q_lo_6dbm and
-       _10dbm at typical, slow_cold and fast_cold ({CI_COND_LO}). Before the detector,
+     - Row conduction at +8 dBm (23.5 to 26.9 % at the four corners), and rows conduction_i/q_lo_6dbm and
+       _10dbm at typical, slow_cold and fast_cold (24.3 to 27.3 %). Before the detector,
        ``make crossings`` read 14.0 % at +6 dBm and 30.7 % at +10 dBm (typical,
        2026-12-22, doc/crossings.rst).
    * - R12
@@ -187,7 +187,7 @@ Review of the first cut
        wire resistance equal across phases and printed by scripts/draw_if_ppf.py
        (doc/if_ppf_layout.rst).
      - ``signoff run signoff/if_ppf.toml``: zero DRC errors, LVS match of 64 devices,
-       row if_ppf_rejection on the extracted filter ({CI_PPF}). Every row of
+       row if_ppf_rejection on the extracted filter (73.0 dB worst, rc_high). Every row of
        signoff/downconverter.toml runs the extracted filter.
    * - R13
      - A mismatch-included model spread hides the 10 dB move of rejection over RC.
@@ -195,8 +195,8 @@ Review of the first cut
      - The model bench takes its spread without mismatch, every rppd scaled together
        about its typical value with the capacitors at the corner, and prints the rms
        rejection with the kit's sigma beside it, with no limit.
-     - Row model_irr_spread ({CI_SPREAD}), still unmet and pending. Model rms rejection
-       at typical {CI_RMS} against the 16-sample median of 58.2 dB. Tests at sigma x 0,
+     - Row model_irr_spread (8.5 dB at typical to 22.6 dB at fast_cold), still unmet and pending. Model rms rejection
+       at typical 53.7 dB against the 16-sample median of 58.2 dB. Tests at sigma x 0,
        1 and 2 in tests/test_model.py.
    * - R14
      - With the LO off the IF nodes floated, and every transient bench started from
@@ -211,12 +211,12 @@ Review of the first cut
      - low
      - The bench takes vcm from lo_bias and loads the amplifiers with if_ppf and the
        output load.
-     - Row bias_loop_stability ({CI_PM}); ``make crossings``: 75.1 to 82.5 deg.
+     - Row bias_loop_stability (76.5 deg worst, fast_cold); ``make crossings``: 75.1 to 82.5 deg.
    * - R16
      - The noise estimate's front-end term treats the four IF ports as uncorrelated.
      - medium
      - The model's noise figure takes the source's share of each IF node's noise once,
        through the chain's own gain, and the rest of the node's noise as its own.
-     - Model bench at typical: {CI_NF_MODEL} with the source correlated,
-       {CI_NF_PLAIN} with every node uncorrelated; stretch row noise_figure
-       {CI_NF} from the noise bench.
+     - Model bench at typical: 19.89 dB with the source correlated,
+       19.86 dB with every node uncorrelated; stretch row noise_figure
+       19.8 dB at typical from the noise bench.

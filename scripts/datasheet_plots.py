@@ -14,7 +14,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 BUILD = Path("build/signoff/downconverter/spec")
-LO_LEVEL = Path("build/crossings/lo_level/spec")
 DOC = Path("doc")
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
@@ -189,7 +188,7 @@ def read_spread(path):
 
 
 def lo_level_folder(lo_level, level_dbm):
-    return Path(lo_level) / "chain" / f"typical_plo_dbm_{level_dbm:.1f}"
+    return Path(lo_level) / "lo_conduction" / f"typical_plo_dbm_{level_dbm:g}"
 
 
 def gather(build, lo_level, model):
@@ -338,13 +337,13 @@ PLOTS = (
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the sign-off outputs.")
     parser.add_argument("--build", type=Path, default=BUILD, help="sign-off spec folder (chain, compression)")
-    parser.add_argument("--lo-level", type=Path, default=LO_LEVEL, help="spec folder of the LO level runs")
+    parser.add_argument("--lo-level", type=Path, help="spec folder of the lo_conduction runs (default: --build)")
     parser.add_argument("--model", type=Path, help="folder holding model/<corner>/ (default: --build)")
     parser.add_argument("--out", type=Path, default=DOC, help="folder for the PNG files")
     arguments = parser.parse_args(argv)
 
     try:
-        data = gather(arguments.build, arguments.lo_level, arguments.model or arguments.build)
+        data = gather(arguments.build, arguments.lo_level or arguments.build, arguments.model or arguments.build)
         for name, draw in PLOTS:
             draw(data, arguments.out / name)
     except (DatasheetError, OSError) as error:

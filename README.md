@@ -27,33 +27,48 @@ with that array extracted.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 653d972 (2026-12-23), from
-build/signoff/downconverter/spec/table.md and build/signoff/if_ppf/spec/table.md. Every chain
-row simulates the schematic of every block except the IF filters, which are extracted from
-their drawn array (capacitance only). The mismatch rows take four fixed-seed samples at each
-corner.
+Figures from `.ci/run` on a clean clone of commit b8dbe79 (2026-12-23), read from
+build/signoff/downconverter/spec/values.csv and build/signoff/if_ppf/spec/values.csv. Every
+chain row simulates the schematic of every block except the IF filters, which are extracted
+from their drawn array (capacitance only). The mismatch rows take four fixed-seed samples at
+each corner, and the model rows come from the Python model against one chain run at each
+corner. doc/datasheet.rst has the curves.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| Image rejection at 32.125, 36.125, 40.125 MHz, every corner, mismatch | at least 40 dB | 55.6 dB | slow_hot sample 4 | schematic, IF filters extracted |
-| Image rejection at each IF point, typical, no mismatch | at least 48 dB | 80.5 dB (36.125 MHz) | typical | schematic, IF filters extracted |
-| Image rejection, worst IF point, typical (stretch) | at least 55 dB | 80.5 dB | typical | schematic, IF filters extracted |
-| Conversion gain, worst IF point | at least -16 dB | -11.5 dB | slow_hot | schematic, IF filters extracted |
-| Supply power | at most 10 mW | 7.93 mW | typical | schematic, IF filters extracted |
-| Input 1 dB compression point | at least -20 dBm | -6.7 dBm | slow_cold | schematic, IF filters extracted |
-| Gate-to-channel voltage of any switch, LO at +10 dBm | at most 1.32 V | 0.68 V | slow_cold | schematic, IF filters extracted |
-| Phase margin of the IF bias loop | at least 60 deg | 76.5 deg | fast_cold | schematic, IF filters extracted |
-| Noise figure, estimate from .noise (stretch) | at most 22 dB | 19.6 dB | typical | schematic, IF filters extracted |
-| Switch conduction, share of the LO period | 22 to 28 % | 24.6 to 26.2 % | every corner | schematic, IF filters extracted |
-| IF amplifier pair source-drain voltage | at least 0.25 V | 0.376 V | fast_cold | schematic |
-| IF amplifier tail margin above saturation | at least 0.05 V | 0.091 V | slow_cold | schematic |
-| IF filter band rejection, four-phase drive | at least 70 dB | 73.0 dB | rc_high (if_ppf), slow_hot | extracted |
-| Model gain against the transistors | at most 1 dB | not built | | model |
-| Model rejection spread over R x 0.80 to 1.20 | at most 3 dB | not built | | model |
+| Row | Limit | Worst | Where | Margin | Netlist |
+|---|---|---|---|---|---|
+| Image rejection at 32.125 MHz IF, every corner, mismatch | at least 40 dB | 51.7 dB | slow_hot sample 2 | 11.7 dB | schematic, IF filters extracted |
+| Image rejection at 36.125 MHz IF, every corner, mismatch | at least 40 dB | 50.7 dB | slow_hot sample 2 | 10.7 dB | schematic, IF filters extracted |
+| Image rejection at 40.125 MHz IF, every corner, mismatch | at least 40 dB | 49.1 dB | slow_hot sample 2 | 9.14 dB | schematic, IF filters extracted |
+| Image rejection at 32.125 MHz IF, typical, no mismatch | at least 48 dB | 79.1 dB | typical | 31.1 dB | schematic, IF filters extracted |
+| Image rejection at 36.125 MHz IF, typical, no mismatch | at least 48 dB | 76.4 dB | typical | 28.4 dB | schematic, IF filters extracted |
+| Image rejection at 40.125 MHz IF, typical, no mismatch | at least 48 dB | 81.6 dB | typical | 33.6 dB | schematic, IF filters extracted |
+| Image rejection, worst IF point, typical (stretch) | at least 55 dB | 76.4 dB | typical | 21.4 dB | schematic, IF filters extracted |
+| Conversion gain, IF voltage over available source voltage, worst IF point | at least -16 dB | -12.0 dB | slow_hot | 3.99 dB | schematic, IF filters extracted |
+| Supply power | at most 10 mW | 7.96 mW | typical | 2.04 mW | schematic, IF filters extracted |
+| Input 1 dB compression point | at least -20 dBm | -6.53 dBm | slow_cold | 13.5 dB | schematic, IF filters extracted |
+| Largest gate-to-channel voltage of any switch, LO at +10 dBm | at most 1.32 V | 0.754 V | slow_cold | 0.566 V | schematic, IF filters extracted |
+| Phase margin of the IF bias reference loop | at least 60 deg | 76.5 deg | fast_cold | 16.5 deg | schematic, IF filters extracted |
+| Model conversion gain against the transistors (model) | at most 1 dB | 0.464 dB | slow_cold | 0.536 dB | model |
+| Change of model image rejection over absolute R error of -20 to +20 percent (model) | at most 3 dB | 22.6 dB | fast_cold | missed by 19.6 dB | model |
+| Noise figure, estimate from .noise (stretch) | at most 22 dB | 19.8 dB | typical | 2.23 dB | schematic, IF filters extracted |
+| Gate-to-channel voltage read with the LO raised to +20 dBm | at least 1.32 V | 1.61 V | typical plo_dbm=20 | 0.293 V | schematic, IF filters extracted |
+| Share of the LO period in which a switch's Vgs exceeds its model threshold | 22 to 28 % | 26.9 % | fast_cold | 1.1 % | schematic, IF filters extracted |
+| Smallest source-drain voltage of the IF amplifier input pairs | at least 0.25 V | 0.376 V | fast_cold | 0.126 V | schematic |
+| IF amplifier tail source-drain voltage above its saturation voltage | at least 0.05 V | 0.0906 V | slow_cold | 0.0406 V | schematic |
+| IF filter rejection, band minimum at the corner's own RC | at least 70 dB | 73.0 dB | slow_hot | 2.96 dB | extracted IF filters |
+| IF filter rejection, band minimum with the typical sheet resistance times 0.80 | at least 70 dB | 82.0 dB | typical | 12.0 dB | extracted IF filters |
+| IF filter rejection, band minimum with the typical sheet resistance times 1.23 | at least 70 dB | 72.7 dB | typical | 2.71 dB | extracted IF filters |
+| Filters A and B together over filter A alone, wanted sequence | 5.9 to 6.1 dB | 6.02 dB | typical | 0.0794 dB | extracted IF filters |
+| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | 22 to 28 % | 27.2 % | fast_cold plo_dbm=6 | 0.76 % | schematic, IF filters extracted |
+| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | 22 to 28 % | 27.3 % | fast_cold plo_dbm=6 | 0.73 % | schematic, IF filters extracted |
+| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | 22 to 28 % | 26.5 % | fast_cold plo_dbm=10 | 1.52 % | schematic, IF filters extracted |
+| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | 22 to 28 % | 26.5 % | fast_cold plo_dbm=10 | 1.46 % | schematic, IF filters extracted |
 
-The IF filter array has zero DRC errors and an LVS match of 64 devices and 11 ports. Both
-planted faults are caught: one mixer's LO pair swapped reads -0.48 dB at irr_36_typical, and
-one filter unit wired to the wrong phase fails LVS. signoff/pending lists what is still open.
+The IF filter array has zero DRC errors and an LVS match of 64 devices and 11 ports. The
+three planted faults are caught: one mixer's LO pair swapped fails irr_36_typical, filter B
+fed without its rotation fails model_gain_agreement, and one filter unit wired to the wrong
+phase fails LVS. model_irr_spread is unmet after three recorded attempts and stays in
+signoff/pending with its best figure.
 
 ## Use
 
@@ -66,7 +81,7 @@ make chain
 ```
 
 This draws the IF filter array, runs the tests and both sign-off configurations, as CI
-does ({CI_WALL} minutes on 8 cores, with the three planted faults):
+does (31.8 minutes on 8 cores, with the three planted faults):
 
 ```
 make test
