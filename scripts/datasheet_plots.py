@@ -242,29 +242,28 @@ def limit_line(axes, value, label):
                   textcoords="offset points", fontsize=8, color="0.3")
 
 
-def draw_rejection(data, path):
-    figure, axes = new_plot("Image rejection against IF", CHAIN_SOURCE)
+def draw_against_if(data, path, title, figures, ylabel, limits):
+    figure, axes = new_plot(title, CHAIN_SOURCE)
     for corner in CORNERS:
-        axes.plot(list(IF_MHZ.values()), [data["chain"][corner][name] for name in IRR_FIGURES], "o-", label=corner)
-    limit_line(axes, IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch")
-    limit_line(axes, IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, every corner with mismatch")
+        axes.plot(list(IF_MHZ.values()), [data["chain"][corner][name] for name in figures], "o-", label=corner)
+    for value, label in limits:
+        limit_line(axes, value, label)
     axes.set_xlabel("IF (MHz)")
-    axes.set_ylabel("Image rejection (dB)")
+    axes.set_ylabel(ylabel)
     axes.set_xticks(list(IF_MHZ.values()))
     axes.legend(fontsize=8, loc="best", ncol=2)
     save(figure, path)
+
+
+def draw_rejection(data, path):
+    draw_against_if(data, path, "Image rejection against IF", IRR_FIGURES, "Image rejection (dB)",
+                    [(IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch"),
+                     (IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, every corner with mismatch")])
 
 
 def draw_gain(data, path):
-    figure, axes = new_plot("Conversion gain against IF", CHAIN_SOURCE)
-    for corner in CORNERS:
-        axes.plot(list(IF_MHZ.values()), [data["chain"][corner][name] for name in GAIN_FIGURES], "o-", label=corner)
-    limit_line(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
-    axes.set_xlabel("IF (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_xticks(list(IF_MHZ.values()))
-    axes.legend(fontsize=8, loc="best", ncol=2)
-    save(figure, path)
+    draw_against_if(data, path, "Conversion gain against IF", GAIN_FIGURES, "Conversion gain (dB)",
+                    [(GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")])
 
 
 def draw_compression(data, path):
