@@ -2,12 +2,16 @@ chain: paired two-tone image rejection
 .include cells/downconverter.spice
 
 * KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times.
-* reltol 1e-3 and a 40 ps step (21 a LO period) halve the run: against reltol 1e-4 and
-* 20 ps, gain reads 0.09 dB lower and rejection below 65 dB within 0.4 dB (doc/design_notes.rst).
+* reltol 1e-3 and 21 steps a LO period (40 ps at 1220 MHz) halve the run: against reltol 1e-4
+* and 20 ps, gain reads 0.09 dB lower and rejection below 65 dB within 0.4 dB (doc/design_notes.rst).
 .options klu reltol=1e-3
 
+* channel and band code; the LO sits 36.125 MHz below the channel centre
+.param fch_mhz = 1220
+.param flo = {(fch_mhz - 36.125)*1e6}
+.include benches/band_pins.spice
+
 * levels and tones, set from the control block
-.param flo = 1183.875e6
 .param plo_dbm = 8
 .param plo = {plo_dbm}
 .param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
@@ -32,17 +36,30 @@ vimage_n rf_src_n rf_mid_n sin(0 {-atone} {flo-fimage_mhz*1e6})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
 
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 
 * load
 cload outp outn 2p
 rload outp outn 10k
 
-.save v(vdd) v(outp) v(outn) i(vdd) v(xdut.lo_i_p) v(xdut.rf_i_p) @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+* LO frequency, read back by the control block for its time step
+vflo flo_value 0 {flo}
+rflo flo_value 0 1meg
+
+.save v(flo_value) v(vdd) v(outp) v(outn) i(vdd) v(xdut.lo_i_p) v(xdut.rf_i_p) @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* take 21 steps a LO period, 40 ps at 1220 MHz
+op
+let step_max = 1/(21*v(flo_value))
+let step_first = step_max/2
+set step_max = "$&step_max"
+set step_first = "$&step_first"
+destroy all
+
 * set -40 dBm tones, available from 100 ohm differential; the LO level is plo_dbm
 let emf = sqrt(0.4*10^(-40/10))*sqrt(2)
 let atone = emf/2
@@ -64,7 +81,7 @@ repeat 3
   alterparam fwanted_mhz = $&fw
   alterparam fimage_mhz = $&fi
   reset
-  tran 20p 2.25u 0 40p
+  tran $step_first 2.25u 0 $step_max
 
   * conduction and power from the first run
   if run = 1

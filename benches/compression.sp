@@ -7,7 +7,9 @@ compression: input 1 dB compression point
 .options klu reltol=1e-3
 
 * tone and LO, set from the control block
-.param flo = 1183.875e6
+.param fch_mhz = 1220
+.param flo = {(fch_mhz - 36.125)*1e6}
+.include benches/band_pins.spice
 .param fif = 36.125e6
 .param alo = 0
 .param atone = 0
@@ -26,7 +28,7 @@ vrf_n rf_src_n 0 sin(0 {-atone} {flo+fif})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
 
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 

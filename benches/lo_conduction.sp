@@ -4,11 +4,15 @@ lo_conduction: switch conduction with the LO alone
 * KLU, reltol 1e-3 and 40 ps steps, as the chain deck runs (doc/design_notes.rst)
 .options klu reltol=1e-3
 
+* channel and band code; the LO sits 36.125 MHz below the channel centre
+.param fch_mhz = 1220
+.param flo = {(fch_mhz - 36.125)*1e6}
+.include benches/band_pins.spice
+
 * LO level, set per row
 .param plo_dbm = 8
 .param plo = {plo_dbm}
 .param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
-.param flo = 1183.875e6
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +26,7 @@ rlo_n lo_src_n lon 50
 rrf_p rfp 0 50
 rrf_n rfn 0 50
 
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 

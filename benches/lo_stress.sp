@@ -4,11 +4,15 @@ lo_stress: gate-to-channel voltage of the mixer switches
 * KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
 .options klu
 
+* channel and band code; the LO sits 36.125 MHz below the channel centre
+.param fch_mhz = 1220
+.param flo = {(fch_mhz - 36.125)*1e6}
+.include benches/band_pins.spice
+
 * LO level, +10 dBm from 100 ohm differential
 .param plo_dbm = 10
 .param plo = {plo_dbm}
 .param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
-.param flo = 1183.875e6
 
 vdd vdd 0 {vdd}
 
@@ -22,7 +26,7 @@ rlo_n lo_src_n lon 50
 rrf_p rfp 0 50
 rrf_n rfn 0 50
 
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 

@@ -242,7 +242,7 @@ vlo_p lo_src_p 0 sin(0 {alo} {model.LO_HZ})
 vlo_n lo_src_n 0 sin(0 {-alo} {model.LO_HZ})
 rlo_p lo_src_p lop {model.LO_SOURCE_OHM}
 rlo_n lo_src_n lon {model.LO_SOURCE_OHM}
-xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo 0 lo_ppf
+xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd 0 0 0 0 0 0 lo_ppf
 xbias vdd 0 vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
 {mixers}
 .options klu
@@ -420,7 +420,7 @@ vrf_p rf_src_p 0 sin(0 {emf / 2} {flo + IF_HZ})
 vrf_n rf_src_n 0 sin(0 {-emf / 2} {flo + IF_HZ})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn 0 0 0 0 0 downconverter
 cload outp outn {LOAD_F}
 rload outp outn {LOAD_OHM}
 .options klu reltol=1e-3

@@ -5,7 +5,9 @@ noise: noise figure, an estimate from .noise with the front-end term added by ha
 .options reltol=1e-3
 
 * levels and tones, set from the control block
-.param flo = 1183.875e6
+.param fch_mhz = 1220
+.param flo = {(fch_mhz - 36.125)*1e6}
+.include benches/band_pins.spice
 .param alo = 0
 .param atone = 0
 .param fwanted = 36.125e6
@@ -30,7 +32,7 @@ vrf_n rf_src_n 0 sin(0 {-atone} {flo+fwanted})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
 
-xdut vdd 0 rfp rfn lop lon outp outn downconverter
+xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 
 * test current into the ii port, positive into ii_p
 * The port's impedance and its gain to the output give the front-end term, which

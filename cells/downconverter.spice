@@ -1,9 +1,9 @@
 * Image-reject downconverter
-.subckt downconverter vdd vss rfp rfn lop lon outp outn
+.subckt downconverter vdd vss rfp rfn lop lon outp outn band0 band1 band2 band3 band4
 
-* quadrature generation
-Xrf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss rf_ppf
-Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vss lo_ppf
+* quadrature generation, both filters tuned by one band code
+Xrf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss band0 band1 band2 band3 band4 rf_ppf
+Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4 lo_ppf
 Xlo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
 
 * mixers, RF phase times LO phase

@@ -1,5 +1,5 @@
 * LO polyphase filter
-.subckt lo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vss
+.subckt lo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4
 
 * AC coupling, 10 pF is 13 ohm at 1.2 GHz against 200 ohm stages
 XCin_p lop in_p cap_cmim w=81.6u l=81.6u

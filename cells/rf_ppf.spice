@@ -1,5 +1,5 @@
 * RF polyphase filter
-.subckt rf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss
+.subckt rf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss band0 band1 band2 band3 band4
 
 * AC coupling, 10 pF is 13 ohm at 1.2 GHz against 200 ohm stages
 XCin_p rfp in_p cap_cmim w=81.6u l=81.6u
