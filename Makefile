@@ -3,13 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/downconverter.toml
-CONFIGS := signoff/if_ppf.toml $(CONFIG)
+SPREAD_NETLIST := build/signoff/if_ppf/spec/if_ppf_block/typical/cells.spice
 CROSSINGS := benches/crossings.toml
 CORNERS := typical slow_cold slow_hot fast_cold
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
 SPLIT_GROUPS := switches if_amp rf_lo if_ppf
 
-.PHONY: all test pytest signoff chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -19,9 +19,21 @@ test: layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the drawn IF filter first
+# both sign-off configurations side by side, then the extracted IF filter's phase spread
 signoff: layout
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build
+	status=0; \
+	$(SIGNOFF) run signoff/if_ppf.toml -j 2 > build/if_ppf_signoff.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$drawn || status=1; \
+	cat build/if_ppf_signoff.log; \
+	$(PYTHON) scripts/if_ppf_spread.py $(SPREAD_NETLIST) || status=1; \
+	exit $$status
+
+# phase-to-phase capacitance of the extracted IF filter array, from its block bench
+layout-spread: layout
+	$(SIGNOFF) sim signoff/if_ppf.toml if_ppf_block --corner typical --out build/if_ppf_spread
+	$(PYTHON) scripts/if_ppf_spread.py build/if_ppf_spread/spec/if_ppf_block/typical/cells.spice
 
 # the chain at typical, figures only
 chain: layout

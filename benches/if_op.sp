@@ -6,10 +6,10 @@ vbias vdd_bias 0 pwl(0 0 1u {vdd})
 vamp1 vdd_amp1 0 pwl(0 0 1u {vdd})
 vamps vdd_amps 0 pwl(0 0 1u {vdd})
 
-* input common mode, vdd/4
-vcm_src vcm_top 0 pwl(0 0 1u {vdd})
-rcm_top vcm_top vcm 30k
-rcm_bot vcm 0 10k
+* input common mode from the LO bias, on a supply of its own; its LO detector inputs idle,
+* because only vcm reaches the amplifiers
+vlo_bias vdd_lo_bias 0 pwl(0 0 1u {vdd})
+xlo_bias vdd_lo_bias 0 vcm vblo 0 0 0 0 lo_bias
 
 xbias vdd_bias 0 vbp if_bias
 xamp1 vdd_amp1 0 vcm vcm op1 on1 vbp if_amp
@@ -17,23 +17,10 @@ xamp2 vdd_amps 0 vcm vcm op2 on2 vbp if_amp
 xamp3 vdd_amps 0 vcm vcm op3 on3 vbp if_amp
 xamp4 vdd_amps 0 vcm vcm op4 on4 vbp if_amp
 
-* filter stand-in, 1.5 kohm and 4 pF an output
-rl1p op1 l1p 1.5k
-cl1p l1p 0 4p
-rl1n on1 l1n 1.5k
-cl1n l1n 0 4p
-rl2p op2 l2p 1.5k
-cl2p l2p 0 4p
-rl2n on2 l2n 1.5k
-cl2n l2n 0 4p
-rl3p op3 l3p 1.5k
-cl3p l3p 0 4p
-rl3n on3 l3n 1.5k
-cl3n l3n 0 4p
-rl4p op4 l4p 1.5k
-cl4p l4p 0 4p
-rl4n on4 l4n 1.5k
-cl4n l4n 0 4p
+* the IF filters and the output load, as in the chain; B takes qq and -qi
+xif_ppf op1 op2 on1 on2 op4 on3 on4 op3 outp outn 0 if_ppf
+cload outp outn 2p
+rload outp outn 10k
 
 .save v(vbp) v(vcm) v(vdd_amps) i(vbias) i(vamp1) i(vamps)
 .save v(op1) v(on1) v(xamp1.src_p) v(xamp1.src_n)

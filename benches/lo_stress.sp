@@ -30,28 +30,42 @@ xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 
-.save v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.lo_i_n) v(xdut.lo_q_n)
+* LO frequency, read back by the control block for its time step
+vflo flo_value 0 {flo}
+rflo flo_value 0 1meg
+
+.save v(flo_value) v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.lo_i_n) v(xdut.lo_q_n)
 + v(xdut.rf_i_p) v(xdut.rf_q_p) v(xdut.rf_i_n) v(xdut.rf_q_n)
 + v(xdut.ii_p) v(xdut.ii_n) v(xdut.iq_p) v(xdut.iq_n)
 + v(xdut.qi_p) v(xdut.qi_n) v(xdut.qq_p) v(xdut.qq_n)
 
 .control
-tran 10p 300n 0 10p
-linearize
+* Run 1.1 us and read the last 100 ns. The operating point has no LO, so vblo starts high
+* and the gates take their DC through their coupling; an earlier window reads the bias
+* before it settles. 21 steps a LO period, as the chain takes, read a crest at most 1.2 %
+* low, which is 10 mV at the limit.
+op
+let step_max = 1/(21*v(flo_value))
+let step_first = step_max/2
+set step_max = "$&step_max"
+set step_first = "$&step_first"
+destroy all
+tran $step_first 1.1u 0 $step_max
 let worst = 0
 
 * scan the 16 switches, each gate against the RF and IF nets it meets, both signs
 foreach rf i q
   foreach lo i q
     foreach gate_side p n
-      let gate = v(xdut.lo_{$lo}_{$gate_side})
       foreach channel_side p n
-        let rf_net = v(xdut.rf_{$rf}_{$channel_side})
-        let if_net = v(xdut.{$rf}{$lo}_{$channel_side})
+        let to_rf = abs(v(xdut.lo_{$lo}_{$gate_side}) - v(xdut.rf_{$rf}_{$channel_side}))
+        let to_if = abs(v(xdut.lo_{$lo}_{$gate_side}) - v(xdut.{$rf}{$lo}_{$channel_side}))
+        meas tran stress_rf max to_rf from=1.0u to=1.1u
+        meas tran stress_if max to_if from=1.0u to=1.1u
         let stress = vector(3)
         let stress[0] = worst
-        let stress[1] = vecmax(abs(gate[20000,30000] - rf_net[20000,30000]))
-        let stress[2] = vecmax(abs(gate[20000,30000] - if_net[20000,30000]))
+        let stress[1] = stress_rf
+        let stress[2] = stress_if
         let worst = vecmax(stress)
       end
     end

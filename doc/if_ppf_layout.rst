@@ -120,34 +120,59 @@ Series wire resistance, the same for all four phases and for both filters:
      - 1.275 ohm
      - 0.645 ohm
 
-Wire capacitance per node, estimate:
+Wire capacitance per node, from the extracted netlist that every sign-off row simulates
+(``make layout-spread``, which runs the block bench at typical and reads its netlist with
+``scripts/if_ppf_spread.py``, 2026-12-23). The spread is the largest minus the smallest
+of the four phases of a node, and the bound is 0.3 % of the stage capacitor, or of the
+smaller one where a node joins two stages. The script fails when a spread exceeds its
+bound, and ``make signoff`` runs it on the netlist of each sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Nodes
-     - Per node
-     - Spread between phases
-     - Limit (0.3 % of C)
+     - To vss
+     - Spread
+     - To other nodes
+     - Spread
+     - Bound
    * - stage 1 inputs
-     - 17.26 fF
-     - 0.00 fF
+     - 38.81 fF
+     - 0.24 fF
+     - 7.26 fF
+     - 0.45 fF
      - 10.34 fF
-   * - between stages
-     - 38.9 to 39.3 fF
-     - 0.33 fF
-     - 5.65 to 8.74 fF
+   * - stage 1 outputs
+     - 59.97 fF
+     - 1.60 fF
+     - 15.36 fF
+     - 0.79 fF
+     - 8.74 fF
+   * - stage 2 outputs
+     - 60.39 fF
+     - 1.98 fF
+     - 15.12 fF
+     - 1.22 fF
+     - 8.74 fF
+   * - stage 3 outputs
+     - 53.44 fF
+     - 1.78 fF
+     - 14.20 fF
+     - 1.09 fF
+     - 5.65 fF
    * - out_p, out_n
-     - 110.6 fF
-     - 0.00 fF
+     - 108.72 fF
+     - 0.34 fF
+     - 39.81 fF
+     - 0.06 fF
      - 5.65 fF
 
-The 0.33 fF spread between stages comes from the estimate itself. It takes each
-rectangle of a stepped riser as a line, and the first piece of a step, shorter than it is
-wide, counts its 6 um width as its length. Every node between
-stages has 202 um of wire, 1728 vias and 4 crossings. Note that the joins between A and B
-(1.04 ohm for out_p and for out_n) are not in series with an element, because both ends
-tie outputs that the schematic ties directly.
+Filters A and B give the same figures within 0.03 fF. The spread to vss lies between the
+i_p, q_p pair and the i_n, q_n pair of each node, and B carries the same spread as A, so the
+point reflection copies it rather than cancelling it. Because it is the same in A and B and
+well inside its bound, it turns no image into the wanted sequence at first order.
+``make layout`` also prints a line-over-substrate estimate per node from the script's own
+geometry (0.33 fF between phases), which is meant only to compare drawing variants.
 
 Sign-off
 --------
