@@ -8,8 +8,9 @@ CROSSINGS := benches/crossings.toml
 CORNERS := typical slow_cold slow_hot fast_cold
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
 SPLIT_GROUPS := switches if_amp rf_lo if_ppf
+UHF_CENTRES := $(shell seq -s, 474 8 858)
 
-.PHONY: all test pytest signoff layout-spread chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain channels mismatch-uhf noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -35,9 +36,11 @@ layout-spread: layout
 	$(SIGNOFF) sim signoff/if_ppf.toml if_ppf_block --corner typical --out build/if_ppf_spread
 	$(PYTHON) scripts/if_ppf_spread.py build/if_ppf_spread/spec/if_ppf_block/typical/cells.spice
 
-# the chain at typical, figures only
+# the chain at typical, figures only, into build/chain/spec (about 10 minutes)
 chain: layout
-	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0
+	@echo "chain: three two-tone transients at typical, about 10 minutes on one core"
+	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --out build/chain
+	@echo "chain: figures in build/chain/spec/table.md and build/chain/spec/values.csv"
 
 # noise figure estimate at typical
 noise: layout
@@ -58,13 +61,22 @@ split: layout
 mismatch16: layout
 	for corner in typical slow_hot; do $(PYTHON) scripts/mismatch_split.py all --corner $$corner || exit 1; done
 
-# each block's shortest bench at the crossings of the ranges, and the LO at +6 and +10 dBm
-# (a missed row fails the target only after both runs have been made)
+# each block's shortest bench at the crossings of the ranges, with the UHF band edges, and
+# the LO at +6 and +10 dBm (a missed row fails the target only after every run has been made)
 crossings: layout
 	status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) if_op bias_loop lo_stress chain --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/corners || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) if_op bias_loop tuning --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) chain lo_stress --corner $(CROSSING_CORNERS) --samples 0 --at fch_mhz=474,858,1220 --out build/crossings/corners || status=1; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --at plo_dbm=6,10 --out build/crossings/lo_level || status=1; \
 	exit $$status
+
+# the chain at every UHF channel at typical, without mismatch
+channels: layout
+	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --at fch_mhz=$(UHF_CENTRES) --out build/channels
+
+# chain mismatch in every block at channel 21, 16 samples at typical and slow_hot
+mismatch-uhf: layout
+	for corner in typical slow_hot; do $(PYTHON) scripts/mismatch_split.py all --corner $$corner --fch-mhz 474 || exit 1; done
 
 r1:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) if_op --corner $$corner --samples 0 || exit 1; done
@@ -98,7 +110,10 @@ poles:
 
 # IF filter array: build/gds/if_ppf.gds and doc/if_ppf_layout.png
 layout:
-	$(PYTHON) scripts/draw_if_ppf.py
+	@mkdir -p build/gds
+	@$(PYTHON) scripts/draw_if_ppf.py > build/gds/if_ppf_layout.log 2>&1 || { cat build/gds/if_ppf_layout.log; exit 1; }
+	@tail -n 2 build/gds/if_ppf_layout.log
+	@echo "layout: wire resistance and capacitance tables in build/gds/if_ppf_layout.log"
 
 # datasheet curves in doc/ from the sign-off outputs in build/
 datasheet:

@@ -87,10 +87,12 @@ def main():
     parser.add_argument("--samples", type=int, default=16)
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--cores", type=int, default=8)
+    parser.add_argument("--fch-mhz", type=float, default=None, help="channel centre, for a UHF channel")
     arguments = parser.parse_args()
 
     # copy the project and quiet the other groups
-    copy = ROOT / "build" / "mismatch_split" / f"{arguments.group}_{arguments.corner}"
+    channel = "" if arguments.fch_mhz is None else f"_{arguments.fch_mhz:g}mhz"
+    copy = ROOT / "build" / "mismatch_split" / f"{arguments.group}_{arguments.corner}{channel}"
     progress(f"mismatch in {', '.join(GROUPS[arguments.group])} only, copy in {copy.relative_to(ROOT)}")
     shutil.rmtree(copy, ignore_errors=True)
     copy.mkdir(parents=True)
@@ -108,6 +110,8 @@ def main():
     command = ["signoff", "sim", "signoff/downconverter.toml", "chain", "--corner", arguments.corner,
                "--samples", str(arguments.samples), "--seed", str(arguments.seed),
                "-j", str(arguments.cores), "--out", str(out)]
+    if arguments.fch_mhz is not None:
+        command += ["--at", f"fch_mhz={arguments.fch_mhz:g}"]
 
     # Simulate the schematic IF filter where its mismatch must be off, because the
     # extracted netlist brings its own kit devices, which mm_ok in the schematic does not reach.
@@ -124,7 +128,7 @@ def main():
     runs = read_values(out)
     for name, figures in runs.items():
         print(f"{arguments.group} {name}: " + ", ".join(f"{key} {value:.2f}" for key, value in figures.items()))
-    samples = {name: figures for name, figures in runs.items() if name != arguments.corner}
+    samples = {name: figures for name, figures in runs.items() if "sample" in name}
     if len(samples) != arguments.samples:
         raise SplitError(f"{len(samples)} samples read, {arguments.samples} were run")
     worst, median = summarise(samples)
