@@ -36,6 +36,16 @@ GATE_STEP_V = 0.1
 TIMEOUT_S = 900
 CELLS = ROOT / "cells"
 
+# Local mismatch of the kit, typed in from its ngspice models (sg13g2_moslv_mismatch.lib and
+# resistors_mod_mismatch.lib): threshold in V um and mobility in um over the root of the
+# drawn area, length and width in um whatever the size, rppd sheet resistance in um over the
+# root of the area
+NMOS_VTH_V_UM = 3.9e-3
+NMOS_MOBILITY_UM = 0.005
+MOS_LENGTH_UM = 0.002
+RPPD_SHEET_UM = 0.015
+RPPD_EDGE_UM = 0.01
+
 
 class BenchError(Exception):
     pass
@@ -107,6 +117,59 @@ def if_filter_geometry(path):
         "resistors": [one_geometry(elements, names("R", s), path) for s in stages],
         "capacitors": [one_geometry(elements, names("C", s), path) for s in stages],
     }
+
+
+def variant_cell(path, cell, name, instance, change):
+    """The subcircuit `cell` of `path` renamed `name`, with `change(w, l)` giving the new
+    (w, l) in um of one instance."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    match = re.search(rf"^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text, re.M | re.S)
+    if not match:
+        raise BenchError(f"{path}: no subcircuit {cell}")
+    lines = []
+    found = 0
+    for line in match.group(0).splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith(".subckt"):
+            line = re.sub(rf"^\.subckt {cell}\b", f".subckt {name}", line)
+        elif line.startswith(".ends"):
+            line = f".ends {name}"
+        elif line.split() and line.split()[0] == instance:
+            width = re.search(r"\bw=([\d.]+)u", line)
+            length = re.search(r"\bl=([\d.]+)u", line)
+            if not (width and length):
+                raise BenchError(f"{path}: no w and l on {instance}")
+            new_w, new_l = change(float(width.group(1)), float(length.group(1)))
+            line = re.sub(r"\bl=[\d.]+u", f"l={new_l:.6f}u", re.sub(r"\bw=[\d.]+u", f"w={new_w:.6f}u", line))
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"{path}: found {found} instances {instance} in {cell}, expected one")
+    return "\n".join(lines)
+
+
+def instance_size(path, instance):
+    """(w, l) in um of one instance of a cell file."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0] == instance:
+            width = re.search(r"\bw=([\d.]+)u", line)
+            length = re.search(r"\bl=([\d.]+)u", line)
+            if width and length:
+                return float(width.group(1)), float(length.group(1))
+    raise BenchError(f"{path}: no instance {instance} with w and l")
+
+
+def rppd_sigma(w, l):
+    """Relative one-sigma value of an rppd from its sheet, width and length mismatch."""
+    return math.sqrt((RPPD_SHEET_UM / math.sqrt(w * l)) ** 2 + (RPPD_EDGE_UM / w) ** 2 + (RPPD_EDGE_UM / l) ** 2)
+
+
+def longer(w, l):
+    return w, l + MOS_LENGTH_UM
 
 
 def extracted_wire(netlist):
@@ -265,7 +328,9 @@ def measure_switch(simulator, vcm, vblo):
                       f"ac lin 1 {model.LO_HZ} {model.LO_HZ}\n"
                       f"let cg = abs(imag(vlop#branch))/(2*pi*{model.LO_HZ})\n"
                       f"echo \"gate_row {vgs:.4f} $&cg\"\n")
-    body = f"""vrf rf 0 dc {vcm}
+    long_mixer = variant_cell(CELLS / "mixer.spice", "mixer", "mixer_long", "XM1", longer)
+    body = f"""{long_mixer}
+vrf rf 0 dc {vcm}
 vrfn rfn 0 dc {vcm}
 vifp ifp 0 dc {vcm + 1e-3} ac 0
 vifn ifn 0 dc {vcm}
@@ -273,16 +338,20 @@ vlop lop 0 dc {vblo} ac 0
 vlon lon 0 dc 0
 vvcm vcm 0 dc {vcm}
 xmix rf rfn lop lon ifp ifn vcm 0 mixer
+vifpl ifpl 0 dc {vcm + 1e-3}
+xmixl rf rfn lop lon ifpl ifn vcm 0 mixer_long
 .control
 op
 let vth = @n.xmix.xm1.nsg13_lv_nmos[vth]
 echo "vth = $&vth"
 dc vlop {vcm - 0.4:.4f} {vcm + 1.2:.4f} {SWITCH_STEP_V}
 let g = -vifp#branch/1e-3
+let g_long = -vifpl#branch/1e-3
 let vgs = v(lop) - {vcm}
-wrdata switch_conductance.dat g
+wrdata switch_conductance.dat g g_long
 alter vlon dc = {vblo}
 alter vifp dc = {vcm}
+alter vifpl dc = {vcm}
 alter vifp ac = 1
 ac lin 1 {IF_HZ} {IF_HZ}
 let cif = abs(imag(vifp#branch))/(2*pi*{IF_HZ})
@@ -306,10 +375,11 @@ alter vlop ac = 1
         rows = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path.name}: {error}") from None
-    if rows.ndim != 2 or rows.shape[1] < 2 or rows.shape[0] < 10:
-        raise BenchError(f"{path.name}: expected a sweep of conductance against gate voltage")
+    if rows.ndim != 2 or rows.shape[1] < 4 or rows.shape[0] < 10:
+        raise BenchError(f"{path.name}: expected a sweep of conductance against gate voltage, drawn and long")
     vgs = rows[:, 0] - vcm
     conductance = np.clip(rows[:, 1], 0.0, None)
+    conductance_long = np.clip(rows[:, 3], 0.0, None)
 
     # Gate capacitance table
     gate = []
@@ -324,18 +394,52 @@ alter vlop ac = 1
     gate = np.array(gate)
 
     # The switch's gate drives two switches (M1, M2), so take half for one
-    switch = model.Switch(tuple(vgs), tuple(conductance), tuple(gate[:, 0]), tuple(gate[:, 1] / 2))
+    switch = model.Switch(tuple(vgs), tuple(conductance), tuple(gate[:, 0]), tuple(gate[:, 1] / 2),
+                          tuple(conductance_long))
     return switch, values["vth"], values["if_node_f"], values["if_node_s"], values["rf_node_f"]
 
 
+AMP_VARIANTS = {"in": "XMin_p", "tail": "XMtail_p", "load": "XRload_p", "deg": "XRdeg"}
+
+
+def amplifier_variants():
+    """The IF amplifier with one device one sigma off: an input device and a tail one sigma
+    of length longer, a load and the degeneration one sigma of resistance higher."""
+    path = CELLS / "if_amp.spice"
+    cells = {}
+    for key, instance in AMP_VARIANTS.items():
+        if instance.startswith("XM"):
+            change = longer
+        else:
+            w, l = instance_size(path, instance)
+            sigma = rppd_sigma(w, l)
+            change = lambda w, l, sigma=sigma: (w, l * (1 + sigma))
+        cells[key] = variant_cell(path, "if_amp", f"if_amp_{key}", instance, change)
+    return cells
+
+
 def measure_amplifier(simulator, vcm, if_filter_netlist_ports):
-    """Open-circuit gain and output impedance at 36 MHz, and the input capacitance with the
-    real IF filters and load on four amplifiers driven in the wanted sequence."""
-    body = f"""vdd vdd 0 {{vdd}}
+    """Open-circuit gain and output impedance at 36 MHz, the gain of each one-device variant,
+    and the input capacitance with the real IF filters and load on four amplifiers driven in
+    the wanted sequence, with the ii amplifier drawn and with its input device longer."""
+    variants = amplifier_variants()
+    variant_lines = []
+    variant_echoes = []
+    for key in variants:
+        variant_lines.append(f"xamp_{key} vdd 0 inp inn outp_{key} outn_{key} vbp if_amp_{key}")
+        variant_echoes += [f"let a_{key} = v(outp_{key}) - v(outn_{key})",
+                           f"let a_{key}_re = real(a_{key})", f"let a_{key}_im = imag(a_{key})",
+                           f"echo \"amp_{key}_re = $&a_{key}_re\"", f"echo \"amp_{key}_im = $&a_{key}_im\""]
+    variant_block = "\n".join(variant_lines)
+    echo_block = "\n".join(variant_echoes)
+    cells_block = "\n".join(variants.values())
+    body = f"""{cells_block}
+vdd vdd 0 {{vdd}}
 vinp inp 0 dc {vcm} ac 0.5
 vinn inn 0 dc {vcm} ac -0.5
 xbias vdd 0 vbp if_bias
 xamp vdd 0 inp inn outp outn vbp if_amp
+{variant_block}
 iop 0 outp dc 0 ac 0
 ion 0 outn dc 0 ac 0
 .control
@@ -345,6 +449,7 @@ let a_re = real(a)
 let a_im = imag(a)
 echo "amp_gain_re = $&a_re"
 echo "amp_gain_im = $&a_im"
+{echo_block}
 alter vinp ac = 0
 alter vinn ac = 0
 alter iop ac = 1
@@ -358,30 +463,57 @@ echo "amp_output_s = $&g_out"
 echo "amp_output_f = $&c_out"
 .endc"""
     log = simulator.run("if_amp", body)
-    values = read_values(log, ["amp_gain_re", "amp_gain_im", "amp_output_s", "amp_output_f"], "if_amp")
+    names = ["amp_gain_re", "amp_gain_im", "amp_output_s", "amp_output_f"]
+    names += [f"amp_{key}_{part}" for key in variants for part in ("re", "im")]
+    values = read_values(log, names, "if_amp")
 
     # Input capacitance in place, four amplifiers into the IF filters and the load
     phases = {"ii": 0, "iq": 90, "qi": -90, "qq": 0}
-    lines = ["vdd vdd 0 {vdd}", "xbias vdd 0 vbp if_bias"]
-    for name, angle in phases.items():
-        lines += [f"v{name}p {name}_p 0 dc {vcm} ac 0.5 {angle}",
-                  f"v{name}n {name}_n 0 dc {vcm} ac 0.5 {angle + 180}",
-                  f"xamp_{name} vdd 0 {name}_p {name}_n {name}_op {name}_on vbp if_amp"]
-    lines += [f"xppf {if_filter_netlist_ports} 0 if_ppf",
-              f"rload outp outn {LOAD_OHM}", f"cload outp outn {LOAD_F}"]
-    body = "\n".join(lines) + f"""
+    for tag, ii_cell in (("", "if_amp"), ("_long", "if_amp_in")):
+        lines = [variants["in"], "vdd vdd 0 {vdd}", "xbias vdd 0 vbp if_bias"]
+        for name, angle in phases.items():
+            cell = ii_cell if name == "ii" else "if_amp"
+            lines += [f"v{name}p {name}_p 0 dc {vcm} ac 0.5 {angle}",
+                      f"v{name}n {name}_n 0 dc {vcm} ac 0.5 {angle + 180}",
+                      f"xamp_{name} vdd 0 {name}_p {name}_n {name}_op {name}_on vbp {cell}"]
+        lines += [f"xppf {if_filter_netlist_ports} 0 if_ppf",
+                  f"rload outp outn {LOAD_OHM}", f"cload outp outn {LOAD_F}"]
+        body = "\n".join(lines) + f"""
 .control
 ac lin 1 {IF_HZ} {IF_HZ}
 let y = -viip#branch/v(ii_p)
 let c_in = imag(y)/(2*pi*{IF_HZ})
 let out = v(outp) - v(outn)
 let section = abs(out)/abs(v(ii_p) - v(ii_n))
-echo "amp_input_f = $&c_in"
-echo "section_gain = $&section"
+echo "amp_input{tag}_f = $&c_in"
+echo "section_gain{tag} = $&section"
 .endc"""
-    log = simulator.run("if_section", body)
-    values.update(read_values(log, ["amp_input_f", "section_gain"], "if_section"))
+        log = simulator.run(f"if_section{tag}", body)
+        values.update(read_values(log, [f"amp_input{tag}_f", f"section_gain{tag}"], f"if_section{tag}"))
     return values
+
+
+def amplifier_sensitivities(amp):
+    """Relative change of the open-circuit gain for each one-device variant."""
+    nominal = complex(amp["amp_gain_re"], amp["amp_gain_im"])
+    if nominal == 0:
+        raise BenchError("if_amp: zero open-circuit gain")
+    return {key: complex(amp[f"amp_{key}_re"], amp[f"amp_{key}_im"]) / nominal - 1 for key in AMP_VARIANTS}
+
+
+def mismatch_sigma(amp, if_capacitance):
+    """The model's one-sigma mismatch from the kit's figures and the measured sensitivities.
+
+    A path carries two input devices, two tails, two loads and one degeneration resistor.
+    """
+    w, l = instance_size(CELLS / "mixer.spice", "XM1")
+    sensitivity = amplifier_sensitivities(amp)
+    other = math.sqrt(2 * abs(sensitivity["tail"]) ** 2 + 2 * abs(sensitivity["load"]) ** 2
+                      + abs(sensitivity["deg"]) ** 2)
+    node = (amp["amp_input_long_f"] - amp["amp_input_f"]) / if_capacitance
+    return model.Sigma(switch_vth=NMOS_VTH_V_UM / math.sqrt(w * l),
+                       switch_mobility=NMOS_MOBILITY_UM / math.sqrt(w * l),
+                       amp_length=sensitivity["in"], node_length=node, amp_other=other), sensitivity
 
 
 def measure_if_noise(simulator, vcm, feed_ohm):
@@ -496,7 +628,9 @@ def build_chain(simulator):
             amp_output_capacitance=max(amp["amp_output_f"], 0.0) + wire["pins"],
             if_filter=if_filter)
 
-    return chain_with(lambda s: corner[s]), chain_with(typical_r), amp
+    chain = chain_with(lambda s: corner[s])
+    sigma, sensitivity = mismatch_sigma(amp, chain.if_capacitance)
+    return chain, chain_with(typical_r), amp, sigma, sensitivity
 
 
 def main():
@@ -508,7 +642,7 @@ def main():
         return 2
     try:
         simulator = Simulator(folder, header, netlist)
-        chain, typical_r_chain, amp = build_chain(simulator)
+        chain, typical_r_chain, amp, sigma, sensitivity = build_chain(simulator)
 
         # Gain against the transistors
         model_gain = model.gain_db(chain, IF_HZ)
@@ -518,7 +652,7 @@ def main():
         # Rejection at the corner and its spread over R
         rejections = {f"model_irr_{round(f / 1e6)}_db": model.rejection_db(chain, f) for f in model.IF_POINTS_HZ}
         scales, minima, spread = model.rejection_spread(typical_r_chain)
-        rms, sampled = model.rms_rejection_db(chain, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED)
+        rms, sampled = model.rms_rejection_db(chain, sigma, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED)
 
         # Noise with the source's noise in every path
         feed = float(np.mean(model.node_impedances(chain, IF_HZ).real))
@@ -538,6 +672,8 @@ def main():
                ("irr_spread_greatest_db", minima.max()),
                ("irr_rms_db", rms), ("irr_mismatch_median_db", float(np.median(sampled))),
                ("irr_mismatch_worst_db", float(sampled.min())),
+               *((f"amp_{key}_sensitivity_pct", 100 * abs(value)) for key, value in sensitivity.items()),
+               ("if_node_length_pct", 100 * sigma.node_length),
                ("model_conduction_pct", 100 * conduction),
                ("nf_db", nf), ("nf_uncorrelated_db", nf_plain), ("if_node_ohm", feed),
                ("section_gain_db", 20 * math.log10(amp["section_gain"]))]

@@ -126,16 +126,21 @@ def conduction(b_lo, vcm, vth, amplitude):
 @dataclass(frozen=True)
 class Switch:
     """One switch: channel conductance at a small drain voltage, and gate capacitance, both
-    against gate-source voltage."""
+    against gate-source voltage. conductance_long is the conductance of the same switch drawn
+    one sigma of the kit's length mismatch longer, on the same gate voltages."""
 
     vgs: tuple
     conductance: tuple
     gate_vgs: tuple
     gate_capacitance: tuple
+    conductance_long: tuple = None
 
     def __post_init__(self):
-        for x, y, what in ((self.vgs, self.conductance, "conductance"),
-                           (self.gate_vgs, self.gate_capacitance, "gate capacitance")):
+        tables = [(self.vgs, self.conductance, "conductance"),
+                  (self.gate_vgs, self.gate_capacitance, "gate capacitance")]
+        if self.conductance_long is not None:
+            tables.append((self.vgs, self.conductance_long, "long conductance"))
+        for x, y, what in tables:
             x = np.asarray(x, dtype=float)
             y = np.asarray(y, dtype=float)
             if x.ndim != 1 or x.size < 2 or x.shape != y.shape:
@@ -143,8 +148,14 @@ class Switch:
             if not (np.all(np.diff(x) > 0) and np.all(np.isfinite(y)) and np.all(y >= 0)):
                 raise ModelError(f"switch {what} table must rise in gate voltage and hold values >= 0")
 
-    def at(self, vgs):
-        return np.interp(vgs, self.vgs, self.conductance)
+    def at(self, vgs, length=0.0):
+        """Conductance at vgs, with the length `length` sigma away from drawn."""
+        nominal = np.interp(vgs, self.vgs, self.conductance)
+        if length == 0.0:
+            return nominal
+        if self.conductance_long is None:
+            raise ModelError("a length draw needs the switch's long conductance table")
+        return nominal + length * (np.interp(vgs, self.vgs, self.conductance_long) - nominal)
 
     def mean_gate_capacitance(self, b_lo, vcm, amplitude, points=360):
         theta = 2 * math.pi * (np.arange(points) + 0.5) / points
@@ -212,29 +223,30 @@ class Chain:
 
 @dataclass(frozen=True)
 class Sigma:
-    """One-sigma local mismatch for the drawn sizes, typed in from the kit's ngspice mismatch
-    models (sg13g2_moslv_mismatch.lib: delvto 3.9 mV um, factuo 0.5 % um, dl 2 nm for
-    sg13_lv_nmos; 2.2 mV um, 0.33 % um, dl 2 nm for sg13_lv_pmos; resistors_mod_mismatch.lib:
-    rppd smm_rsh 1.5 % um).
+    """One-sigma local mismatch of the parts that set the path errors, each given as the
+    change that it makes.
 
-    switch_vth, switch_beta: one 24/0.2 um switch (3.9 mV and 0.5 % over sqrt(4.8 um2), and
-    2 nm of 200 nm in beta). amp_gain: one IF amplifier's differential gain, from the input
-    pair's length (2 nm of 200 nm, half of it in gm, shared by the pair and reduced 0.81 times
-    by the degeneration) and its 8 x 17.2 um loads. if_node: one IF node's capacitance, from
-    its input device's gate length (1 % of the gate, 0.9 of the node).
+    switch_vth is one switch's threshold shift (V) and switch_mobility its relative beta,
+    from the kit's delvto and factuo for the drawn area; the switch's length enters through
+    Switch.conductance_long. amp_length is the complex relative change of a path's
+    differential gain when one of its input devices is one sigma of the kit's length mismatch
+    longer, and node_length the relative change of that device's IF node capacitance.
+    amp_other is the rms relative gain error of a path from its loads, its degeneration and
+    its tails. The model bench measures the last three on the cells at the corner.
     """
 
-    switch_vth: float = 3.9e-3 / math.sqrt(4.8)
-    switch_beta: float = math.hypot(0.005 / math.sqrt(4.8), 2e-9 / 0.2e-6)
-    amp_gain: float = math.hypot(0.81 * 0.5 * (2e-9 / 0.2e-6) / math.sqrt(2), 0.015 / math.sqrt(8 * 17.2) / math.sqrt(2))
-    if_node: float = 0.9 * (2e-9 / 0.2e-6)
+    switch_vth: float
+    switch_mobility: float
+    amp_length: complex
+    node_length: float
+    amp_other: float
 
 
 @dataclass(frozen=True)
 class Draw:
-    """One sample: sixteen switch (threshold shift, relative beta) pairs in mixer order ii, iq,
-    qi, qq and switch order if_p from x_p, if_p from x_n, if_n from x_n, if_n from x_p; four
-    amplifier gain errors; eight IF node capacitance errors."""
+    """One sample: sixteen switch (threshold shift, relative beta, length in sigma) triples in
+    mixer order ii, iq, qi, qq and switch order if_p from x_p, if_p from x_n, if_n from x_n,
+    if_n from x_p; four complex amplifier gain errors; eight IF node capacitance errors."""
 
     switches: tuple
     amps: tuple
@@ -242,11 +254,18 @@ class Draw:
 
 
 def draw(sigma, scale, generator):
-    return Draw(
-        switches=tuple((scale * sigma.switch_vth * generator.standard_normal(),
-                        scale * sigma.switch_beta * generator.standard_normal()) for _ in range(16)),
-        amps=tuple(scale * sigma.amp_gain * generator.standard_normal() for _ in range(4)),
-        if_nodes=tuple(scale * sigma.if_node * generator.standard_normal() for _ in range(8)))
+    """A sample at sigma x scale. Each amplifier's two input devices move its gain and their
+    own IF nodes together."""
+    switches = tuple((scale * sigma.switch_vth * generator.standard_normal(),
+                      scale * sigma.switch_mobility * generator.standard_normal(),
+                      scale * generator.standard_normal()) for _ in range(16))
+    amps = []
+    nodes = []
+    for _ in MIXERS:
+        plus, minus, other = generator.standard_normal(3)
+        amps.append(scale * (sigma.amp_length * (plus + minus) + sigma.amp_other * other))
+        nodes += [scale * sigma.node_length * plus, scale * sigma.node_length * minus]
+    return Draw(switches=switches, amps=tuple(amps), if_nodes=tuple(nodes))
 
 
 def lo_phasors(chain, gates=GATES_PER_PHASE, rounds=8):
@@ -286,10 +305,10 @@ def switch_network(chain, points):
             if sample is None:
                 g = gates[gate]
             else:
-                shift, beta = sample.switches[4 * index + number]
+                shift, mobility, length = sample.switches[4 * index + number]
                 phasor = lo[gate]
-                g = (1 + beta) * chain.switch.at(
-                    chain.b_lo + abs(phasor) * np.cos(theta + np.angle(phasor)) - chain.vcm - shift)
+                g = (1 + mobility) * chain.switch.at(
+                    chain.b_lo + abs(phasor) * np.cos(theta + np.angle(phasor)) - chain.vcm - shift, length)
             conductance[:, rf, rf] += g
             conductance[:, node, node] += g
             conductance[:, rf, node] -= g
@@ -404,7 +423,7 @@ def rejection_spread(chain, low=0.80, high=1.20, steps=41):
     return scales, minima, spread_db(minima)
 
 
-def rms_rejection_db(chain, sigma=Sigma(), scale=1.0, samples=32, seed=7):
+def rms_rejection_db(chain, sigma, scale=1.0, samples=32, seed=7):
     """Rejection of the rms image over the band's worst IF point, for mismatch at sigma x scale.
 
     Returns the rms figure and each sample's band minimum.

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -238,9 +239,21 @@ def toy_chain():
                        if_filter=network)
 
 
-def test_rejection_falls_with_mismatch():
+def toy_sigma():
+    return model.Sigma(switch_vth=1.8e-3, switch_mobility=2.3e-3, amp_length=(-1.1e-3 + 0.1e-3j),
+                       node_length=9e-3, amp_other=1.5e-3)
+
+
+def toy_chain_with_long_switch():
     chain = toy_chain()
-    figures = [model.rms_rejection_db(chain, scale=scale, samples=8, seed=3)[0] for scale in (0, 1, 2)]
+    vgs = np.asarray(chain.switch.vgs)
+    longer = np.asarray(chain.switch.conductance) * 0.99
+    return replace(chain, switch=replace(chain.switch, conductance_long=tuple(longer)))
+
+
+def test_rejection_falls_with_mismatch():
+    chain = toy_chain_with_long_switch()
+    figures = [model.rms_rejection_db(chain, toy_sigma(), scale=scale, samples=8, seed=3)[0] for scale in (0, 1, 2)]
     print("rms rejection at sigma x 0, 1, 2: " + ", ".join(f"{value:.1f} dB" for value in figures))
     assert figures[0] > figures[1] + 10
     # The leak grows in proportion to sigma, so doubling it costs 6 dB
@@ -248,10 +261,45 @@ def test_rejection_falls_with_mismatch():
 
 
 def test_mismatch_draws_repeat_with_their_seed():
-    chain = toy_chain()
-    first = model.rms_rejection_db(chain, samples=2, seed=5)
-    second = model.rms_rejection_db(chain, samples=2, seed=5)
+    chain = toy_chain_with_long_switch()
+    first = model.rms_rejection_db(chain, toy_sigma(), samples=2, seed=5)
+    second = model.rms_rejection_db(chain, toy_sigma(), samples=2, seed=5)
     assert first[0] == second[0] and np.array_equal(first[1], second[1])
+
+
+def test_long_switch_lowers_its_conductance_in_proportion():
+    switch = toy_chain_with_long_switch().switch
+    assert switch.at(0.8, length=1.0) == pytest.approx(0.99 * switch.at(0.8))
+    assert switch.at(0.8, length=-2.0) == pytest.approx(1.02 * switch.at(0.8))
+
+
+def test_length_draw_needs_the_long_table():
+    with pytest.raises(model.ModelError, match="long conductance"):
+        toy_chain().switch.at(0.8, length=1.0)
+
+
+def test_input_device_moves_its_gain_and_its_own_node_together():
+    # With only the input-length term, each amplifier's gain error is amp_length times the
+    # sum of its two nodes' draws divided by node_length
+    sigma = model.Sigma(switch_vth=0.0, switch_mobility=0.0, amp_length=1e-3, node_length=1e-2, amp_other=0.0)
+    sample = model.draw(sigma, 1.0, np.random.default_rng(4))
+    for index in range(4):
+        plus, minus = sample.if_nodes[2 * index], sample.if_nodes[2 * index + 1]
+        assert sample.amps[index] == pytest.approx(1e-3 * (plus + minus) / 1e-2)
+    assert all(values == (0.0, 0.0, values[2]) for values in sample.switches)
+
+
+def test_one_path_gain_error_leaks_a_quarter():
+    # A 0.4 % error on path ii alone, no other mismatch, leaks 20 log(4 / 0.004) = 60 dB
+    chain = toy_chain()
+    still = model.Draw(switches=tuple((0.0, 0.0, 0.0) for _ in range(16)), amps=(0.004, 0.0, 0.0, 0.0),
+                       if_nodes=(0.0,) * 8)
+    wanted = model.output(replace(chain, mismatch=still), 36.125e6)
+    image = model.output(replace(chain, mismatch=still), 36.125e6, image=True)
+    nominal = model.output(chain, 36.125e6, image=True)
+    leak = abs(image - nominal) / abs(wanted)
+    print(f"leak of a 0.4 % path error: {20 * math.log10(leak):.2f} dB")
+    assert 20 * math.log10(leak) == pytest.approx(-60.0, abs=1.0)
 
 
 # Noise
