@@ -8,8 +8,10 @@ CROSSINGS := benches/crossings.toml
 CORNERS := typical slow_cold slow_hot fast_cold
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
 SPLIT_GROUPS := switches if_amp rf_lo if_ppf
+comma := ,
+space := $(empty) $(empty)
 
-.PHONY: all test pytest signoff chain noise other-corners gmid poles layout split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff chain noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -83,6 +85,14 @@ build/gmid/.done: scripts/gmid.py
 # IF filter pole placement
 poles:
 	$(PYTHON) scripts/place_if_poles.py
+
+# band code table from the LO filter sweep at typical: cells/band_table.csv and benches/band_table.spice
+band-table:
+	$(PYTHON) scripts/band_table.py
+
+# LO and RF quadrature with the band code table at every corner
+tuning:
+	$(SIGNOFF) sim $(CONFIG) tuning --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/tuning
 
 # IF filter array: build/gds/if_ppf.gds and doc/if_ppf_layout.png
 layout:
