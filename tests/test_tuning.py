@@ -362,7 +362,7 @@ def test_top_cell_without_its_mixers_fails(tmp_path):
         tuning.FrontEnd(path)
 
 
-# Generator helpers
+# Generator kit and corner files
 
 def test_typical_sheet_resistance_from_the_corner_library():
     assert band_table.typical_sheet_ohm(CASES / "corner_res.lib") == 260.0
