@@ -326,7 +326,7 @@ def measure_switch(simulator, vcm, vblo):
         vgs = -0.4 + step * GATE_STEP_V
         gate_rows += (f"alter vlop dc = {vcm + vgs:.4f}\n"
                       f"ac lin 1 {model.LO_HZ} {model.LO_HZ}\n"
-                      f"let cg = abs(imag(vlop#branch))/(2*pi*{model.LO_HZ})\n"
+                      f"let cg = abs(imag(vlop#branch - vlopl#branch))/(2*pi*{model.LO_HZ})\n"
                       f"echo \"gate_row {vgs:.4f} $&cg\"\n")
     long_mixer = variant_cell(CELLS / "mixer.spice", "mixer", "mixer_long", "XM1", longer)
     body = f"""{long_mixer}
@@ -338,8 +338,11 @@ vlop lop 0 dc {vblo} ac 0
 vlon lon 0 dc 0
 vvcm vcm 0 dc {vcm}
 xmix rf rfn lop lon ifp ifn vcm 0 mixer
+vrfl rfl 0 dc {vcm}
+vrfnl rfnl 0 dc {vcm}
 vifpl ifpl 0 dc {vcm + 1e-3}
-xmixl rf rfn lop lon ifpl ifn vcm 0 mixer_long
+vlopl lopl lop dc 0
+xmixl rfl rfnl lopl lon ifpl ifn vcm 0 mixer_long
 .control
 op
 let vth = @n.xmix.xm1.nsg13_lv_nmos[vth]
