@@ -107,6 +107,77 @@ def polyphase_geometry(path):
     }
 
 
+BANK_DEVICE = re.compile(r"^X(Cb|Mb|Rg|Rx)(\d)([a-d])(\d)\s", re.I)
+STAGE_CAPACITOR = re.compile(r"^XC(\d)([a-d])\s+(\S+)\s+(\S+)\s+cap_cmim\b", re.I)
+INNER_NET = re.compile(r"^([a-z]+)(\d)([a-d])(\d)$", re.I)
+KIT_DEVICES = ("cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd")
+
+
+def split_device(line, path):
+    fields = line.split()
+    kinds = [index for index, field in enumerate(fields) if field.lower() in KIT_DEVICES]
+    if not kinds or kinds[0] < 3:
+        raise BenchError(f"{path}: garbled bank device {line!r}")
+    return fields[1:kinds[0]], fields[kinds[0]].lower(), " ".join(fields[kinds[0] + 1:])
+
+
+def capacitor_banks(path):
+    """Each stage's switched capacitor bank (XCb, XMb, XRg, XRx), as phase a carries it.
+
+    Returns {stage: [(device, nets, kind, parameters)]} with the stage capacitor's input node
+    named A and its output node B. Every phase must carry the same network. A cell without a
+    bank gives an empty dict.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    fixed = {}
+    devices = {}
+    for line in lines:
+        line = line.split(";")[0].strip()
+        match = STAGE_CAPACITOR.match(line)
+        if match:
+            fixed[(int(match.group(1)), match.group(2))] = (match.group(3), match.group(4))
+        match = BANK_DEVICE.match(line)
+        if match:
+            nets, kind, parameters = split_device(line, path)
+            stage, phase = int(match.group(2)), match.group(3)
+            device = match.group(1) + match.group(4)
+            devices.setdefault(stage, {}).setdefault(phase, []).append((device, nets, kind, parameters))
+
+    banks = {}
+    for stage, phases in sorted(devices.items()):
+        if sorted(phases) != list("abcd"):
+            raise BenchError(f"{path}: stage {stage} bank has phases {''.join(sorted(phases))}, not a to d")
+        networks = {}
+        for phase, members in phases.items():
+            if (stage, phase) not in fixed:
+                raise BenchError(f"{path}: no stage capacitor XC{stage}{phase} beside its bank")
+            node_a, node_b = fixed[(stage, phase)]
+
+            # Name each net by its role, so that the phases compare
+            def role(net):
+                inner = INNER_NET.match(net)
+                if net == node_a:
+                    return "A"
+                if net == node_b:
+                    return "B"
+                if net.lower() in ("vss", "vcm") or re.match(r"band\d$", net, re.I):
+                    return net.lower()
+                if inner and int(inner.group(2)) == stage and inner.group(3) == phase:
+                    return f"{inner.group(1).lower()}{inner.group(4)}"
+                raise BenchError(f"{path}: stage {stage} phase {phase} bank reaches net {net}, "
+                                 "which the model does not hold")
+
+            networks[phase] = sorted((device, tuple(role(net) for net in nets), kind, parameters)
+                                     for device, nets, kind, parameters in members)
+        if any(networks[phase] != networks["a"] for phase in "bcd"):
+            raise BenchError(f"{path}: stage {stage} bank differs between phases, which the model does not hold")
+        banks[stage] = networks["a"]
+    return banks
+
+
 def if_filter_geometry(path):
     elements = read_elements(path)
     stages = sorted({int(name[3]) for name in elements if re.match(r"XRa\d_i_p$", name)})
@@ -293,6 +364,46 @@ def measure_elements(simulator, shapes, header=None, tag="corner"):
     log = simulator.run(f"elements_{tag}", "\n".join(lines + control), header=header)
     values = read_values(log, names, f"elements_{tag}")
     return {shape: values[f"el{index}"] for index, shape in enumerate(shapes)}
+
+
+def measure_banks(simulator, banks, vcm, frequency=model.LO_HZ, code=0):
+    """Bridging capacitance and shunt capacitances at A and B of one phase's bank, a stage.
+
+    Code 0 is the 1220 MHz mode, the only one the model runs. Returns {stage: (bridge,
+    shunt at A, shunt at B)} in farads.
+    """
+    if not banks:
+        return {}
+    lines = [f"vvcm vcm 0 dc {vcm}"]
+    lines += [f"vband{bit} band{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
+    for stage, devices in banks.items():
+        lines += [f"va{stage} a{stage} 0 dc {vcm} ac 0", f"vb{stage} b{stage} 0 dc {vcm} ac 0"]
+        for device, nets, kind, parameters in devices:
+            named = {"A": f"a{stage}", "B": f"b{stage}", "vss": "0"}
+            mapped = [named.get(net, net if net == "vcm" or net.startswith("band") else f"s{stage}_{net}")
+                      for net in nets]
+            lines.append(f"xbank{stage}_{device} {' '.join(mapped)} {kind} {parameters}")
+
+    # Drive A, then B, and read the currents into both ports
+    control = [".control"]
+    names = []
+    omega = f"(2*pi*{frequency})"
+    for stage in banks:
+        for drive in ("a", "b"):
+            control += [f"alter @v{drive}{stage}[acmag] = 1", f"ac lin 1 {frequency} {frequency}"]
+            for port in ("a", "b"):
+                name = f"bank{stage}_{drive}{port}"
+                control += [f"let {name} = imag(-i(v{port}{stage}))/{omega}", f'echo "{name} = $&{name}"']
+                names.append(name)
+            control += [f"alter @v{drive}{stage}[acmag] = 0", "destroy"]
+    control += [".endc"]
+    log = simulator.run("banks", "\n".join(lines + control))
+    values = read_values(log, names, "banks")
+    result = {}
+    for stage in banks:
+        bridge = -values[f"bank{stage}_ab"]
+        result[stage] = (bridge, values[f"bank{stage}_aa"] - bridge, values[f"bank{stage}_bb"] - bridge)
+    return result
 
 
 def measure_bias(simulator):
@@ -597,14 +708,23 @@ def build_chain(simulator):
     def typical_r(shape):
         return typical[shape] if shape[0] != "cap_cmim" else corner[shape]
 
-    def polyphase(shapes_of, load, values):
+    bias = measure_bias(simulator)
+    rf_banks = measure_banks(simulator, capacitor_banks(CELLS / "rf_ppf.spice"), bias["vcm"])
+    progress("RF banks, bridging and shunts (fF): " + ", ".join(
+        f"stage {stage} " + "/".join(f"{1e15 * value:.1f}" for value in values) for stage, values in rf_banks.items()))
+
+    # A bank adds its bridging to the stage capacitor and its shunts to the stage nodes
+    def polyphase(shapes_of, load, values, banks=None):
+        banks = banks or {}
+        stages = range(1, len(shapes_of["capacitors"]) + 1)
+        bridges = [banks[stage][0] if stage in banks else 0.0 for stage in stages]
+        shunts = tuple(banks[stage][1:] if stage in banks else (0.0, 0.0) for stage in stages) if banks else ()
         return model.Polyphase(
             coupling=values(shapes_of["coupling"]), bias=values(shapes_of["bias"]),
             resistors=tuple(values(s) for s in shapes_of["resistors"]),
-            capacitors=tuple(values(s) for s in shapes_of["capacitors"]),
-            source=model.RF_SOURCE_OHM, load=load)
+            capacitors=tuple(values(s) + bridge for s, bridge in zip(shapes_of["capacitors"], bridges)),
+            source=model.RF_SOURCE_OHM, load=load, stage_shunts=shunts)
 
-    bias = measure_bias(simulator)
     switch, vth, drain_f, drain_s, source_f = measure_switch(simulator, bias["vcm"], bias["vblo"])
     ports = "ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn"
     amp = measure_amplifier(simulator, bias["vcm"], ports)
@@ -618,7 +738,7 @@ def build_chain(simulator):
             combiner=0.0, load_resistor=LOAD_OHM, load_capacitor=LOAD_F,
             wire=wire["output"], filters=2, stage_wire=wire["stages"])
         return model.Chain(
-            rf=polyphase(rf_shapes, RF_WIRE_F, values), lo=polyphase(lo_shapes, LO_WIRE_F, values),
+            rf=polyphase(rf_shapes, RF_WIRE_F, values, rf_banks), lo=polyphase(lo_shapes, LO_WIRE_F, values),
             lo_emf=source_emf(LO_DBM), vcm=bias["vcm"], b_lo=bias["vblo"], vth=vth, switch=switch,
             rf_node_capacitance=RF_MIXERS_PER_PHASE * source_f,
             if_capacitance=drain_f + amp["amp_input_f"] + IF_WIRE_F,

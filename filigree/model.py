@@ -37,6 +37,10 @@ class Polyphase:
     Output phase k takes its stage resistor from input phase k and its capacitor from input
     phase k + 1, and the first stage sees in_p, in_p, in_n, in_n. Each input is biased through
     `bias` to an AC ground, and each output carries `load` farads to ground.
+
+    stage_shunts, when given, holds an (input, output) pair for every stage: the capacitance to
+    ground that one phase's switched capacitor bank adds at its capacitor's input node and at
+    its output node. The bank's bridging capacitance belongs in `capacitors`.
     """
 
     coupling: float
@@ -45,6 +49,7 @@ class Polyphase:
     capacitors: tuple
     source: float
     load: float = 0.0
+    stage_shunts: tuple = ()
 
     def __post_init__(self):
         values = [self.coupling, self.bias, *self.resistors, *self.capacitors, self.source]
@@ -52,6 +57,12 @@ class Polyphase:
             raise ModelError("need one resistor and one capacitor for every stage")
         if not all(math.isfinite(value) and value > 0 for value in values) or not self.load >= 0:
             raise ModelError(f"polyphase element values must be positive: {values}, load {self.load}")
+        if self.stage_shunts:
+            if len(self.stage_shunts) != len(self.resistors) or any(len(pair) != 2 for pair in self.stage_shunts):
+                raise ModelError("need one (input, output) shunt pair for every stage")
+            shunts = [value for pair in self.stage_shunts for value in pair]
+            if not all(math.isfinite(value) and value >= 0 for value in shunts):
+                raise ModelError(f"stage shunt capacitances must be zero or positive: {shunts}")
 
 
 def polyphase_scaled(filt, r_scale):
@@ -82,9 +93,12 @@ def _polyphase_matrix(filt, freq):
     inputs = (2, 2, 3, 3)
     for stage, (r, c) in enumerate(zip(filt.resistors, filt.capacitors)):
         outputs = tuple(4 + 4 * stage + k for k in range(4))
+        shunt_in, shunt_out = filt.stage_shunts[stage] if filt.stage_shunts else (0.0, 0.0)
         for k in range(4):
             stamp(inputs[k], outputs[k], 1 / r)
             stamp(inputs[(k + 1) % 4], outputs[k], 1j * omega * c)
+            stamp(inputs[(k + 1) % 4], None, 1j * omega * shunt_in)
+            stamp(outputs[k], None, 1j * omega * shunt_out)
         inputs = outputs
 
     # Output loads

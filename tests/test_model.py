@@ -1,6 +1,7 @@
 # Chain model
 
 import math
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -70,6 +71,32 @@ def test_ports_give_back_the_open_voltages():
     open_voltages = model.polyphase_outputs(stage, 1.22e9)
     assert np.allclose(np.linalg.solve(admittance, current), open_voltages, rtol=1e-9)
     print("Norton ports agree with the open-circuit solve")
+
+
+def test_stage_output_shunt_acts_as_the_load():
+    loaded = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, load=0.3e-12)
+    banked = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, stage_shunts=((0.0, 0.3e-12),))
+    assert np.allclose(model.polyphase_outputs(banked, 1e9), model.polyphase_outputs(loaded, 1e9), rtol=1e-12)
+    print("an output shunt of 0.3 pF gives the same phases as a 0.3 pF load")
+
+
+def test_stage_input_shunt_loads_the_source_twice_a_pin():
+    # With no stage current, in_p carries the banks of two phases, so 2 x 1 pF behind 50 ohm
+    stage = model.Polyphase(coupling=1e-3, bias=1e12, resistors=(1e3,), capacitors=(1e-21,), source=50.0,
+                            stage_shunts=((1e-12, 0.0),))
+    corner = 1 / (2 * math.pi * 50.0 * 2e-12)
+    phases = model.polyphase_outputs(stage, corner)
+    print(f"i_p at the source corner: {abs(phases[0]):.4f} V, {math.degrees(np.angle(phases[0])):.2f} deg")
+    assert abs(phases[0]) == pytest.approx(0.5 / math.sqrt(2), rel=1e-4)
+    assert math.degrees(np.angle(phases[0])) == pytest.approx(-45.0, abs=0.01)
+    assert phases[2] == pytest.approx(-phases[0], rel=1e-6)
+
+
+def test_bad_stage_shunts_fail():
+    with pytest.raises(model.ModelError, match="every stage"):
+        model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.64e-12, 0.70e-12), 50.0, stage_shunts=((0.0, 1e-13),))
+    with pytest.raises(model.ModelError, match="zero or positive"):
+        model.Polyphase(10e-12, 20e3, (200.0,), (0.64e-12,), 50.0, stage_shunts=((-1e-13, 0.0),))
 
 
 def test_bad_polyphase_values_fail():
@@ -220,6 +247,68 @@ def test_bench_refuses_a_filter_with_unequal_phases(tmp_path):
 def test_bench_refuses_a_missing_cell(tmp_path):
     with pytest.raises(model_bench.BenchError, match="cannot read"):
         model_bench.polyphase_geometry(tmp_path / "none.spice")
+
+
+def test_bench_reads_the_rf_banks():
+    banks = model_bench.capacitor_banks(ROOT / "cells" / "rf_ppf.spice")
+    assert sorted(banks) == [1, 2] and all(len(devices) == 20 for devices in banks.values())
+    first = {device: nets for device, nets, _, _ in banks[1]}
+    second = {device: nets for device, nets, _, _ in banks[2]}
+    assert first["Cb4"] == ("x4", "A") and first["Mb4"] == ("B", "g4", "x4", "vss")
+    assert second["Cb4"] == ("x4", "B") and second["Mb4"] == ("A", "g4", "x4", "vss")
+    assert first["Rg4"] == ("band4", "g4", "vss") and first["Rx0"] == ("x0", "vcm", "vss")
+    assert model_bench.capacitor_banks(ROOT / "cells" / "lo_ppf.spice") == {}
+    print("rf_ppf: two stages of 20 bank devices, switches on the s1 nodes")
+
+
+def rf_cell_with(tmp_path, old, new):
+    text = (ROOT / "cells" / "rf_ppf.spice").read_text()
+    assert old in text
+    path = tmp_path / "rf_ppf.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_bench_refuses_a_bank_with_unequal_phases(tmp_path):
+    path = rf_cell_with(tmp_path, "XMb1c3 s1_2 g1c3 x1c3 vss sg13_lv_nmos w=70u", "XMb1c3 s1_2 g1c3 x1c3 vss sg13_lv_nmos w=71u")
+    with pytest.raises(model_bench.BenchError, match="differs between phases"):
+        model_bench.capacitor_banks(path)
+
+
+def test_bench_refuses_a_bank_on_a_foreign_net(tmp_path):
+    path = rf_cell_with(tmp_path, "XRx2b3 x2b3 vcm vss", "XRx2b3 x2b3 vblo vss")
+    with pytest.raises(model_bench.BenchError, match="reaches net vblo"):
+        model_bench.capacitor_banks(path)
+
+
+def test_bench_refuses_a_garbled_bank_device(tmp_path):
+    path = rf_cell_with(tmp_path, "XCb1a2 x1a2 in_p cap_cmim w=9.23u", "XCb1a2 x1a2 in_p w=9.23u")
+    with pytest.raises(model_bench.BenchError, match="garbled bank device"):
+        model_bench.capacitor_banks(path)
+
+
+def test_bench_refuses_a_bank_without_its_phases(tmp_path):
+    text = (ROOT / "cells" / "rf_ppf.spice").read_text()
+    kept = [line for line in text.splitlines() if not re.match(r"X(Cb|Mb|Rg|Rx)2d", line)]
+    path = tmp_path / "rf_ppf.spice"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(model_bench.BenchError, match="phases abc, not a to d"):
+        model_bench.capacitor_banks(path)
+
+
+def test_bench_measures_a_known_bank_network(tmp_path):
+    # Plain capacitors of 1.5 fF/um2 stand in for cap_cmim: 150 fF across, 96 fF and 54 fF down
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.subckt cap_cmim plus minus w=1u l=1u\nc1 plus minus {1.5e-3*w*l}\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    banks = {1: [("Cb0", ("A", "B"), "cap_cmim", "w=10u l=10u"), ("Cb1", ("A", "vss"), "cap_cmim", "w=8u l=8u")],
+             2: [("Cb0", ("A", "B"), "cap_cmim", "w=10u l=10u"), ("Cb1", ("B", "vss"), "cap_cmim", "w=6u l=6u")]}
+    simulator = model_bench.Simulator(tmp_path, header, netlist)
+    result = model_bench.measure_banks(simulator, banks, vcm=0.3)
+    print({stage: tuple(f"{1e15 * value:.2f} fF" for value in values) for stage, values in result.items()})
+    assert result[1] == pytest.approx((150e-15, 96e-15, 0.0), abs=1e-18)
+    assert result[2] == pytest.approx((150e-15, 0.0, 54e-15), abs=1e-18)
 
 
 # Mismatch
