@@ -402,7 +402,7 @@ def measure_banks(simulator, banks, vcm, frequency=model.LO_HZ, code=0):
     result = {}
     for stage in banks:
         bridge = -values[f"bank{stage}_ab"]
-        result[stage] = (bridge, values[f"bank{stage}_aa"] - bridge, values[f"bank{stage}_bb"] - bridge)
+        result[stage] = (bridge, 0.0, values[f"bank{stage}_aa"] - bridge, values[f"bank{stage}_bb"] - bridge)
     return result
 
 
@@ -716,17 +716,16 @@ def build_chain(simulator):
     progress("RF banks, bridging and shunts (fF): " + ", ".join(
         f"stage {stage} " + "/".join(f"{1e15 * value:.1f}" for value in values) for stage, values in rf_banks.items()))
 
-    # A bank adds its bridging to the stage capacitor and its shunts to the stage nodes
+    # A bank bridges each stage capacitor and loads its two nodes
     def polyphase(shapes_of, load, values, banks=None):
         banks = banks or {}
         stages = range(1, len(shapes_of["capacitors"]) + 1)
-        bridges = [banks[stage][0] if stage in banks else 0.0 for stage in stages]
-        shunts = tuple(banks[stage][1:] if stage in banks else (0.0, 0.0) for stage in stages) if banks else ()
         return model.Polyphase(
             coupling=values(shapes_of["coupling"]), bias=values(shapes_of["bias"]),
             resistors=tuple(values(s) for s in shapes_of["resistors"]),
-            capacitors=tuple(values(s) + bridge for s, bridge in zip(shapes_of["capacitors"], bridges)),
-            source=model.RF_SOURCE_OHM, load=load, stage_shunts=shunts)
+            capacitors=tuple(values(s) for s in shapes_of["capacitors"]),
+            source=model.RF_SOURCE_OHM, load=load,
+            banks=tuple(model.Bank(*banks[stage]) for stage in stages) if banks else ())
 
     switch, vth, drain_f, drain_s, source_f = measure_switch(simulator, bias["vcm"], bias["vblo"])
     ports = "ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn"

@@ -31,16 +31,38 @@ class ModelError(ValueError):
 
 
 @dataclass(frozen=True)
+class Bank:
+    """A stage's switched capacitor bank at one code, as one phase carries it: the bridging
+    branch between the stage capacitor's input and output nodes (capacitance in series with
+    the on switches' resistance) and the capacitance that it adds to ground at each node."""
+
+    bridge: float
+    resistance: float = 0.0
+    shunt_in: float = 0.0
+    shunt_out: float = 0.0
+
+    def __post_init__(self):
+        values = (self.bridge, self.resistance, self.shunt_in, self.shunt_out)
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ModelError(f"bank values must be zero or positive: {values}")
+
+    def admittance(self, omega):
+        if self.bridge == 0:
+            return 0j
+        return 1j * omega * self.bridge / (1 + 1j * omega * self.bridge * self.resistance)
+
+
+@dataclass(frozen=True)
 class Polyphase:
     """Two-stage RC polyphase filter with AC coupling, as rf_ppf and lo_ppf are built.
 
     Output phase k takes its stage resistor from input phase k and its capacitor from input
     phase k + 1, and the first stage sees in_p, in_p, in_n, in_n. Each input is biased through
-    `bias` to an AC ground, and each output carries `load` farads to ground.
-
-    stage_shunts, when given, holds an (input, output) pair for every stage: the capacitance to
-    ground that one phase's switched capacitor bank adds at its capacitor's input node and at
-    its output node. The bank's bridging capacitance belongs in `capacitors`.
+    `bias` to an AC ground. `capacitors` are the fixed stage capacitors, and `banks`, when
+    given, holds each stage's switched bank at the code in use. With `output_coupling`, each
+    last-stage output reaches its port through that capacitor, and the port is biased
+    through `output_bias` to an AC ground (the LO filter's gate coupling). Each port carries
+    `load` farads to ground.
     """
 
     coupling: float
@@ -49,7 +71,9 @@ class Polyphase:
     capacitors: tuple
     source: float
     load: float = 0.0
-    stage_shunts: tuple = ()
+    banks: tuple = ()
+    output_coupling: float = 0.0
+    output_bias: float = 0.0
 
     def __post_init__(self):
         values = [self.coupling, self.bias, *self.resistors, *self.capacitors, self.source]
@@ -57,23 +81,25 @@ class Polyphase:
             raise ModelError("need one resistor and one capacitor for every stage")
         if not all(math.isfinite(value) and value > 0 for value in values) or not self.load >= 0:
             raise ModelError(f"polyphase element values must be positive: {values}, load {self.load}")
-        if self.stage_shunts:
-            if len(self.stage_shunts) != len(self.resistors) or any(len(pair) != 2 for pair in self.stage_shunts):
-                raise ModelError("need one (input, output) shunt pair for every stage")
-            shunts = [value for pair in self.stage_shunts for value in pair]
-            if not all(math.isfinite(value) and value >= 0 for value in shunts):
-                raise ModelError(f"stage shunt capacitances must be zero or positive: {shunts}")
+        if self.banks and (len(self.banks) != len(self.resistors)
+                           or not all(isinstance(bank, Bank) for bank in self.banks)):
+            raise ModelError("need one bank for every stage")
+        if (self.output_coupling > 0) != (self.output_bias > 0) or self.output_coupling < 0:
+            raise ModelError("output coupling and its bias resistor come together, both positive")
 
 
 def polyphase_scaled(filt, r_scale):
-    return replace(filt, bias=filt.bias * r_scale, resistors=tuple(r * r_scale for r in filt.resistors))
+    """Every rppd scaled; the banks' switch resistance is no resistor and stays."""
+    return replace(filt, bias=filt.bias * r_scale, resistors=tuple(r * r_scale for r in filt.resistors),
+                   output_bias=filt.output_bias * r_scale)
 
 
 def _polyphase_matrix(filt, freq):
-    # Nodes: pin_p pin_n in_p in_n, then four nodes a stage
+    # Nodes: pin_p pin_n in_p in_n, then four nodes a stage, then four ports when coupled
     omega = 2 * math.pi * freq
     stages = len(filt.resistors)
-    size = 4 + 4 * stages
+    coupled = filt.output_coupling > 0
+    size = 4 + 4 * stages + 4 * coupled
     matrix = np.zeros((size, size), dtype=complex)
 
     def stamp(a, b, y):
@@ -93,13 +119,21 @@ def _polyphase_matrix(filt, freq):
     inputs = (2, 2, 3, 3)
     for stage, (r, c) in enumerate(zip(filt.resistors, filt.capacitors)):
         outputs = tuple(4 + 4 * stage + k for k in range(4))
-        shunt_in, shunt_out = filt.stage_shunts[stage] if filt.stage_shunts else (0.0, 0.0)
+        bank = filt.banks[stage] if filt.banks else Bank(0.0)
         for k in range(4):
             stamp(inputs[k], outputs[k], 1 / r)
-            stamp(inputs[(k + 1) % 4], outputs[k], 1j * omega * c)
-            stamp(inputs[(k + 1) % 4], None, 1j * omega * shunt_in)
-            stamp(outputs[k], None, 1j * omega * shunt_out)
+            stamp(inputs[(k + 1) % 4], outputs[k], 1j * omega * c + bank.admittance(omega))
+            stamp(inputs[(k + 1) % 4], None, 1j * omega * bank.shunt_in)
+            stamp(outputs[k], None, 1j * omega * bank.shunt_out)
         inputs = outputs
+
+    # Gate coupling
+    if coupled:
+        ports = tuple(4 + 4 * stages + k for k in range(4))
+        for node, port in zip(inputs, ports):
+            stamp(node, port, 1j * omega * filt.output_coupling)
+            stamp(port, None, 1 / filt.output_bias)
+        inputs = ports
 
     # Output loads
     for node in inputs:

@@ -75,7 +75,7 @@ def test_ports_give_back_the_open_voltages():
 
 def test_stage_output_shunt_acts_as_the_load():
     loaded = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, load=0.3e-12)
-    banked = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, stage_shunts=((0.0, 0.3e-12),))
+    banked = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, banks=(model.Bank(0.0, shunt_out=0.3e-12),))
     assert np.allclose(model.polyphase_outputs(banked, 1e9), model.polyphase_outputs(loaded, 1e9), rtol=1e-12)
     print("an output shunt of 0.3 pF gives the same phases as a 0.3 pF load")
 
@@ -83,7 +83,7 @@ def test_stage_output_shunt_acts_as_the_load():
 def test_stage_input_shunt_loads_the_source_twice_a_pin():
     # With no stage current, in_p carries the banks of two phases, so 2 x 1 pF behind 50 ohm
     stage = model.Polyphase(coupling=1e-3, bias=1e12, resistors=(1e3,), capacitors=(1e-21,), source=50.0,
-                            stage_shunts=((1e-12, 0.0),))
+                            banks=(model.Bank(0.0, shunt_in=1e-12),))
     corner = 1 / (2 * math.pi * 50.0 * 2e-12)
     phases = model.polyphase_outputs(stage, corner)
     print(f"i_p at the source corner: {abs(phases[0]):.4f} V, {math.degrees(np.angle(phases[0])):.2f} deg")
@@ -92,11 +92,63 @@ def test_stage_input_shunt_loads_the_source_twice_a_pin():
     assert phases[2] == pytest.approx(-phases[0], rel=1e-6)
 
 
-def test_bad_stage_shunts_fail():
+def test_lossless_bank_adds_to_the_stage_capacitor():
+    # A bank bridging 0.35 pF moves the pole as 0.35 pF more of fixed capacitor would
+    plain = model.Polyphase(1e-6, 1e9, (200.0,), (1.0e-12,), 1e-3)
+    banked = model.Polyphase(1e-6, 1e9, (200.0,), (0.65e-12,), 1e-3, banks=(model.Bank(0.35e-12),))
+    pole = 1 / (2 * math.pi * 200.0 * 1.0e-12)
+    assert np.allclose(model.polyphase_outputs(banked, pole), model.polyphase_outputs(plain, pole), rtol=1e-12)
+    ratio = model.polyphase_outputs(banked, pole)
+    assert math.degrees(np.angle(ratio[1] / ratio[0])) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_bank_resistance_enters_as_a_series_rc():
+    # One stage fed in_p, in_p, in_n, in_n: q over i is (G - Y) / (G + Y), with Y the bank's
+    # series r and C. At the pole 10 ohm leaves the phase near -90 deg and costs amplitude.
+    r, c, g = 10.0, 1.0e-12, 1 / 200.0
+    pole = 1 / (2 * math.pi * 200.0 * c)
+    omega = 2 * math.pi * pole
+    banked = model.Polyphase(1e-6, 1e9, (200.0,), (1e-21,), 1e-3, banks=(model.Bank(c, resistance=r),))
+    phases = model.polyphase_outputs(banked, pole)
+    y = 1j * omega * c / (1 + 1j * omega * r * c)
+    expected = (g - y) / (g + y)
+    ratio = phases[1] / phases[0]
+    print(f"q over i with a 10 ohm bank: {abs(ratio):.4f}, {math.degrees(np.angle(ratio)):.3f} deg")
+    assert ratio == pytest.approx(expected, rel=1e-6)
+    assert abs(ratio) < 0.96
+    lossless = model.polyphase_outputs(model.Polyphase(1e-6, 1e9, (200.0,), (1e-21,), 1e-3,
+                                                       banks=(model.Bank(c),)), pole)
+    assert abs(lossless[1] / lossless[0]) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_gate_coupling_divides_into_the_load():
+    # A stage output of R parallel to C, coupled through 5 pF into 0.5 pF of load
+    r, c, coupling, load = 200.0, 0.65e-12, 5e-12, 0.5e-12
+    f = 1 / (2 * math.pi * r * c)
+    omega = 2 * math.pi * f
+    open_output = model.Polyphase(1e-6, 1e9, (r,), (c,), 1e-3)
+    coupled = model.Polyphase(1e-6, 1e9, (r,), (c,), 1e-3, load=load, output_coupling=coupling, output_bias=1e12)
+    ratio = model.polyphase_outputs(coupled, f) / model.polyphase_outputs(open_output, f)
+    z_out = 1 / (1 / r + 1j * omega * c)
+    expected = (1 / (1j * omega * load)) / (1 / (1j * omega * load) + 1 / (1j * omega * coupling) + z_out)
+    print(f"coupled over open: {abs(ratio[0]):.4f}, expected {abs(expected):.4f}")
+    assert ratio[0] == pytest.approx(expected, rel=1e-6)
+    assert np.allclose(ratio, ratio[0], rtol=1e-9)
+
+
+def test_gate_coupling_scales_its_bias_resistor():
+    coupled = model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.64e-12, 0.70e-12), 50.0,
+                              output_coupling=5e-12, output_bias=36e3)
+    assert model.polyphase_scaled(coupled, 0.8).output_bias == pytest.approx(28.8e3)
+
+
+def test_bad_banks_fail():
     with pytest.raises(model.ModelError, match="every stage"):
-        model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.64e-12, 0.70e-12), 50.0, stage_shunts=((0.0, 1e-13),))
+        model.Polyphase(10e-12, 20e3, (200.0, 200.0), (0.64e-12, 0.70e-12), 50.0, banks=(model.Bank(1e-13),))
     with pytest.raises(model.ModelError, match="zero or positive"):
-        model.Polyphase(10e-12, 20e3, (200.0,), (0.64e-12,), 50.0, stage_shunts=((-1e-13, 0.0),))
+        model.Bank(1e-13, shunt_in=-1e-13)
+    with pytest.raises(model.ModelError, match="come together"):
+        model.Polyphase(10e-12, 20e3, (200.0,), (0.64e-12,), 50.0, output_coupling=5e-12)
 
 
 def test_bad_polyphase_values_fail():
