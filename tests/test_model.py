@@ -359,8 +359,8 @@ def test_bench_measures_a_known_bank_network(tmp_path):
     simulator = model_bench.Simulator(tmp_path, header, netlist)
     result = model_bench.measure_banks(simulator, banks, vcm=0.3)
     print({stage: tuple(f"{1e15 * value:.2f} fF" for value in values) for stage, values in result.items()})
-    assert result[1] == pytest.approx((150e-15, 96e-15, 0.0), abs=1e-18)
-    assert result[2] == pytest.approx((150e-15, 0.0, 54e-15), abs=1e-18)
+    assert result[1] == pytest.approx((150e-15, 0.0, 96e-15, 0.0), abs=1e-18)
+    assert result[2] == pytest.approx((150e-15, 0.0, 0.0, 54e-15), abs=1e-18)
 
 
 # Mismatch
