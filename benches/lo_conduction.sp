@@ -7,6 +7,7 @@ lo_conduction: switch conduction with the LO alone
 * channel and band code; the LO sits 36.125 MHz below the channel centre
 .param fch_mhz = 1220
 .param flo = {(fch_mhz - 36.125)*1e6}
+.csparam lo_hz = {flo}
 .include benches/band_pins.spice
 
 * LO level, set per row
@@ -30,7 +31,7 @@ xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 
-.save v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.rf_i_p) v(xdut.vblo)
+.save v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.lo_i_n) v(xdut.lo_q_n) v(xdut.rf_i_p) v(xdut.vblo)
 + @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth] @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
 
 .control
@@ -63,5 +64,40 @@ echo "conduction_q_pct = $&conduction_q_pct"
 echo "conduction_pct = $&conduction_pct"
 echo "lo_crest_v = $&lo_crest_v"
 echo "vblo_drift_mv = $&vblo_drift_mv"
+
+* gate DC drift over whole LO periods that end at 1.0 and 1.1 us
+* The gates take their DC from vblo through their own resistors, behind the coupling
+* capacitors, so they settle apart from vblo.
+* Every integral runs to the end of the run, because a measure that ends inside the run stops
+* at the next time point past its end.
+let periods = floor(0.1u*lo_hz)
+let span = periods/lo_hz
+let before_start = 1.0u - span
+let window_start = 1.1u - span
+meas tran gate_from_before integ v(xdut.lo_i_p) from=$&before_start to=1.1u
+meas tran gate_from_middle integ v(xdut.lo_i_p) from=1.0u to=1.1u
+meas tran gate_from_window integ v(xdut.lo_i_p) from=$&window_start to=1.1u
+let gate_drift_mv = 1000*(gate_from_window - gate_from_before + gate_from_middle)/span
+echo "gate_drift_mv = $&gate_drift_mv"
+
+* LO phase error at the gates, the i pair against the q pair
+* Each pair is projected on the LO over the same whole periods, and the phase of the product
+* is taken less 90 degrees, so the deviation cannot wrap.
+let omega = 2*pi*lo_hz
+let lo_i = v(xdut.lo_i_p) - v(xdut.lo_i_n)
+let lo_q = v(xdut.lo_q_p) - v(xdut.lo_q_n)
+let i_cos = lo_i*cos(omega*time)
+let i_sin = lo_i*sin(omega*time)
+let q_cos = lo_q*cos(omega*time)
+let q_sin = lo_q*sin(omega*time)
+meas tran i_cos_sum integ i_cos from=$&window_start to=1.1u
+meas tran i_sin_sum integ i_sin from=$&window_start to=1.1u
+meas tran q_cos_sum integ q_cos from=$&window_start to=1.1u
+meas tran q_sin_sum integ q_sin from=$&window_start to=1.1u
+let q_lag = (i_cos_sum - j(i_sin_sum))*(q_cos_sum + j(q_sin_sum))
+let lo_phase_deviation_deg = 180/pi*ph(q_lag*(-j(1)))
+let lo_phase_error_deg = abs(lo_phase_deviation_deg)
+echo "lo_phase_deviation_deg = $&lo_phase_deviation_deg"
+echo "lo_phase_error_deg = $&lo_phase_error_deg"
 .endc
 .end

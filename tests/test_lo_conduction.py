@@ -1,0 +1,74 @@
+# Gate drift and LO phase error of the lo_conduction bench
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from test_if_benches import simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = (ROOT / "benches" / "lo_conduction.sp").read_text()
+
+
+def bench_lines(pattern):
+    lines = re.findall(pattern, BENCH, re.M)
+    assert lines, f"lo_conduction.sp has no line matching {pattern}"
+    return "\n".join(lines)
+
+
+def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s):
+    """Gates of known phase and DC ramp, and two mixer switches for the threshold vectors."""
+    control = BENCH[BENCH.index(".control"):BENCH.index(".endc") + len(".endc")]
+    saves = re.search(r"^\.save .*?(?=^\s*$)", BENCH, re.M | re.S).group(0)
+    lo_hz = (fch_mhz - 36.125) * 1e6
+    frequency = bench_lines(r"^\.param flo = .*$")
+    ref = bench_lines(r"^\.csparam .*$")
+    return f"""fake lo_conduction
+.lib {corner_lib} mos_tt
+.param vdd=1.2
+.param fch_mhz = {fch_mhz}
+{frequency}
+{ref}
+.subckt switch d g s
+xm1 d g s 0 sg13_lv_nmos w=24u l=0.2u ng=4
+.ends switch
+.subckt fake
+b1 lo_i_p 0 v = 0.4 + {drift_v_per_s}*time + 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
+b2 lo_i_n 0 v = 0.4 + {drift_v_per_s}*time - 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
+b3 lo_q_p 0 v = 0.4 + 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+b4 lo_q_n 0 v = 0.4 - 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+vrf rf_i_p 0 0.3
+vblo vblo 0 0.38
+xmix_ii rf_i_p lo_i_p rf_i_p switch
+xmix_iq rf_i_p lo_q_p rf_i_p switch
+.ends fake
+xdut fake
+{saves}
+{control}
+.end
+"""
+
+
+def kit_lib():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+@pytest.mark.parametrize("fch_mhz, i_phase_deg, q_lag_deg", [
+    (1220, 30.0, 0.8), (1220, 30.0, -0.8), (474, -100.0, 0.5), (474, 175.0, -1.5)])
+def test_phase_error_of_known_gates(tmp_path, fch_mhz, i_phase_deg, q_lag_deg):
+    print(f"lo_conduction: q {q_lag_deg:+} deg past 90, i at {i_phase_deg} deg, {fch_mhz} MHz")
+    figures = simulate(tmp_path, fake_deck(kit_lib(), fch_mhz, i_phase_deg, q_lag_deg, 0.0), kit=True)
+    assert figures["lo_phase_deviation_deg"] == pytest.approx(q_lag_deg, abs=0.02)
+    assert figures["lo_phase_error_deg"] == pytest.approx(abs(q_lag_deg), abs=0.02)
+
+
+@pytest.mark.parametrize("drift_v_per_s", [-2e4, 3e4])
+def test_gate_drift_of_a_known_ramp(tmp_path, drift_v_per_s):
+    print(f"lo_conduction: gate ramp of {drift_v_per_s * 1e-4:+.1f} mV a 100 ns")
+    figures = simulate(tmp_path, fake_deck(kit_lib(), 1220, 0.0, 0.0, drift_v_per_s), kit=True)
+    assert figures["gate_drift_mv"] == pytest.approx(drift_v_per_s * 1e-7 * 1e3, abs=0.05)
+    assert figures["vblo_drift_mv"] == pytest.approx(0.0, abs=1e-3)
