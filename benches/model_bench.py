@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from filigree import model, ppf  # noqa: E402
+from filigree import model, ppf, tuning  # noqa: E402
 from filigree.spectrum import SpectrumError, read_tone_amplitudes  # noqa: E402
 
 IF_HZ = 36.125e6
@@ -35,6 +35,7 @@ SWITCH_STEP_V = 0.01
 GATE_STEP_V = 0.1
 TIMEOUT_S = 900
 CELLS = ROOT / "cells"
+MODE_MHZ = 1220.0
 
 # Local mismatch of the kit, typed in from its ngspice models (sg13g2_moslv_mismatch.lib and
 # resistors_mod_mismatch.lib): threshold in V um and mobility in um over the root of the
@@ -99,15 +100,22 @@ def polyphase_geometry(path):
     stages = sorted({int(name[2]) for name in elements if re.match(r"XR\d[a-d]$", name)})
     if not stages:
         raise BenchError(f"{path}: no stage resistors XR1a to XR1d")
-    return {
+    geometry = {
         "coupling": one_geometry(elements, ["XCin_p", "XCin_n"], path),
         "bias": one_geometry(elements, ["XRb_p", "XRb_n"], path),
         "resistors": [one_geometry(elements, [f"XR{s}{k}" for k in "abcd"], path) for s in stages],
         "capacitors": [one_geometry(elements, [f"XC{s}{k}" for k in "abcd"], path) for s in stages],
     }
 
+    # gate coupling, where the outputs are AC coupled
+    ports = ("ip", "qp", "in", "qn")
+    if any(f"XCo_{port}" in elements for port in ports):
+        geometry["output_coupling"] = one_geometry(elements, [f"XCo_{port}" for port in ports], path)
+        geometry["output_bias"] = one_geometry(elements, [f"XRo_{port}" for port in ports], path)
+    return geometry
 
-BANK_DEVICE = re.compile(r"^X(Cb|Mb|Rg|Rx)(\d)([a-d])(\d)\s", re.I)
+
+BANK_DEVICE = re.compile(r"^X(Cb|Mb|Rg|Rx|Cg|Rn)(\d)([a-d])(\d)\s", re.I)
 STAGE_CAPACITOR = re.compile(r"^XC(\d)([a-d])\s+(\S+)\s+(\S+)\s+cap_cmim\b", re.I)
 INNER_NET = re.compile(r"^([a-z]+)(\d)([a-d])(\d)$", re.I)
 KIT_DEVICES = ("cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "rppd")
@@ -122,7 +130,7 @@ def split_device(line, path):
 
 
 def capacitor_banks(path):
-    """Each stage's switched capacitor bank (XCb, XMb, XRg, XRx), as phase a carries it.
+    """Each stage's switched capacitor bank (XCb, XMb, XRg, XRx, XCg, XRn), as phase a carries it.
 
     Returns {stage: [(device, nets, kind, parameters)]} with the stage capacitor's input node
     named A and its output node B. Every phase must carry the same network. A cell without a
@@ -163,7 +171,7 @@ def capacitor_banks(path):
                     return "A"
                 if net == node_b:
                     return "B"
-                if net.lower() in ("vss", "vcm") or re.match(r"band\d$", net, re.I):
+                if net.lower() in ("vss", "vcm") or re.match(r"(band|line)\d$", net, re.I):
                     return net.lower()
                 if inner and int(inner.group(2)) == stage and inner.group(3) == phase:
                     return f"{inner.group(1).lower()}{inner.group(4)}"
@@ -366,68 +374,99 @@ def measure_elements(simulator, shapes, header=None, tag="corner"):
     return {shape: values[f"el{index}"] for index, shape in enumerate(shapes)}
 
 
-def measure_banks(simulator, banks, vcm, frequency=model.LO_HZ, code=0):
-    """Bridging capacitance and shunt capacitances at A and B of one phase's bank, a stage.
+def measure_banks(simulator, banks, node_v, line_v=None, frequency=model.LO_HZ, code=0):
+    """Each stage's bank at one code, as one phase carries it, from an .ac of its devices.
 
-    Code 0 is the 1220 MHz mode, the only one the model runs. Returns {stage: (bridge,
-    shunt at A, shunt at B)} in farads.
+    The bank's nodes A and B sit at the filter's DC node_v. A bit line (lineN) sits at line_v
+    when its bit is off and floats at node_v when it is on, as the LO filter's line switches
+    leave it. Returns {stage: (bridge F, series ohm, shunt at A F, shunt at B F)}: the bridge
+    is read as a capacitance in series with a resistance, the shunts as capacitances.
     """
     if not banks:
         return {}
-    lines = [f"vvcm vcm 0 dc {vcm}"]
+    lines = [f"vvcm vcm 0 dc {node_v}"]
     lines += [f"vband{bit} band{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5)]
+    lines += [f"vline{bit} line{bit} 0 dc {node_v if (code >> bit) & 1 or line_v is None else line_v}"
+              for bit in range(5)]
     for stage, devices in banks.items():
-        lines += [f"va{stage} a{stage} 0 dc {vcm} ac 0", f"vb{stage} b{stage} 0 dc {vcm} ac 0"]
+        lines += [f"va{stage} a{stage} 0 dc {node_v} ac 0", f"vb{stage} b{stage} 0 dc {node_v} ac 0"]
         for device, nets, kind, parameters in devices:
             named = {"A": f"a{stage}", "B": f"b{stage}", "vss": "0"}
-            mapped = [named.get(net, net if net == "vcm" or net.startswith("band") else f"s{stage}_{net}")
+            mapped = [named.get(net, net if net == "vcm" or re.match(r"(band|line)\d$", net) else f"s{stage}_{net}")
                       for net in nets]
             lines.append(f"xbank{stage}_{device} {' '.join(mapped)} {kind} {parameters}")
 
     # Drive A, then B, and read the currents into both ports
     control = [".control"]
     names = []
-    omega = f"(2*pi*{frequency})"
     for stage in banks:
         for drive in ("a", "b"):
             control += [f"alter @v{drive}{stage}[acmag] = 1", f"ac lin 1 {frequency} {frequency}"]
             for port in ("a", "b"):
                 name = f"bank{stage}_{drive}{port}"
-                control += [f"let {name} = imag(-i(v{port}{stage}))/{omega}", f'echo "{name} = $&{name}"']
-                names.append(name)
+                control += [f"let {name}_re = real(-i(v{port}{stage}))", f"let {name}_im = imag(-i(v{port}{stage}))",
+                            f'echo "{name}_re = $&{name}_re"',
+                            f'echo "{name}_im = $&{name}_im"']
+                names += [f"{name}_re", f"{name}_im"]
             control += [f"alter @v{drive}{stage}[acmag] = 0", "destroy"]
     control += [".endc"]
-    log = simulator.run("banks", "\n".join(lines + control))
-    values = read_values(log, names, "banks")
+    log = simulator.run(f"banks_{code}", "\n".join(lines + control))
+    values = read_values(log, names, f"banks_{code}")
+    omega = 2 * math.pi * frequency
     result = {}
     for stage in banks:
-        bridge = -values[f"bank{stage}_ab"]
-        result[stage] = (bridge, 0.0, values[f"bank{stage}_aa"] - bridge, values[f"bank{stage}_bb"] - bridge)
+        y = {key: complex(values[f"bank{stage}_{key}_re"], values[f"bank{stage}_{key}_im"])
+             for key in ("aa", "ab", "ba", "bb")}
+        bridge = -y["ab"]
+        if abs(bridge) < 1e-15:
+            series_c, series_r = 0.0, 0.0
+        else:
+            impedance = 1 / bridge
+            series_c = -1 / (omega * impedance.imag)
+            series_r = max(impedance.real, 0.0)
+        result[stage] = (series_c, series_r, (y["aa"] + y["ab"]).imag / omega, (y["bb"] + y["ab"]).imag / omega)
     return result
 
 
-def measure_bias(simulator):
-    """vcm and the gate bias with the LO running, because the bias follows the LO amplitude."""
-    alo = math.sqrt(0.4 * 10 ** (LO_DBM / 10)) / math.sqrt(2)
+def band_pins(code):
+    return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
+
+
+def measure_bias(simulator, code, lo_hz=model.LO_HZ, lo_dbm=LO_DBM, tag="lo_bias_tran"):
+    """vcm, the gate bias and the LO filter's own DC levels with the LO running, because the
+    gate bias follows the LO amplitude."""
+    alo = math.sqrt(0.4 * 10 ** (lo_dbm / 10)) / math.sqrt(2)
     mixers = "\n".join(f"xmix_{name} vcm vcm lo_{name[1]}_p lo_{name[1]}_n vcm vcm vcm 0 mixer"
                         for name in model.MIXERS)
+    window = f"from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}"
     body = f"""vdd vdd 0 {{vdd}}
-vlo_p lo_src_p 0 sin(0 {alo} {model.LO_HZ})
-vlo_n lo_src_n 0 sin(0 {-alo} {model.LO_HZ})
+vlo_p lo_src_p 0 sin(0 {alo} {lo_hz})
+vlo_n lo_src_n 0 sin(0 {-alo} {lo_hz})
 rlo_p lo_src_p lop {model.LO_SOURCE_OHM}
 rlo_n lo_src_n lon {model.LO_SOURCE_OHM}
-xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd 0 0 0 0 0 0 lo_ppf
+xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd 0 {band_pins(code)} lo_ppf
 xbias vdd 0 vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
 {mixers}
 .options klu
-.save v(vcm) v(vblo)
+.save v(vcm) v(vblo) v(xlo.vf) v(xlo.vhi)
 .control
 tran 20p {BIAS_SETTLE_S + BIAS_READ_S} 0 40p
-meas tran vcm avg v(vcm) from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}
-meas tran vblo avg v(vblo) from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}
+meas tran vcm avg v(vcm) {window}
+meas tran vblo avg v(vblo) {window}
+meas tran filter_dc avg v(xlo.vf) {window}
+meas tran line_dc avg v(xlo.vhi) {window}
 .endc"""
-    log = simulator.run("lo_bias_tran", body)
-    return read_values(log, ["vcm", "vblo"], "lo_bias_tran")
+    log = simulator.run(tag, body)
+    return read_values(log, ["vcm", "vblo", "filter_dc", "line_dc"], tag)
+
+
+def table_code(fch_mhz):
+    """The band code of a channel centre, from the committed table."""
+    rows = tuning.read_tables(CELLS / "band_table.csv", ROOT / "benches" / "band_table.spice")
+    codes = {row.setting.fch_mhz: row.code for row in rows}
+    if fch_mhz not in codes:
+        raise BenchError(f"no band code for a channel centre of {fch_mhz:g} MHz")
+    return codes[fch_mhz]
 
 
 def measure_switch(simulator, vcm, vblo):
@@ -651,7 +690,7 @@ echo "if_noise = $&onoise"
     return read_values(log, ["if_noise"], "if_noise")["if_noise"]
 
 
-def measure_chain(simulator):
+def measure_chain(simulator, code):
     """One chain transient with the wanted tone alone at 36.125 MHz."""
     top = CELLS / "downconverter.spice"
     emf = source_emf(TONE_DBM)
@@ -666,7 +705,7 @@ vrf_p rf_src_p 0 sin(0 {emf / 2} {flo + IF_HZ})
 vrf_n rf_src_n 0 sin(0 {-emf / 2} {flo + IF_HZ})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
-xdut vdd 0 rfp rfn lop lon outp outn 0 0 0 0 0 downconverter
+xdut vdd 0 rfp rfn lop lon outp outn {band_pins(code)} downconverter
 cload outp outn {LOAD_F}
 rload outp outn {LOAD_OHM}
 .options klu reltol=1e-3
@@ -700,7 +739,9 @@ def build_chain(simulator):
     rf_shapes = polyphase_geometry(CELLS / "rf_ppf.spice")
     lo_shapes = polyphase_geometry(CELLS / "lo_ppf.spice")
     if_shapes = if_filter_geometry(CELLS / "if_ppf.spice")
-    shapes = sorted({rf_shapes["coupling"], rf_shapes["bias"], lo_shapes["coupling"], lo_shapes["bias"],
+    optional = [lo_shapes[key] for key in ("output_coupling", "output_bias") if key in lo_shapes]
+    optional += [rf_shapes[key] for key in ("output_coupling", "output_bias") if key in rf_shapes]
+    shapes = sorted({rf_shapes["coupling"], rf_shapes["bias"], lo_shapes["coupling"], lo_shapes["bias"], *optional,
                      *rf_shapes["resistors"], *rf_shapes["capacitors"],
                      *lo_shapes["resistors"], *lo_shapes["capacitors"],
                      *if_shapes["resistors"], *if_shapes["capacitors"]})
@@ -711,21 +752,30 @@ def build_chain(simulator):
     def typical_r(shape):
         return typical[shape] if shape[0] != "cap_cmim" else corner[shape]
 
-    bias = measure_bias(simulator)
-    rf_banks = measure_banks(simulator, capacitor_banks(CELLS / "rf_ppf.spice"), bias["vcm"])
-    progress("RF banks, bridging and shunts (fF): " + ", ".join(
-        f"stage {stage} " + "/".join(f"{1e15 * value:.1f}" for value in values) for stage, values in rf_banks.items()))
+    code = table_code(MODE_MHZ)
+    bias = measure_bias(simulator, code)
+    rf_banks = measure_banks(simulator, capacitor_banks(CELLS / "rf_ppf.spice"), bias["vcm"], code=code)
+    lo_banks = measure_banks(simulator, capacitor_banks(CELLS / "lo_ppf.spice"), bias["filter_dc"],
+                             bias["line_dc"], code=code)
+    for name, banks in (("RF", rf_banks), ("LO", lo_banks)):
+        progress(f"{name} banks at code {code}, bridge (fF, ohm) and shunts (fF): " + ", ".join(
+            f"stage {stage} {1e15 * c:.1f} fF {r:.1f} ohm {1e15 * a:.1f}/{1e15 * b:.1f}"
+            for stage, (c, r, a, b) in banks.items()))
 
     # A bank bridges each stage capacitor and loads its two nodes
     def polyphase(shapes_of, load, values, banks=None):
         banks = banks or {}
         stages = range(1, len(shapes_of["capacitors"]) + 1)
+        coupled = {}
+        if "output_coupling" in shapes_of:
+            coupled = {"output_coupling": values(shapes_of["output_coupling"]),
+                       "output_bias": values(shapes_of["output_bias"])}
         return model.Polyphase(
             coupling=values(shapes_of["coupling"]), bias=values(shapes_of["bias"]),
             resistors=tuple(values(s) for s in shapes_of["resistors"]),
             capacitors=tuple(values(s) for s in shapes_of["capacitors"]),
             source=model.RF_SOURCE_OHM, load=load,
-            banks=tuple(model.Bank(*banks[stage]) for stage in stages) if banks else ())
+            banks=tuple(model.Bank(*banks[stage]) for stage in stages) if banks else (), **coupled)
 
     switch, vth, drain_f, drain_s, source_f = measure_switch(simulator, bias["vcm"], bias["vblo"])
     ports = "ii_op iq_op ii_on iq_on qq_op qi_on qq_on qi_op outp outn"
@@ -740,7 +790,7 @@ def build_chain(simulator):
             combiner=0.0, load_resistor=LOAD_OHM, load_capacitor=LOAD_F,
             wire=wire["output"], filters=2, stage_wire=wire["stages"])
         return model.Chain(
-            rf=polyphase(rf_shapes, RF_WIRE_F, values, rf_banks), lo=polyphase(lo_shapes, LO_WIRE_F, values),
+            rf=polyphase(rf_shapes, RF_WIRE_F, values, rf_banks), lo=polyphase(lo_shapes, LO_WIRE_F, values, lo_banks),
             lo_emf=source_emf(LO_DBM), vcm=bias["vcm"], b_lo=bias["vblo"], vth=vth, switch=switch,
             rf_node_capacitance=RF_MIXERS_PER_PHASE * source_f,
             if_capacitance=drain_f + amp["amp_input_f"] + IF_WIRE_F,
@@ -768,7 +818,7 @@ def main():
 
         # Gain against the transistors
         model_gain = model.gain_db(chain, IF_HZ)
-        chain_gain = measure_chain(simulator)
+        chain_gain = measure_chain(simulator, table_code(MODE_MHZ))
         progress(f"gain {model_gain:.3f} dB in the model, {chain_gain:.3f} dB in the chain")
 
         # Rejection at the corner and its spread over R

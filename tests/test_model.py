@@ -309,8 +309,17 @@ def test_bench_reads_the_rf_banks():
     assert first["Cb4"] == ("x4", "A") and first["Mb4"] == ("B", "g4", "x4", "vss")
     assert second["Cb4"] == ("x4", "B") and second["Mb4"] == ("A", "g4", "x4", "vss")
     assert first["Rg4"] == ("band4", "g4", "vss") and first["Rx0"] == ("x0", "vcm", "vss")
-    assert model_bench.capacitor_banks(ROOT / "cells" / "lo_ppf.spice") == {}
     print("rf_ppf: two stages of 20 bank devices, switches on the s1 nodes")
+
+
+def test_bench_reads_the_lo_banks():
+    banks = model_bench.capacitor_banks(ROOT / "cells" / "lo_ppf.spice")
+    assert sorted(banks) == [1, 2]
+    first = {device: nets for device, nets, _, _ in banks[1]}
+    second = {device: nets for device, nets, _, _ in banks[2]}
+    assert first["Mb4"] == ("B", "gb4", "nb4", "vss") and first["Rn4"] == ("nb4", "line4", "vss")
+    assert second["Mb4"] == ("A", "gb4", "nb4", "vss") and "Cg4" not in second
+    print("lo_ppf: switches on the s1 nodes, bit lines for the off units")
 
 
 def rf_cell_with(tmp_path, old, new):
@@ -357,7 +366,7 @@ def test_bench_measures_a_known_bank_network(tmp_path):
     banks = {1: [("Cb0", ("A", "B"), "cap_cmim", "w=10u l=10u"), ("Cb1", ("A", "vss"), "cap_cmim", "w=8u l=8u")],
              2: [("Cb0", ("A", "B"), "cap_cmim", "w=10u l=10u"), ("Cb1", ("B", "vss"), "cap_cmim", "w=6u l=6u")]}
     simulator = model_bench.Simulator(tmp_path, header, netlist)
-    result = model_bench.measure_banks(simulator, banks, vcm=0.3)
+    result = model_bench.measure_banks(simulator, banks, node_v=0.3)
     print({stage: tuple(f"{1e15 * value:.2f} fF" for value in values) for stage, values in result.items()})
     assert result[1] == pytest.approx((150e-15, 0.0, 96e-15, 0.0), abs=1e-18)
     assert result[2] == pytest.approx((150e-15, 0.0, 0.0, 54e-15), abs=1e-18)
