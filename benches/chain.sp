@@ -85,10 +85,21 @@ repeat 3
 
   * conduction and power from the first run
   if run = 1
-    let vgs = v(xdut.lo_i_p) - v(xdut.rf_i_p)
-    let on = vgs gt @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
-    meas tran on_time integ on from=1.0u to=1.1u
-    let conduction_pct = 100*on_time/0.1u
+    * Take each step's share above threshold from the line between its end points, because
+    * 21 steps a LO period sample every period at the same phases and a plain count would
+    * read conduction in steps of 1/21.
+    let overdrive = v(xdut.lo_i_p) - v(xdut.rf_i_p) - @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+    let ends = length(time) - 1
+    let firsts = ends - 1
+    set ends = "$&ends"
+    set firsts = "$&firsts"
+    let start = time[0,$firsts]
+    let width = time[1,$ends] - start
+    let early = overdrive[0,$firsts]
+    let late = overdrive[1,$ends]
+    let share = ((early + abs(early))/2 + (late + abs(late))/2)/(abs(early) + abs(late) + 1e-30)
+    let inside = (start ge 1.0u)*(start lt 1.1u)
+    let conduction_pct = 100*mean(share*width*inside)/mean(width*inside)
     meas tran idd avg i(vdd) from=0.25u to=2.25u
     let power_mw = -1000*idd*mean(v(vdd))
     echo "conduction_pct = $&conduction_pct"

@@ -40,15 +40,24 @@ rload outp outn 10k
 * 300 ns would read the bias before it settles.
 tran 20p 1.1u 0 40p
 
-* i-phase switch, mixer ii
-let vgs_i = v(xdut.lo_i_p) - v(xdut.rf_i_p)
-let on_i = vgs_i gt @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
-meas tran on_time_i integ on_i from=1.0u to=1.1u
-
-* q-phase switch, mixer iq
-let vgs_q = v(xdut.lo_q_p) - v(xdut.rf_i_p)
-let on_q = vgs_q gt @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
-meas tran on_time_q integ on_q from=1.0u to=1.1u
+* conduction of an i-phase switch (mixer ii) and a q-phase switch (mixer iq)
+* Each step's share above threshold is taken from the line between its end points, so that
+* the figure does not move in steps of the sampling.
+let overdrive_i = v(xdut.lo_i_p) - v(xdut.rf_i_p) - @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+let overdrive_q = v(xdut.lo_q_p) - v(xdut.rf_i_p) - @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
+let ends = length(time) - 1
+let firsts = ends - 1
+set ends = "$&ends"
+set firsts = "$&firsts"
+let start = time[0,$firsts]
+let width = time[1,$ends] - start
+let inside = (start ge 1.0u)*(start lt 1.1u)
+foreach phase i q
+  let early = overdrive_{$phase}[0,$firsts]
+  let late = overdrive_{$phase}[1,$ends]
+  let share = ((early + abs(early))/2 + (late + abs(late))/2)/(abs(early) + abs(late) + 1e-30)
+  let conduction_{$phase}_pct = 100*mean(share*width*inside)/mean(width*inside)
+end
 
 * bias and LO level at the gates
 meas tran vblo_v avg v(xdut.vblo) from=1.0u to=1.1u
@@ -56,8 +65,6 @@ meas tran vblo_before avg v(xdut.vblo) from=0.9u to=1.0u
 meas tran lo_swing pp v(xdut.lo_i_p) from=1.0u to=1.1u
 let vblo_drift_mv = 1000*(vblo_v - vblo_before)
 let lo_crest_v = lo_swing/2
-let conduction_i_pct = 100*on_time_i/0.1u
-let conduction_q_pct = 100*on_time_q/0.1u
 let conduction_pct = min(conduction_i_pct, conduction_q_pct)
 echo "conduction_i_pct = $&conduction_i_pct"
 echo "conduction_q_pct = $&conduction_q_pct"

@@ -211,7 +211,7 @@ class Switch:
                                self.gate_capacitance).mean())
 
 
-def periodic_mean(capacitance, conductance, drive, offset_hz):
+def periodic_mean(capacitance, conductance, drive, offset_hz, lo_hz=LO_HZ):
     """Period mean of p for C p' = -(G(theta) + j w C) p + b(theta), p periodic in the LO period.
 
     A linear network switched at the LO and driven at the LO frequency plus offset_hz answers
@@ -220,7 +220,7 @@ def periodic_mean(capacitance, conductance, drive, offset_hz):
     the LO period; the trapezoidal rule steps between them.
     """
     points, size = drive.shape
-    step = 1 / LO_HZ / points
+    step = 1 / lo_hz / points
     shift = 2j * math.pi * offset_hz * capacitance
     identity = np.eye(size)
 
@@ -267,6 +267,7 @@ class Chain:
     amp_output_capacitance: float
     if_filter: ppf.Network
     mismatch: "Draw | None" = None
+    lo_hz: float = LO_HZ
 
 
 @dataclass(frozen=True)
@@ -325,7 +326,7 @@ def lo_phasors(chain, gates=GATES_PER_PHASE, rounds=8):
     load = 0.0
     for _ in range(rounds):
         lo = replace(chain.lo, load=chain.lo.load + load)
-        phasors = polyphase_outputs(lo, LO_HZ, chain.lo_emf)
+        phasors = polyphase_outputs(lo, chain.lo_hz, chain.lo_emf)
         amplitude = float(np.mean(np.abs(phasors)))
         load = gates * chain.switch.mean_gate_capacitance(chain.b_lo, chain.vcm, amplitude)
     return phasors
@@ -384,7 +385,7 @@ def node_voltages(chain, if_hz, image=False, points=512):
 
     The RF filter enters as its Norton form at the tone's frequency, G + j w C about the LO.
     """
-    rf_hz = LO_HZ - if_hz if image else LO_HZ + if_hz
+    rf_hz = chain.lo_hz - if_hz if image else chain.lo_hz + if_hz
     theta, conductance, capacitance, current = _loaded_network(chain, rf_hz, points)
 
     # The image is the conjugate source turning backwards
@@ -392,7 +393,7 @@ def node_voltages(chain, if_hz, image=False, points=512):
     source = np.conj(current) if image else current
     drive = np.zeros((points, capacitance.shape[0]), dtype=complex)
     drive[:, :4] = turn[:, None] * source[None, :]
-    return periodic_mean(capacitance, conductance, drive, if_hz)[4:]
+    return periodic_mean(capacitance, conductance, drive, if_hz, chain.lo_hz)[4:]
 
 
 def mixer_outputs(chain, if_hz, image=False, points=512):
@@ -403,12 +404,12 @@ def mixer_outputs(chain, if_hz, image=False, points=512):
 
 def node_impedances(chain, if_hz, points=512):
     """Impedance of each IF node to ground at the IF, the switched front end behind it."""
-    theta, conductance, capacitance, _ = _loaded_network(chain, LO_HZ + if_hz, points)
+    theta, conductance, capacitance, _ = _loaded_network(chain, chain.lo_hz + if_hz, points)
     impedances = []
     for node in range(4, capacitance.shape[0]):
         drive = np.zeros((points, capacitance.shape[0]), dtype=complex)
         drive[:, node] = 1.0
-        impedances.append(periodic_mean(capacitance, conductance, drive, if_hz)[node])
+        impedances.append(periodic_mean(capacitance, conductance, drive, if_hz, chain.lo_hz)[node])
     return np.array(impedances)
 
 

@@ -18,7 +18,7 @@ def bench_lines(pattern):
     return "\n".join(lines)
 
 
-def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s):
+def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s, gate_v=0.4):
     """Gates of known phase and DC ramp, and two mixer switches for the threshold vectors."""
     control = BENCH[BENCH.index(".control"):BENCH.index(".endc") + len(".endc")]
     saves = re.search(r"^\.save .*?(?=^\s*$)", BENCH, re.M | re.S).group(0)
@@ -35,10 +35,10 @@ def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s):
 xm1 d g s 0 sg13_lv_nmos w=24u l=0.2u ng=4
 .ends switch
 .subckt fake
-b1 lo_i_p 0 v = 0.4 + {drift_v_per_s}*time + 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
-b2 lo_i_n 0 v = 0.4 + {drift_v_per_s}*time - 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
-b3 lo_q_p 0 v = 0.4 + 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
-b4 lo_q_n 0 v = 0.4 - 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+b1 lo_i_p 0 v = {gate_v} + {drift_v_per_s}*time + 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
+b2 lo_i_n 0 v = {gate_v} + {drift_v_per_s}*time - 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
+b3 lo_q_p 0 v = {gate_v} + 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+b4 lo_q_n 0 v = {gate_v} - 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
 vrf rf_i_p 0 0.3
 vblo vblo 0 0.38
 xmix_ii rf_i_p lo_i_p rf_i_p switch
@@ -72,3 +72,22 @@ def test_gate_drift_of_a_known_ramp(tmp_path, drift_v_per_s):
     figures = simulate(tmp_path, fake_deck(kit_lib(), 1220, 0.0, 0.0, drift_v_per_s), kit=True)
     assert figures["gate_drift_mv"] == pytest.approx(drift_v_per_s * 1e-7 * 1e3, abs=0.05)
     assert figures["vblo_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("fch_mhz", [1220, 474])
+def test_conduction_of_known_gates(tmp_path, fch_mhz):
+    # The i gate swings 0.3 V and the q gate 0.25 V about the same bias, 0.3 V over the channel,
+    # so one threshold must explain both shares: cos(pi c) = (vth - 0.3) / amplitude
+    import math
+    print(f"lo_conduction: conduction of two known gates at {fch_mhz} MHz")
+    figures = simulate(tmp_path, fake_deck(kit_lib(), fch_mhz, 0.0, 0.0, 0.0, gate_v=0.6), kit=True)
+    share_i = figures["conduction_i_pct"] / 100
+    share_q = figures["conduction_q_pct"] / 100
+    vth = 0.3 + 0.3 * math.cos(math.pi * share_i)
+    expected_q = math.acos((vth - 0.3) / 0.25) / math.pi
+    print(f"i {100 * share_i:.3f} %, q {100 * share_q:.3f} %, q from the i threshold {100 * expected_q:.3f} %")
+    assert 0.15 < share_q < share_i < 0.5
+    # The model threshold moves a little with the gate voltage, so allow 0.3 % of the period,
+    # well under the 4.8 % step that a count of 21 samples a period would make
+    assert share_q == pytest.approx(expected_q, abs=0.003)
+    assert figures["conduction_pct"] == pytest.approx(100 * share_q, abs=1e-6)

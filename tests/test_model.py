@@ -472,3 +472,15 @@ def test_noise_figure_refuses_bad_section_noise():
         model.noise_figure(toy_chain(), 36.125e6, -1e-18)
     with pytest.raises(model.ModelError):
         model.noise_figure(toy_chain(), 36.125e6, math.nan)
+
+
+def test_lo_phasors_follow_the_lo_frequency():
+    # Halving every capacitance of the LO side at twice the LO frequency keeps the gate phasors
+    chain = toy_chain()
+    lo = chain.lo
+    halved = replace(lo, coupling=lo.coupling / 2, capacitors=tuple(c / 2 for c in lo.capacitors), load=lo.load / 2)
+    switch = replace(chain.switch, gate_capacitance=tuple(c / 2 for c in chain.switch.gate_capacitance))
+    faster = replace(chain, lo=halved, switch=switch, lo_hz=2 * model.LO_HZ)
+    assert np.allclose(model.lo_phasors(faster), model.lo_phasors(chain), rtol=1e-9)
+    slower = replace(chain, lo_hz=0.5 * model.LO_HZ)
+    assert not np.allclose(model.lo_phasors(slower), model.lo_phasors(chain), rtol=1e-3)
