@@ -12,7 +12,7 @@ UHF_CENTRES := $(shell seq -s, 474 8 858)
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all test pytest signoff layout-spread chain channels mismatch-uhf noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain channels model-channels mismatch-uhf noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -75,6 +75,10 @@ crossings: layout
 # the chain at every UHF channel at typical, without mismatch
 channels: layout
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --at fch_mhz=$(UHF_CENTRES) --out build/channels
+
+# the model at every UHF channel at typical, with its rms rejection, into build/model_channels
+model-channels: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0 --at model_channels=1 --out build/model_channels
 
 # chain mismatch in every block at channel 21, 16 samples at typical and slow_hot
 mismatch-uhf: layout

@@ -19,7 +19,7 @@ FILTERS = ("rf_ppf", "lo_ppf")
 BITS = 5
 STOP_S = 1.1e-6
 WINDOW_S = 0.1e-6
-STEP_S = 20e-12
+STEPS_PER_PERIOD = 42
 TIMEOUT_S = 1800
 RECORD = "bank_stress.dat"
 
@@ -132,6 +132,8 @@ def deck(header, netlist, switches, paths, fch_mhz, plo_dbm):
         if switch.largest:
             vectors.append(switch.vector(path, "gds"))
     alo = source_amplitude(plo_dbm)
+    # Take 42 steps a LO period, so that a sampled crest reads at most 0.3 % low.
+    step_s = 1 / (STEPS_PER_PERIOD * (fch_mhz - 36.125) * 1e6)
     saves = "\n".join(f".save {vector}" for vector in vectors)
     return f"""bank_stress: band switches of the tuned filters with the LO alone
 .include {header}
@@ -153,7 +155,7 @@ cload outp outn 2p
 rload outp outn 10k
 {saves}
 .control
-tran {STEP_S} {STOP_S} {STOP_S - WINDOW_S} {STEP_S}
+tran {step_s:.6e} {STOP_S} {STOP_S - WINDOW_S} {step_s:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {RECORD} {" ".join(vectors)}

@@ -1,7 +1,7 @@
 lo_conduction: switch conduction with the LO alone
 .include cells/downconverter.spice
 
-* KLU, reltol 1e-3 and 40 ps steps, as the chain deck runs (doc/design_notes.rst)
+* KLU, reltol 1e-3 and 21 steps a LO period, as the chain deck runs (doc/design_notes.rst)
 .options klu reltol=1e-3
 
 * channel and band code; the LO sits 36.125 MHz below the channel centre
@@ -36,9 +36,13 @@ rload outp outn 10k
 
 .control
 * Run to 1.1 us and read the last 100 ns, as the chain does. The operating point has no LO,
-* so vblo starts high and the gates take their DC through the LO filter's 20 kohm and 10 pF;
-* 300 ns would read the bias before it settles.
-tran 20p 1.1u 0 40p
+* so vblo starts high and the gates take their DC from it through 36 kohm behind the 5 pF
+* coupling capacitors (about 190 ns); 300 ns would read the bias before it settles.
+let step_max = 1/(21*lo_hz)
+let step_first = step_max/2
+set step_max = "$&step_max"
+set step_first = "$&step_first"
+tran $step_first 1.1u 0 $step_max
 
 * conduction of an i-phase switch (mixer ii) and a q-phase switch (mixer iq)
 * Each step's share above threshold is taken from the line between its end points, so that

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,9 @@ GATE_STEP_V = 0.1
 TIMEOUT_S = 900
 CELLS = ROOT / "cells"
 MODE_MHZ = 1220.0
+CHANNEL_CENTRES_MHZ = tuple(474.0 + 8.0 * index for index in range(49))
+BIAS_ANCHORS_MHZ = (474.0, 666.0, 858.0)
+IF_OFFSET_MHZ = 36.125
 
 # Local mismatch of the kit, typed in from its ngspice models (sg13g2_moslv_mismatch.lib and
 # resistors_mod_mismatch.lib): threshold in V um and mobility in um over the root of the
@@ -374,7 +378,7 @@ def measure_elements(simulator, shapes, header=None, tag="corner"):
     return {shape: values[f"el{index}"] for index, shape in enumerate(shapes)}
 
 
-def measure_banks(simulator, banks, node_v, line_v=None, frequency=model.LO_HZ, code=0):
+def measure_banks(simulator, banks, node_v, line_v=None, frequency=model.LO_HZ, code=0, tag=None):
     """Each stage's bank at one code, as one phase carries it, from an .ac of its devices.
 
     The bank's nodes A and B sit at the filter's DC node_v. A bit line (lineN) sits at line_v
@@ -410,8 +414,9 @@ def measure_banks(simulator, banks, node_v, line_v=None, frequency=model.LO_HZ, 
                 names += [f"{name}_re", f"{name}_im"]
             control += [f"alter @v{drive}{stage}[acmag] = 0", "destroy"]
     control += [".endc"]
-    log = simulator.run(f"banks_{code}", "\n".join(lines + control))
-    values = read_values(log, names, f"banks_{code}")
+    tag = tag or f"banks_{code}"
+    log = simulator.run(tag, "\n".join(lines + control))
+    values = read_values(log, names, tag)
     omega = 2 * math.pi * frequency
     result = {}
     for stage in banks:
@@ -805,6 +810,45 @@ def build_chain(simulator):
     return chain, chain_with(typical_r), amp, sigma, sensitivity
 
 
+def channel_sweep(simulator, chain, sigma):
+    """Rejection without mismatch, rms rejection and gain at every UHF channel, each with its
+    table code. The gate bias is simulated at channels 21, 45 and 69 and taken linearly
+    between them, because it follows the LO amplitude, which the tuned filter holds within
+    a few percent over the band."""
+    rf_cells = capacitor_banks(CELLS / "rf_ppf.spice")
+    lo_cells = capacitor_banks(CELLS / "lo_ppf.spice")
+
+    # Gate bias at the band edges and centre
+    anchors = {}
+    for fch_mhz in BIAS_ANCHORS_MHZ:
+        lo_hz = (fch_mhz - IF_OFFSET_MHZ) * 1e6
+        anchors[fch_mhz] = measure_bias(simulator, table_code(fch_mhz), lo_hz, tag=f"lo_bias_{fch_mhz:g}")
+        progress(f"bias at {fch_mhz:g} MHz: " + ", ".join(f"{k} {v:.4f} V" for k, v in anchors[fch_mhz].items()))
+
+    # Each channel at its code
+    rows = []
+    for fch_mhz in CHANNEL_CENTRES_MHZ:
+        code = table_code(fch_mhz)
+        lo_hz = (fch_mhz - IF_OFFSET_MHZ) * 1e6
+        bias = {key: float(np.interp(fch_mhz, BIAS_ANCHORS_MHZ, [anchors[f][key] for f in BIAS_ANCHORS_MHZ]))
+                for key in anchors[BIAS_ANCHORS_MHZ[0]]}
+        rf_banks = measure_banks(simulator, rf_cells, bias["vcm"], frequency=lo_hz, code=code,
+                                 tag=f"rf_banks_{fch_mhz:g}")
+        lo_banks = measure_banks(simulator, lo_cells, bias["filter_dc"], bias["line_dc"], frequency=lo_hz,
+                                 code=code, tag=f"lo_banks_{fch_mhz:g}")
+        channel = replace(
+            chain, lo_hz=lo_hz, vcm=bias["vcm"], b_lo=bias["vblo"],
+            rf=replace(chain.rf, banks=tuple(model.Bank(*rf_banks[stage]) for stage in sorted(rf_banks))),
+            lo=replace(chain.lo, banks=tuple(model.Bank(*lo_banks[stage]) for stage in sorted(lo_banks))))
+        rejection = min(model.rejection_db(channel, f) for f in model.IF_POINTS_HZ)
+        rms, _ = model.rms_rejection_db(channel, sigma, samples=MISMATCH_SAMPLES, seed=MISMATCH_SEED)
+        gain = min(model.gain_db(channel, f) for f in model.IF_POINTS_HZ)
+        progress(f"channel at {fch_mhz:g} MHz, code {code}: rejection {rejection:.2f} dB, "
+                 f"rms {rms:.2f} dB, gain {gain:.2f} dB")
+        rows.append((fch_mhz, code, rejection, rms, gain))
+    return rows
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -833,6 +877,11 @@ def main():
         nf, nf_plain, _ = model.noise_figure(chain, IF_HZ, if_noise, temperature)
         lo = model.lo_phasors(chain)
         conduction = min(model.conduction(chain.b_lo, chain.vcm, chain.vth, abs(v)) for v in lo)
+
+        # Every UHF channel, when the run asks for it
+        channels = None
+        if os.environ.get("SIGNOFF_MODEL_CHANNELS", "0").strip() not in ("0", "0.0", ""):
+            channels = channel_sweep(simulator, chain, sigma)
     except (BenchError, model.ModelError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -853,6 +902,14 @@ def main():
         record.write("r_scale band_min_db\n")
         for scale, minimum in zip(scales, minima):
             record.write(f"{scale:.3f} {minimum:.4f}\n")
+    if channels:
+        with open(Path(folder) / "channels.dat", "w") as record:
+            record.write("fch_mhz code irr_min_db irr_rms_db gain_min_db\n")
+            for fch_mhz, code, rejection, rms, gain in channels:
+                record.write(f"{fch_mhz:.3f} {code} {rejection:.4f} {rms:.4f} {gain:.4f}\n")
+        figures += [("channels_irr_min_db", min(row[2] for row in channels)),
+                    ("channels_irr_rms_db", min(row[3] for row in channels)),
+                    ("channels_gain_min_db", min(row[4] for row in channels))]
     for name, value in figures:
         print(f"{name} = {value:.4f}")
     return 0

@@ -676,3 +676,117 @@ analysis): with the present cells and the LO detector in place the model bench r
 rotation-symmetric RF filter output and IF filters placed for RC x 0.72 to 1.32, which
 means new poles, a new array and a new extraction. The row stays pending with attempt 1's
 design and its figures.
+
+RF filter banks loaded the RF path
+----------------------------------
+
+The first RF bank tied each switch gate straight to its band line. Through the gate
+capacitance the off switches loaded the stage nodes, and the 1220 MHz mode lost 2.7 dB of
+gain. Each switch gate now takes its band line through 200 kohm (rhigh), so that the gate
+follows the node, and each unit's inner node sits on vcm through 200 kohm. The RF bank then
+costs 1.26 dB of gain at 1220 MHz, which the conversion gain row absorbs (-13.73 dB at
+slow_hot, schematic run of 2026-12-23).
+
+Code-0 poles moved by the off banks
+-----------------------------------
+
+An off unit still holds its capacitor in series with the switch's junction and overlap
+capacitance, so code 0 moved both filters' poles down. The residual of every off unit is
+now counted in the fixed stage capacitor C_0, which is drawn that much smaller, and the
+code table (scripts/band_table.py) is swept with the banks in place.
+
+model_gain_agreement broke with the banks
+-----------------------------------------
+
+With the banks in the cells and not in the model, the model read 1.73 dB above the chain.
+The model bench now reads each bank at the table's code for the 1220 MHz mode (series
+capacitance and resistance of the units, and the shunt part of the off units, from .ac runs
+of the cells), and the row reads 0.51 dB (model bench, typical, 2026-12-23).
+
+LO bank gates shared by a bit line
+----------------------------------
+
+The first LO bank drove the gates of every unit of a bit from one line. The LO swing then
+reached the gates of the off units through the line, and the gate-to-channel voltage of a
+bank device read 1.46 V at ff, 1.32 V, 105 C with +10 dBm. Each unit now has its own gate
+resistor (XRg) and a gate capacitor to its node (XCg), so that an off gate follows its
+node; bank_gate_stress_ff_hot reads 1.17 V (bank_stress, 2026-12-23).
+
+Off units' inner nodes settled slowly
+-------------------------------------
+
+An off unit's inner node had no DC path but the switch's leakage, so it took microseconds
+to settle and the junction of the switch went forward at the LO's negative crest. A PMOS
+(XMline) now pulls each bit line to vhi, 0.65 of vdd, when the bit is off, and the unit's
+node resistor (XRn) takes the inner node there; bank_junction_slow_cold reads 36 mV and
+bank_junction_ff_hot 155 mV, both reverse (bank_stress, 2026-12-23).
+
+LO filter DC and vblo drift
+---------------------------
+
+With the gates AC coupled, the LO filter's own DC level settled slowly through its bias
+network, and vblo drifted within the read window. The filter's DC is now set through
+4 kohm from a stiffer replica, and the gates take vblo through 36 kohm behind 5 pF
+coupling capacitors (about 190 ns); lo_conduction prints gate_drift_mv beside
+vblo_drift_mv.
+
+Conduction counted in steps of 1/21
+-----------------------------------
+
+The conduction figure first counted the time steps whose overdrive was positive. With the
+step exactly a 21st of the LO period, every period is sampled at the same 21 phases, so the
+count moves in steps of 1/21 (4.8 %): fast_cold at channel 69 read 23.1 % where a
+fine-step run reads 27.4 %. The chain and lo_conduction now take each step's share above
+threshold from the line between its end points, which reads 27.3 % on the same run
+(tests/test_lo_conduction.py holds gates of known conduction).
+
+Long-channel mixer variant shared its sources
+---------------------------------------------
+
+The model bench's variant with long switches first reused the gate and RF sources of the
+main mixer, so the two mixers loaded each other and the long-channel conductance read
+wrong. The variant now has its own sources.
+
+ngspice quirks met in the tuned benches
+---------------------------------------
+
+``ac lin 2`` between two equal frequencies returns a single point, so the bank bench runs
+each frequency on its own. A control-language vector named ``c`` reads as the speed of
+light, so the benches name capacitances in full. A relative ``SPICE_USERINIT_DIR`` stops
+ngspice from loading the kit's OSDI models once the run changes folder, so the scripts
+pass an absolute path.
+
+Split bank units ruled out
+--------------------------
+
+The arrangement with split units and the switch from their midpoint to vss was sized
+first for the LO filter. At the 1220 MHz code its off switches hang about 5.1 pF on each
+first-stage node, which pulls the poles below what code 0 must reach. The LO filter
+therefore takes the other arrangement: biased near vcm, gates AC coupled.
+
+Conduction below 22 % at slow_hot with +6 dBm
+---------------------------------------------
+
+With the LO bank in place, the switch gates get about 2.2 dB less LO (1.5 dB across the
+bank's junction and off-unit capacitance, 0.6 dB across the coupling capacitors), and the
+gate bias, which follows the LO's amplitude, spreads further apart between slow_hot (low)
+and fast_cold (high). At slow_hot with +6 dBm conduction falls below the 22 % bound.
+Three attempts were run on the bank at that corner (lo_conduction, the step count then in
+use): the bank as designed 20.95 %, switches of half the size 21.7 %, and no bank at all
+22.35 %, against 22.55 % for the release without banks. Removing the bank does not reach
+the bound with margin, so the fix lies in the gate bias (a smaller drop, with a tighter
+tracking of A_LO so that fast_cold at +10 dBm stays below 28 %), which is a redesign of
+lo_bias left for later. The CI run of 2026-12-23 with the interpolated reading gives
+20.54 % (i) and 20.73 % (q) at 1220 MHz and 21.46 % and 21.64 % at channel 69; the rows
+conduction_i_lo_6dbm, conduction_q_lo_6dbm, conduction_i_uhf and conduction_q_uhf stay
+pending with those figures.
+
+CI past its time with the banks
+-------------------------------
+
+The banks add some 80 transistors and 160 resistors (each an OSDI instance) to the
+chain, and a chain run took about 1.8 times as long. CI ran 2977 s on 8 cores against
+35 minutes. The chain now reads its three IF points from two three-tone transients in
+place of three two-tone ones (no third-order product of a run's tones lands on a measured
+point), and lo_conduction steps 21 times a LO period, as the chain does, so that its UHF
+runs take fewer steps.

@@ -14,6 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 BUILD = Path("build/signoff/downconverter/spec")
+CHANNELS = Path("build/channels/spec")
+MODEL_CHANNELS = Path("build/model_channels/spec")
 DOC = Path("doc")
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
@@ -23,6 +25,8 @@ GAIN_FIGURES = tuple(f"gain_{name}_db" for name in IF_MHZ)
 NOMINAL_LO_DBM = 8.0
 LO_LEVELS_DBM = (6.0, 10.0)
 R_SCALE_RANGE = (0.80, 1.20)
+CHANNEL_CENTRES_MHZ = tuple(474.0 + 8.0 * index for index in range(49))
+CHANNEL_COLUMNS = ["fch_mhz", "code", "irr_min_db", "irr_rms_db", "gain_min_db"]
 
 # Limits of the specification
 IRR_TYPICAL_MIN_DB = 48
@@ -187,14 +191,52 @@ def read_spread(path):
     return scales, minima
 
 
+def read_channel_table(path):
+    """Model figures at each UHF channel: {centre MHz: (code, rejection, rms rejection, gain)}."""
+    lines = read_lines(path)
+    rows = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows or rows[0][1].split() != CHANNEL_COLUMNS:
+        raise DatasheetError(f"{path} lacks the header '{' '.join(CHANNEL_COLUMNS)}'")
+
+    table = {}
+    for number, line in rows[1:]:
+        fields = line.split()
+        if len(fields) != len(CHANNEL_COLUMNS):
+            raise garbled(path, number, line)
+        centre, code, rejection, rms, gain = (to_number(field, path, number, line) for field in fields)
+        if not all(math.isfinite(value) for value in (centre, code, rejection, rms, gain)):
+            raise DatasheetError(f"{path}:{number}: value is not finite")
+        if code != int(code) or not 0 <= code < 32:
+            raise DatasheetError(f"{path}:{number}: band code {code:g} is not a 5-bit code")
+        if centre in table:
+            raise DatasheetError(f"{path}:{number}: channel at {centre:g} MHz given twice")
+        table[centre] = (int(code), rejection, rms, gain)
+
+    # Every channel must be there, so that a lost line shows.
+    missing = [centre for centre in CHANNEL_CENTRES_MHZ if centre not in table]
+    extra = [centre for centre in table if centre not in CHANNEL_CENTRES_MHZ]
+    if missing or extra:
+        raise DatasheetError(f"{path}: channels missing at {', '.join(f'{c:g}' for c in missing) or 'none'} MHz, "
+                             f"not channel centres at {', '.join(f'{c:g}' for c in extra) or 'none'} MHz")
+    return table
+
+
+def model_channel_table(model_channels):
+    return Path(model_channels) / "model" / "typical_model_channels_1.0" / "channels.dat"
+
+
+def channel_folder(channels, centre_mhz):
+    return Path(channels) / "chain" / f"typical_fch_mhz_{centre_mhz:.1f}"
+
+
 def lo_level_folder(lo_level, level_dbm):
     return Path(lo_level) / "lo_conduction" / f"typical_plo_dbm_{level_dbm:g}"
 
 
-def gather(build, lo_level, model):
+def gather(build, lo_level, model, channels, model_channels):
     """Every figure the curves need, read before anything is drawn."""
     build, lo_level, model = Path(build), Path(lo_level), Path(model)
-    data = {"chain": {}, "spread": {}, "model_irr": {}}
+    data = {"chain": {}, "spread": {}, "model_irr": {}, "channels": {}}
 
     # chain figures at each nominal corner
     for corner in CORNERS:
@@ -214,6 +256,12 @@ def gather(build, lo_level, model):
         folder = model / "model" / corner
         data["spread"][corner] = read_spread(folder / "spread.dat")
         data["model_irr"][corner] = read_figures(folder / "command.log", ("model_irr_min_db",))["model_irr_min_db"]
+
+    # every UHF channel at typical, transistors and model
+    for centre in CHANNEL_CENTRES_MHZ:
+        data["channels"][centre] = read_figures(channel_folder(channels, centre) / "post.log",
+                                                ("irr_min_db", "gain_min_db"))
+    data["model_channels"] = read_channel_table(model_channel_table(model_channels))
     return data
 
 
@@ -323,6 +371,37 @@ def draw_model_vs_chain(data, path):
     save(figure, path)
 
 
+def draw_channel_rejection(data, path):
+    centres = list(CHANNEL_CENTRES_MHZ)
+    model = data["model_channels"]
+    figure, axes = new_plot("Image rejection against UHF channel, typical",
+                            f"{CHAIN_SOURCE} and {MODEL_SOURCE}")
+    axes.plot(centres, [data["channels"][c]["irr_min_db"] for c in centres], "o-", markersize=3,
+              label="transistors, worst IF point, no mismatch")
+    axes.plot(centres, [model[c][1] for c in centres], "-", label="model, worst IF point, no mismatch")
+    axes.plot(centres, [model[c][2] for c in centres], "-", label="model, rms over mismatch at the kit's sigma")
+    limit_line(axes, IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch")
+    limit_line(axes, IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, with mismatch")
+    axes.set_xlabel("Channel centre (MHz)")
+    axes.set_ylabel("Image rejection (dB)")
+    axes.legend(fontsize=8, loc="lower right")
+    save(figure, path)
+
+
+def draw_channel_gain(data, path):
+    centres = list(CHANNEL_CENTRES_MHZ)
+    model = data["model_channels"]
+    figure, axes = new_plot("Conversion gain against UHF channel, typical", f"{CHAIN_SOURCE} and {MODEL_SOURCE}")
+    axes.plot(centres, [data["channels"][c]["gain_min_db"] for c in centres], "o-", markersize=3,
+              label="transistors, worst IF point")
+    axes.plot(centres, [model[c][3] for c in centres], "-", label="model, worst IF point")
+    limit_line(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
+    axes.set_xlabel("Channel centre (MHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.legend(fontsize=8, loc="best")
+    save(figure, path)
+
+
 PLOTS = (
     ("datasheet_rejection.png", draw_rejection),
     ("datasheet_gain.png", draw_gain),
@@ -330,6 +409,8 @@ PLOTS = (
     ("datasheet_spread.png", draw_spread),
     ("datasheet_conduction.png", draw_conduction),
     ("datasheet_model_vs_chain.png", draw_model_vs_chain),
+    ("datasheet_channel_rejection.png", draw_channel_rejection),
+    ("datasheet_channel_gain.png", draw_channel_gain),
 )
 
 
@@ -338,11 +419,15 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=BUILD, help="sign-off spec folder (chain, compression)")
     parser.add_argument("--lo-level", type=Path, help="spec folder of the lo_conduction runs (default: --build)")
     parser.add_argument("--model", type=Path, help="folder holding model/<corner>/ (default: --build)")
+    parser.add_argument("--channels", type=Path, default=CHANNELS, help="spec folder of make channels")
+    parser.add_argument("--model-channels", type=Path, default=MODEL_CHANNELS,
+                        help="spec folder of make model-channels")
     parser.add_argument("--out", type=Path, default=DOC, help="folder for the PNG files")
     arguments = parser.parse_args(argv)
 
     try:
-        data = gather(arguments.build, arguments.lo_level or arguments.build, arguments.model or arguments.build)
+        data = gather(arguments.build, arguments.lo_level or arguments.build, arguments.model or arguments.build,
+                      arguments.channels, arguments.model_channels)
         for name, draw in PLOTS:
             draw(data, arguments.out / name)
     except (DatasheetError, OSError) as error:

@@ -17,6 +17,31 @@ spec.loader.exec_module(datasheet)
 PNG_LIMIT_BYTES = 60 * 1024
 
 
+def channel_rows():
+    """A model channel table with a known answer: codes fall from 31 to 0 over the band."""
+    rows = []
+    for index, centre in enumerate(datasheet.CHANNEL_CENTRES_MHZ):
+        code = 31 - (31 * index) // 48
+        rows.append(f"{centre:.3f} {code} {70 + 0.25 * index:.4f} {55 - 0.125 * index:.4f} {-11 - 0.05 * index:.4f}")
+    return rows
+
+
+def write_channel_table(path, rows=None):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([" ".join(datasheet.CHANNEL_COLUMNS), *(channel_rows() if rows is None else rows)]) + "\n")
+    return path
+
+
+def build_channels(root):
+    channels, model_channels = root / "channels" / "spec", root / "model_channels" / "spec"
+    for centre in datasheet.CHANNEL_CENTRES_MHZ:
+        folder = datasheet.channel_folder(channels, centre)
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "post.log", folder / "post.log")
+    write_channel_table(datasheet.model_channel_table(model_channels))
+    return channels, model_channels
+
+
 def build_tree(root):
     """Lay the case files out as the sign-off runs leave them."""
     build, lo_level = root / "spec", root / "lo_level" / "spec"
@@ -157,13 +182,59 @@ def test_lost_or_swapped_values_fail(tmp_path, case, old, new, says):
         read(path)
 
 
-def test_draws_every_curve(tmp_path, capsys):
-    print("drawing all six curves from the case files")
+def test_channel_table_known_answer(tmp_path):
+    print("reading a model channel table of 49 channels")
+    table = datasheet.read_channel_table(write_channel_table(tmp_path / "channels.dat"))
+    assert len(table) == 49
+    assert table[474.0] == (31, 70.0, 55.0, -11.0)
+    assert table[858.0] == (0, 82.0, 49.0, pytest.approx(-13.4))
+    assert table[666.0] == (16, 76.0, 52.0, pytest.approx(-12.2))
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda rows: rows[:10] + rows[11:], "missing at 554"),
+    (lambda rows: rows + [rows[3]], "given twice"),
+    (lambda rows: [rows[0].replace("474.000", "475.000")] + rows[1:], "not channel centres at 475"),
+    (lambda rows: [rows[0].replace(" 31 ", " 32 ")] + rows[1:], "not a 5-bit code"),
+    (lambda rows: [rows[0].replace(" 31 ", " 3.5 ")] + rows[1:], "not a 5-bit code"),
+    (lambda rows: [rows[0] + " 1"] + rows[1:], "cannot parse"),
+    (lambda rows: [rows[0].replace("70.0000", "7O.0000")] + rows[1:], "cannot parse"),
+    (lambda rows: [rows[0].replace("70.0000", "nan")] + rows[1:], "not finite"),
+])
+def test_bad_channel_table_fails(tmp_path, change, says):
+    print(f"reading a channel table that should fail with {says!r}")
+    path = write_channel_table(tmp_path / "channels.dat", change(channel_rows()))
+    with pytest.raises(datasheet.DatasheetError, match=says):
+        datasheet.read_channel_table(path)
+
+
+def test_channel_table_without_header_fails(tmp_path):
+    path = tmp_path / "channels.dat"
+    path.write_text("\n".join(channel_rows()) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks the header"):
+        datasheet.read_channel_table(path)
+
+
+def test_missing_channel_run_names_it(tmp_path, capsys):
+    print("drawing with the chain run of channel 45 left out")
     build, lo_level = build_tree(tmp_path)
+    channels, model_channels = build_channels(tmp_path)
+    post = datasheet.channel_folder(channels, 666.0) / "post.log"
+    post.unlink()
+    assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--channels", str(channels),
+                           "--model-channels", str(model_channels), "--out", str(tmp_path / "doc")]) == 1
+    assert str(post) in capsys.readouterr().err
+
+
+def test_draws_every_curve(tmp_path, capsys):
+    print("drawing all eight curves from the case files")
+    build, lo_level = build_tree(tmp_path)
+    channels, model_channels = build_channels(tmp_path)
     out = tmp_path / "doc"
-    assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--out", str(out)]) == 0
+    assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--channels", str(channels),
+                           "--model-channels", str(model_channels), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
-    assert printed.count("reading ") == 4 + 1 + 3 + 2 * 4
+    assert printed.count("reading ") == 4 + 1 + 3 + 2 * 4 + 49 + 1
     for name, _ in datasheet.PLOTS:
         path = out / name
         assert f"wrote {path}" in printed

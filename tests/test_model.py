@@ -484,3 +484,66 @@ def test_lo_phasors_follow_the_lo_frequency():
     assert np.allclose(model.lo_phasors(faster), model.lo_phasors(chain), rtol=1e-9)
     slower = replace(chain, lo_hz=0.5 * model.LO_HZ)
     assert not np.allclose(model.lo_phasors(slower), model.lo_phasors(chain), rtol=1e-3)
+
+
+# Channel sweep of the model bench
+
+def fake_channel_bench(monkeypatch, biases):
+    calls = {"bias": [], "banks": []}
+
+    def bias(simulator, code, lo_hz, tag):
+        calls["bias"].append((code, lo_hz))
+        fch_mhz = lo_hz / 1e6 + model_bench.IF_OFFSET_MHZ
+        return dict(biases[round(fch_mhz)])
+
+    def banks(simulator, cells, node_v, line_v=None, frequency=0.0, code=0, tag=None):
+        calls["banks"].append((tag, code, frequency, node_v))
+        stages = len(toy_chain().rf.resistors)
+        return {stage: (0.0, 0.0, 0.0, 0.0) for stage in range(1, stages + 1)}
+
+    monkeypatch.setattr(model_bench, "measure_bias", bias)
+    monkeypatch.setattr(model_bench, "measure_banks", banks)
+    monkeypatch.setattr(model_bench, "capacitor_banks", lambda path: {})
+    monkeypatch.setattr(model_bench, "table_code", lambda fch_mhz: int(fch_mhz) % 32)
+    monkeypatch.setattr(model_bench, "CHANNEL_CENTRES_MHZ", (474.0, 570.0, 858.0))
+    monkeypatch.setattr(model_bench, "MISMATCH_SAMPLES", 2)
+    return calls
+
+
+def anchor_bias(vblo):
+    return {"vcm": 0.27, "vblo": vblo, "filter_dc": 0.39, "line_dc": 0.78}
+
+
+def test_channel_sweep_takes_each_channel_at_its_lo_and_code(monkeypatch):
+    calls = fake_channel_bench(monkeypatch, {474: anchor_bias(0.40), 666: anchor_bias(0.44), 858: anchor_bias(0.42)})
+    rows = model_bench.channel_sweep(None, toy_chain_with_long_switch(), toy_sigma())
+    print("channels: " + ", ".join(f"{row[0]:g} MHz code {row[1]}" for row in rows))
+    assert [row[0] for row in rows] == [474.0, 570.0, 858.0]
+    assert [row[1] for row in rows] == [474 % 32, 570 % 32, 858 % 32]
+    assert [lo for _, lo in calls["bias"]] == pytest.approx([437.875e6, 629.875e6, 821.875e6])
+    rf_calls = [call for call in calls["banks"] if call[0].startswith("rf_")]
+    assert [call[2] for call in rf_calls] == pytest.approx([437.875e6, 533.875e6, 821.875e6])
+    assert all(math.isfinite(value) for row in rows for value in row[2:])
+
+
+def test_channel_sweep_interpolates_the_bias_between_anchors(monkeypatch):
+    seen = []
+    calls = fake_channel_bench(monkeypatch, {474: anchor_bias(0.40), 666: anchor_bias(0.44), 858: anchor_bias(0.42)})
+    original = model.rejection_db
+
+    def rejection(chain, if_hz):
+        seen.append(chain.b_lo)
+        return original(chain, if_hz)
+
+    monkeypatch.setattr(model, "rejection_db", rejection)
+    model_bench.channel_sweep(None, toy_chain_with_long_switch(), toy_sigma())
+    # Each channel reads its rejection at three IF points; 570 MHz lies halfway from 474 to
+    # 666 MHz, so its gate bias is the mean of theirs
+    assert len(seen) == 9 and len(calls["bias"]) == 3
+    assert [seen[0], seen[3], seen[6]] == pytest.approx([0.40, 0.42, 0.42])
+
+
+def test_channel_sweep_fails_on_a_missing_bias_value(monkeypatch):
+    fake_channel_bench(monkeypatch, {474: anchor_bias(0.40), 666: {"vcm": 0.27}, 858: anchor_bias(0.42)})
+    with pytest.raises(KeyError):
+        model_bench.channel_sweep(None, toy_chain_with_long_switch(), toy_sigma())
