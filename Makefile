@@ -12,7 +12,7 @@ UHF_CENTRES := $(shell seq -s, 474 8 858)
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all test pytest signoff layout-spread chain channels model-channels mismatch-uhf noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain channels model-channels ports mismatch-uhf noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -79,6 +79,10 @@ channels: layout
 # the model at every UHF channel at typical, with its rms rejection, into build/model_channels
 model-channels: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner typical --samples 0 --at model_channels=1 --out build/model_channels
+
+# RF and LO port impedances with the LO at +8 dBm, channels 21, 45 and 69 and the 1220 MHz mode
+ports: layout
+	$(SIGNOFF) sim $(CONFIG) lo_conduction --corner typical --samples 0 --at fch_mhz=474,666,858,1220 --at plo_dbm=8 --out build/ports
 
 # chain mismatch in every block at channel 21, 16 samples at typical and slow_hot
 mismatch-uhf: layout

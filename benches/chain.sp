@@ -2,8 +2,9 @@ chain: paired two-tone image rejection
 .include cells/downconverter.spice
 
 * KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times.
-* reltol 1e-3 and 21 steps a LO period (40 ps at 1220 MHz) halve the run: against reltol 1e-4
-* and 20 ps, gain reads 0.09 dB lower and rejection below 65 dB within 0.4 dB (doc/design_notes.rst).
+* reltol 1e-3 and 16 steps a LO period (53 ps at 1220 MHz) keep CI's 20 runs short: against
+* 21 steps, gain reads 0.12 dB lower and rejection near 50 dB 0.3 to 0.4 dB lower, and 16 steps
+* put the i and q gates on the same sampling phases (doc/design_notes.rst).
 .options klu reltol=1e-3
 
 * channel and band code; the LO sits 36.125 MHz below the channel centre
@@ -42,19 +43,22 @@ xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 
-* LO frequency, read back by the control block for its time step
+* LO frequency and steps a LO period, read back by the control block for its time step
+.param lo_steps = 16
 vflo flo_value 0 {flo}
 rflo flo_value 0 1meg
+vsteps steps_value 0 {lo_steps}
+rsteps steps_value 0 1meg
 
-.save v(flo_value) v(vdd) v(outp) v(outn) i(vdd) v(xdut.lo_i_p) v(xdut.rf_i_p) @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
+.save v(flo_value) v(steps_value) v(vdd) v(outp) v(outn) i(vdd) v(xdut.lo_i_p) v(xdut.rf_i_p) @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* take 21 steps a LO period, 40 ps at 1220 MHz
+* take lo_steps steps a LO period
 op
-let step_max = 1/(21*v(flo_value))
+let step_max = 1/(v(steps_value)*v(flo_value))
 let step_first = step_max/2
 set step_max = "$&step_max"
 set step_first = "$&step_first"
@@ -86,8 +90,8 @@ repeat 3
   * conduction and power from the first run
   if run = 1
     * Take each step's share above threshold from the line between its end points, because
-    * 21 steps a LO period sample every period at the same phases and a plain count would
-    * read conduction in steps of 1/21.
+    * a whole number of steps a LO period samples every period at the same phases and a plain
+    * count would read conduction in steps of one step's share.
     let overdrive = v(xdut.lo_i_p) - v(xdut.rf_i_p) - @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth]
     let ends = length(time) - 1
     let firsts = ends - 1

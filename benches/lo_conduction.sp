@@ -1,7 +1,7 @@
 lo_conduction: switch conduction with the LO alone
 .include cells/downconverter.spice
 
-* KLU, reltol 1e-3 and 21 steps a LO period, as the chain deck runs (doc/design_notes.rst)
+* KLU and reltol 1e-3, as the chain deck runs (doc/design_notes.rst)
 .options klu reltol=1e-3
 
 * channel and band code; the LO sits 36.125 MHz below the channel centre
@@ -23,9 +23,13 @@ vlo_n lo_src_n 0 sin(0 {-alo} {flo})
 rlo_p lo_src_p lop 50
 rlo_n lo_src_n lon 50
 
-* RF idle, 50 ohm a side
-rrf_p rfp 0 50
-rrf_n rfn 0 50
+* RF probe at the wanted frequency, -40 dBm, 50 ohm a side
+.param probe_dbm = -40
+.param aprobe = {sqrt(0.4*pwr(10, probe_dbm/10))/sqrt(2)}
+vprobe_p rf_src_p 0 sin(0 {aprobe} {flo + 32.125e6})
+vprobe_n rf_src_n 0 sin(0 {-aprobe} {flo + 32.125e6})
+rrf_p rf_src_p rfp 50
+rrf_n rf_src_n rfn 50
 
 xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
@@ -33,16 +37,15 @@ rload outp outn 10k
 
 .save v(xdut.lo_i_p) v(xdut.lo_q_p) v(xdut.lo_i_n) v(xdut.lo_q_n) v(xdut.rf_i_p) v(xdut.vblo)
 + @n.xdut.xmix_ii.xm1.nsg13_lv_nmos[vth] @n.xdut.xmix_iq.xm1.nsg13_lv_nmos[vth]
++ v(lop) v(lon) v(lo_src_p) v(lo_src_n) v(rfp) v(rfn) v(rf_src_p) v(rf_src_n)
 
 .control
 * Run to 1.1 us and read the last 100 ns, as the chain does. The operating point has no LO,
 * so vblo starts high and the gates take their DC from it through 36 kohm behind the 5 pF
 * coupling capacitors (about 190 ns); 300 ns would read the bias before it settles.
-let step_max = 1/(21*lo_hz)
-let step_first = step_max/2
-set step_max = "$&step_max"
-set step_first = "$&step_first"
-tran $step_first 1.1u 0 $step_max
+* 40 ps at every channel, because the phase and impedance projections need more than
+* 21 points a period at the UHF channels to hold 0.02 deg
+tran 20p 1.1u 0 40p
 
 * conduction of an i-phase switch (mixer ii) and a q-phase switch (mixer iq)
 * Each step's share above threshold is taken from the line between its end points, so that
@@ -110,5 +113,43 @@ let lo_phase_deviation_deg = 180/pi*ph(q_lag*(-j(1)))
 let lo_phase_error_deg = abs(lo_phase_deviation_deg)
 echo "lo_phase_deviation_deg = $&lo_phase_deviation_deg"
 echo "lo_phase_error_deg = $&lo_phase_error_deg"
+
+* LO port impedance at the fundamental, over the same whole periods
+* The differential current is half the difference of the two sides' currents.
+let lo_port_v = v(lop) - v(lon)
+let lo_port_i = (v(lo_src_p) - v(lop) - v(lo_src_n) + v(lon))/100
+let lo_v_cos = lo_port_v*cos(omega*time)
+let lo_v_sin = lo_port_v*sin(omega*time)
+let lo_i_cos = lo_port_i*cos(omega*time)
+let lo_i_sin = lo_port_i*sin(omega*time)
+meas tran lo_v_cos_sum integ lo_v_cos from=$&window_start to=1.1u
+meas tran lo_v_sin_sum integ lo_v_sin from=$&window_start to=1.1u
+meas tran lo_i_cos_sum integ lo_i_cos from=$&window_start to=1.1u
+meas tran lo_i_sin_sum integ lo_i_sin from=$&window_start to=1.1u
+let lo_zin = (lo_v_cos_sum - j(lo_v_sin_sum))/(lo_i_cos_sum - j(lo_i_sin_sum))
+let lo_zin_re_ohm = real(lo_zin)
+let lo_zin_im_ohm = imag(lo_zin)
+echo "lo_zin_re_ohm = $&lo_zin_re_ohm"
+echo "lo_zin_im_ohm = $&lo_zin_im_ohm"
+
+* RF port impedance at the probe, Hann-weighted over the settled 0.6 to 1.1 us
+* The window keeps the LO's feedthrough, 32 MHz away, out of the projection.
+let rf_omega = 2*pi*(lo_hz + 32.125e6)
+let hann = 0.5 - 0.5*cos(2*pi*(time - 0.6u)/0.5u)
+let rf_port_v = hann*(v(rfp) - v(rfn))
+let rf_port_i = hann*(v(rf_src_p) - v(rfp) - v(rf_src_n) + v(rfn))/100
+let rf_v_cos = rf_port_v*cos(rf_omega*time)
+let rf_v_sin = rf_port_v*sin(rf_omega*time)
+let rf_i_cos = rf_port_i*cos(rf_omega*time)
+let rf_i_sin = rf_port_i*sin(rf_omega*time)
+meas tran rf_v_cos_sum integ rf_v_cos from=0.6u to=1.1u
+meas tran rf_v_sin_sum integ rf_v_sin from=0.6u to=1.1u
+meas tran rf_i_cos_sum integ rf_i_cos from=0.6u to=1.1u
+meas tran rf_i_sin_sum integ rf_i_sin from=0.6u to=1.1u
+let rf_zin = (rf_v_cos_sum - j(rf_v_sin_sum))/(rf_i_cos_sum - j(rf_i_sin_sum))
+let rf_zin_re_ohm = real(rf_zin)
+let rf_zin_im_ohm = imag(rf_zin)
+echo "rf_zin_re_ohm = $&rf_zin_re_ohm"
+echo "rf_zin_im_ohm = $&rf_zin_im_ohm"
 .endc
 .end

@@ -55,8 +55,7 @@ XRb_qn det_qn vdet vss rhigh w=0.5u l=68u b=0
 
 * valley detector onto vblo
 * vblo takes the deepest of the four gates plus one Vsg. 8 uA keeps its output resistance low,
-* so vblo settles with the LO filter's 20 kohm and 10 pF within 1 us
-* after the LO starts.
+* so vblo settles well within the gates' own 190 ns behind the LO filter's 5 pF and 36 kohm.
 XMdet_ip vss det_ip vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
 XMdet_qp vss det_qp vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
 XMdet_in vss det_in vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2

@@ -15,8 +15,8 @@ XRb_n in_n vcm vss rppd w=1u l=76.6u b=0
 * Each stage capacitor is a fixed part and a bank of five binary units, bit k on band<k>.
 * Code 0 keeps the poles below (1220 MHz mode) and code 31 multiplies every stage capacitor
 * by 2.70 (channel 21). An off unit still bridges its stage by about 4 % of its own value
-* through the switch's overlap capacitance, so the fixed parts sit 44 to 46 fF below today's
-* capacitors and each unit is 2^k dC plus its own residual.
+* through the switch's overlap capacitance, so the fixed parts sit 44 to 46 fF below the
+* untuned filter's capacitors and each unit is 2^k dC plus its own residual.
 
 * stage 1, pole 1.42 GHz at code 0 (200 ohm, 0.563 pF), notch on the band for R x 1.20
 * R from phase k, C from phase k+1, so the q phases lag the i phases

@@ -10,6 +10,9 @@ from test_if_benches import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "lo_conduction.sp").read_text()
+LO_LOAD_OHM, LO_LOAD_F = 150.0, 1e-12
+RF_LOAD_OHM, RF_LOAD_F = 120.0, 3e-12
+LEAK_OHM = 2000.0
 
 
 def bench_lines(pattern):
@@ -25,12 +28,23 @@ def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s, gate_v
     lo_hz = (fch_mhz - 36.125) * 1e6
     frequency = bench_lines(r"^\.param flo = .*$")
     ref = bench_lines(r"^\.csparam .*$")
+    sources = bench_lines(r"^(?:\.param (?:plo|alo|probe_dbm|aprobe)\b.*|[vr](?:lo|probe|rf)_[pn] .*)$")
     return f"""fake lo_conduction
 .lib {corner_lib} mos_tt
 .param vdd=1.2
 .param fch_mhz = {fch_mhz}
+.param plo_dbm = 8
 {frequency}
 {ref}
+{sources}
+* ports of known impedance: 150 ohm in parallel with 1 pF at the LO, 120 ohm and 3 pF in
+* series at the RF, and a 2 kohm leak from each LO pin to its RF pin
+rlo_load lop lon {LO_LOAD_OHM}
+clo_load lop lon {LO_LOAD_F}
+rrf_load rfp rf_mid {RF_LOAD_OHM}
+crf_load rf_mid rfn {RF_LOAD_F}
+rleak_p lop rfp {LEAK_OHM}
+rleak_n lon rfn {LEAK_OHM}
 .subckt switch d g s
 xm1 d g s 0 sg13_lv_nmos w=24u l=0.2u ng=4
 .ends switch
@@ -91,3 +105,31 @@ def test_conduction_of_known_gates(tmp_path, fch_mhz):
     # well under the 4.8 % step that a count of 21 samples a period would make
     assert share_q == pytest.approx(expected_q, abs=0.003)
     assert figures["conduction_pct"] == pytest.approx(100 * share_q, abs=1e-6)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / z for z in impedances)
+
+
+@pytest.mark.parametrize("fch_mhz", [1220, 474])
+def test_port_impedances_of_known_loads(tmp_path, fch_mhz):
+    import math
+    print(f"lo_conduction: LO and RF port impedances of known loads at {fch_mhz} MHz")
+    figures = simulate(tmp_path, fake_deck(kit_lib(), fch_mhz, 0.0, 0.0, 0.0), kit=True)
+    lo_hz = (fch_mhz - 36.125) * 1e6
+    rf_hz = lo_hz + 32.125e6
+
+    # Each port sees its own load with the other port's load and 100 ohm source across the
+    # two leak resistors, which carry the LO into the RF port.
+    def port(own, other):
+        return parallel(own, 2 * LEAK_OHM + parallel(other, 100.0))
+
+    omega_lo, omega_rf = 2 * math.pi * lo_hz, 2 * math.pi * rf_hz
+    lo_load = parallel(LO_LOAD_OHM, 1 / (1j * omega_lo * LO_LOAD_F))
+    rf_load = RF_LOAD_OHM + 1 / (1j * omega_rf * RF_LOAD_F)
+    lo_expected = port(lo_load, RF_LOAD_OHM + 1 / (1j * omega_lo * RF_LOAD_F))
+    rf_expected = port(rf_load, parallel(LO_LOAD_OHM, 1 / (1j * omega_rf * LO_LOAD_F)))
+    print(f"LO {figures['lo_zin_re_ohm']:.2f}{figures['lo_zin_im_ohm']:+.2f}j against {lo_expected:.2f}, "
+          f"RF {figures['rf_zin_re_ohm']:.2f}{figures['rf_zin_im_ohm']:+.2f}j against {rf_expected:.2f}")
+    assert complex(figures["lo_zin_re_ohm"], figures["lo_zin_im_ohm"]) == pytest.approx(lo_expected, rel=0.01)
+    assert complex(figures["rf_zin_re_ohm"], figures["rf_zin_im_ohm"]) == pytest.approx(rf_expected, rel=0.01)
