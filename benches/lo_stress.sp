@@ -1,8 +1,9 @@
 lo_stress: gate-to-channel voltage of the mixer switches
 .include cells/downconverter.spice
 
-* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times
-.options klu
+* KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times,
+* and reltol 1e-3 as the chain deck runs, which at +20 dBm keeps the run from cutting its step
+.options klu reltol=1e-3
 
 * channel and band code; the LO sits 36.125 MHz below the channel centre
 .param fch_mhz = 1220

@@ -371,36 +371,35 @@ def draw_model_vs_chain(data, path):
     save(figure, path)
 
 
-def draw_channel_rejection(data, path):
+def draw_against_channel(data, path, title, chain, model_lines, ylabel, limits):
+    """Transistor figure `chain` and model columns [(index, label)] against channel centre."""
     centres = list(CHANNEL_CENTRES_MHZ)
     model = data["model_channels"]
-    figure, axes = new_plot("Image rejection against UHF channel, typical",
-                            f"{CHAIN_SOURCE} and {MODEL_SOURCE}")
-    axes.plot(centres, [data["channels"][c]["irr_min_db"] for c in centres], "o-", markersize=3,
-              label="transistors, worst IF point, no mismatch")
-    axes.plot(centres, [model[c][1] for c in centres], "-", label="model, worst IF point, no mismatch")
-    axes.plot(centres, [model[c][2] for c in centres], "-", label="model, rms over mismatch at the kit's sigma")
-    limit_line(axes, IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch")
-    limit_line(axes, IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, with mismatch")
+    figure, axes = new_plot(f"{title} against UHF channel, typical", f"{CHAIN_SOURCE} and {MODEL_SOURCE}")
+    axes.plot(centres, [data["channels"][c][chain[0]] for c in centres], "o-", markersize=3, label=chain[1])
+    for index, label in model_lines:
+        axes.plot(centres, [model[c][index] for c in centres], "-", label=label)
+    for value, label in limits:
+        limit_line(axes, value, label)
     axes.set_xlabel("Channel centre (MHz)")
-    axes.set_ylabel("Image rejection (dB)")
-    axes.legend(fontsize=8, loc="lower right")
-    save(figure, path)
-
-
-def draw_channel_gain(data, path):
-    centres = list(CHANNEL_CENTRES_MHZ)
-    model = data["model_channels"]
-    figure, axes = new_plot("Conversion gain against UHF channel, typical", f"{CHAIN_SOURCE} and {MODEL_SOURCE}")
-    axes.plot(centres, [data["channels"][c]["gain_min_db"] for c in centres], "o-", markersize=3,
-              label="transistors, worst IF point")
-    axes.plot(centres, [model[c][3] for c in centres], "-", label="model, worst IF point")
-    limit_line(axes, GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")
-    axes.set_xlabel("Channel centre (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_ylabel(ylabel)
     axes.legend(fontsize=8, loc="best")
     save(figure, path)
 
+
+def draw_channel_rejection(data, path):
+    draw_against_channel(
+        data, path, "Image rejection", ("irr_min_db", "transistors, worst IF point, no mismatch"),
+        [(1, "model, worst IF point, no mismatch"), (2, "model, rms over mismatch at the kit's sigma")],
+        "Image rejection (dB)",
+        [(IRR_TYPICAL_MIN_DB, f"limit {IRR_TYPICAL_MIN_DB} dB, typical without mismatch"),
+         (IRR_MISMATCH_MIN_DB, f"limit {IRR_MISMATCH_MIN_DB} dB, with mismatch")])
+
+
+def draw_channel_gain(data, path):
+    draw_against_channel(data, path, "Conversion gain", ("gain_min_db", "transistors, worst IF point"),
+                         [(3, "model, worst IF point")], "Conversion gain (dB)",
+                         [(GAIN_MIN_DB, f"limit {GAIN_MIN_DB} dB")])
 
 PLOTS = (
     ("datasheet_rejection.png", draw_rejection),
