@@ -38,9 +38,9 @@ layout-spread: layout
 	$(SIGNOFF) sim signoff/if_ppf.toml if_ppf_block --corner typical --out build/if_ppf_spread
 	$(PYTHON) scripts/if_ppf_spread.py build/if_ppf_spread/spec/if_ppf_block/typical/cells.spice
 
-# the chain at typical, figures only, into build/chain/spec (about 10 minutes)
+# the chain at typical, at the 1220 MHz mode and channels 21, 45 and 69, into build/chain/spec
 chain: layout
-	@echo "chain: three two-tone transients at typical, about 10 minutes on one core"
+	@echo "chain: the 1220 MHz mode and channels 21, 45 and 69 at typical, four runs side by side, about 12 minutes"
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --out build/chain
 	@echo "chain: figures in build/chain/spec/table.md and build/chain/spec/values.csv"
 
