@@ -3,11 +3,12 @@ Crossings
 
 The sign-off corners pair slow transistors with high RC and fast transistors with low RC.
 ``make crossings`` runs each block's shortest bench once at the crossings that the
-specification's ranges also allow, and the chain at typical with the LO at +6 and
-+10 dBm. The crossing corners are in benches/crossings.toml, which includes the sign-off
-configuration and adds only corners, so every row is judged as in CI. The run is outside
-CI and its results below are from 2026-12-22, on the present design with the extracted IF
-filter.
+specification's ranges also allow, the chain and lo_stress at channels 21 and 69 and the
+1220 MHz mode there, and the chain at typical with the LO at +6 and +10 dBm. The crossing
+corners are in benches/crossings.toml, which includes the sign-off configuration and adds
+only corners, so every row is judged as in CI. The run is outside CI. The results below are
+from 2026-12-23, on the tuned design with the extracted IF filter, with the chain at
+16 steps a LO period.
 
 .. list-table::
    :header-rows: 1
@@ -51,56 +52,106 @@ Results at the crossings
      - fast_hot_low
      - slow_rc_low
      - fast_rc_high
-   * - Rejection, worst IF point, no mismatch
-     - 71.7 dB
-     - 72.6 dB
+   * - Rejection, worst IF point, no mismatch, channel 21
+     - 74.3 dB
+     - 77.2 dB
+     - 77.5 dB
+     - 74.0 dB
+   * - Rejection, worst IF point, no mismatch, channel 69
+     - 71.5 dB
+     - 77.0 dB
+     - 77.6 dB
+     - 71.0 dB
+   * - Rejection, worst IF point, no mismatch, 1220 MHz
      - 73.2 dB
-     - 71.4 dB
-   * - Conversion gain, worst IF point
-     - -8.9 dB
-     - -11.5 dB
-     - -11.4 dB
-     - -9.0 dB
-   * - Switch conduction
-     - 23.5 %
-     - 27.4 %
+     - 74.4 dB
+     - 77.6 dB
+     - 72.3 dB
+   * - Conversion gain, worst IF point, channel 21
+     - -10.4 dB
+     - -13.5 dB
+     - -13.5 dB
+     - -10.6 dB
+   * - Conversion gain, worst IF point, channel 69
+     - -10.5 dB
+     - -13.4 dB
+     - -13.4 dB
+     - -10.6 dB
+   * - Conversion gain, worst IF point, 1220 MHz
+     - -10.9 dB
+     - -13.7 dB
+     - -13.8 dB
+     - -10.9 dB
+   * - Switch conduction, +8 dBm, channel 21
      - 25.3 %
-     - 25.6 %
+     - 24.1 %
+     - 23.8 %
+     - 25.2 %
+   * - Switch conduction, +8 dBm, channel 69
+     - 25.8 %
+     - 23.9 %
+     - 23.4 %
+     - 25.2 %
+   * - Switch conduction, +8 dBm, 1220 MHz
+     - 25.9 %
+     - 24.1 %
+     - 23.2 %
+     - 25.2 %
+   * - Gate-to-channel voltage, +10 dBm, channel 21
+     - 0.597 V
+     - 0.425 V
+     - 0.505 V
+     - 0.501 V
+   * - Gate-to-channel voltage, +10 dBm, channel 69
+     - 0.591 V
+     - 0.406 V
+     - 0.499 V
+     - 0.496 V
+   * - Gate-to-channel voltage, +10 dBm, 1220 MHz
+     - 0.582 V
+     - 0.399 V
+     - 0.491 V
+     - 0.488 V
    * - Supply power
-     - 8.80 mW
-     - 7.06 mW
-     - 6.96 mW
-     - 8.90 mW
+     - 8.93 mW
+     - 7.20 mW
+     - 7.07 mW
+     - 9.06 mW
    * - IF pair V_SD, smallest
-     - 0.457 V
-     - 0.307 V
      - 0.404 V
-     - 0.366 V
+     - 0.316 V
+     - 0.378 V
+     - 0.349 V
    * - IF tail margin above V_dsat
-     - 0.228 V
-     - 0.165 V
-     - 0.075 V
-     - 0.310 V
+     - 0.275 V
+     - 0.157 V
+     - 0.098 V
+     - 0.325 V
+   * - IF output common mode
+     - 0.497 V
+     - 0.410 V
+     - 0.403 V
+     - 0.503 V
    * - Bias loop phase margin
      - 75.9 deg
-     - 82.0 deg
-     - 82.5 deg
-     - 75.1 deg
-   * - Gate-to-channel voltage, LO at +10 dBm
-     - 0.664 V
-     - 0.532 V
-     - 0.608 V
-     - 0.586 V
+     - 81.9 deg
+     - 82.4 deg
+     - 75.0 deg
+   * - LO gate phase error, worst channel (tuning)
+     - 0.61 deg
+     - 0.66 deg
+     - 0.70 deg
+     - 0.64 deg
 
-Every row holds at every crossing. Conduction at fast_hot_low is 0.6 % inside its
-28 % bound, because the drop below the replica is a fixed fraction of the replica's
-voltage and does not follow the LO.
+Every row holds at every crossing, with one exception that the specification does not
+apply there: the tuning bench's lo_phase_error_typical bound of 0.6 deg, set at typical,
+reads 0.61 to 0.70 deg at the crossings, under the 1 deg that lo_phase_error holds at
+every corner. The supply power and common mode are the chain's and if_op's at the
+1220 MHz mode.
 
 The IF filter's block bench is not part of the target. Its corners are the two RC ends,
 which its own configuration (signoff/if_ppf.toml) already runs, and its rows at R x 0.80
-and 1.23 scale an absolute sheet resistance, so they mean what they say only at typical. A
-first run of the target included it, and gave 78.4 to 81.4 dB for the band rejection at
-the corner's own RC.
+and 1.23 scale an absolute sheet resistance, so they mean what they say only at typical.
 
 LO level
 --------
@@ -112,25 +163,25 @@ LO level
      - +6 dBm
      - +8 dBm
      - +10 dBm
-   * - Rejection, worst IF point
-     - 83.0 dB
-     - 80.5 dB
-     - 84.3 dB
-   * - Conversion gain, worst IF point
-     - -11.7 dB
-     - -10.2 dB
-     - -10.3 dB
-   * - Switch conduction
-     - 14.0 %
-     - 24.7 %
-     - 30.7 %
+   * - Rejection, worst IF point, 1220 MHz
+     - 77.2 dB
+     - 76.9 dB
+     - 65.5 dB
+   * - Rejection, worst IF point, channels 21, 45 and 69
+     - 76.4, 76.4, 77.2 dB
+     - CI at channel 45: 75.6 dB
+     - 67.7, 66.9, 64.0 dB
+   * - Conversion gain, worst IF point, 1220 MHz
+     - -12.58 dB
+     - -12.24 dB
+     - -11.97 dB
+   * - Switch conduction, 1220 MHz
+     - 23.4 %
+     - 24.1 %
+     - 24.3 %
 
-The +8 dBm column is CI's typical chain run (2026-12-23), made at reltol 1e-3 and 40 ps
-steps, and the others come from ``make crossings`` at reltol 1e-4 and 20 ps (2026-12-22),
-which read gain about 0.1 dB higher (doc/design_notes.rst). The chain keeps its rejection
-and gain from +6 to +10 dBm, but conduction misses the 22 to 28 % row at both ends. The gate bias sits a fixed drop below the replica threshold
-instead of A_LO sin 45 degrees below it, so the conduction angle follows the LO level.
-The gate bias now takes its drop from the LO itself (doc/design_notes.rst, LO gate bias
-from a valley detector), and the rows conduction_i/q_lo_6dbm and _10dbm hold 22 to 28 % at
-typical, slow_cold and fast_cold in every CI run. The crossings were not rerun with the new
-gate bias or with the RF and LO filters' new poles.
+The +8 dBm column is CI's typical chain run and the others come from ``make crossings``
+(2026-12-23). The gate bias follows the LO, so conduction stays within 23 to 25 % from +6 to
++10 dBm at typical. Rejection without mismatch falls by about 10 dB at +10 dBm, at every
+channel, and stays above the 48 dB row by 16 dB or more. The cause was not traced in this
+run.

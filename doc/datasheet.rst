@@ -1,21 +1,30 @@
 Datasheet
 =========
 
-The downconverter takes the 1220 MHz DVB-T channel from a 100 ohm differential source and
-brings it to a 36.125 MHz IF with a 1183.875 MHz LO, while it rejects the image at
-1147.75 MHz across 32.125 to 40.125 MHz. It is a double-quadrature passive mixer of
-sg13_lv devices on IHP SG13G2 at 1.2 V. RC polyphase filters make the RF and LO
-quadrature, four PMOS IF amplifiers drive two four-stage IF polyphase filters with
-staggered poles, and the two filters add into one differential output.
+The downconverter takes one DVB-T channel from a 100 ohm differential source and brings it
+to a 36.125 MHz IF, while it rejects the image 72.25 MHz below the channel across 32.125 to
+40.125 MHz of IF. It is a double-quadrature passive mixer of sg13_lv devices on IHP SG13G2
+at 1.2 V. RC polyphase filters make the RF and LO quadrature, four PMOS IF amplifiers
+drive two four-stage IF polyphase filters with staggered poles, and the two filters add
+into one differential output. A static 5-bit code tunes the RF and LO filters, so the
+same block takes UHF channels 21 to 69 (474 to 858 MHz) and the 1220 MHz channel. The LO
+always sits 36.125 MHz below the channel centre.
 
-Every figure on this page names its run. "CI" means ``.ci/run`` on a clean clone of
-commit b8dbe79 (2026-12-23), read from build/signoff/downconverter/spec/table.md and
-values.csv and from the model bench's logs in build/signoff/downconverter/spec/model/.
-The chain rows simulate every block from its schematic except the IF filters, which are
-extracted from their drawn array (capacitance only).
+Every figure on this page names its run. "CI" means the ``.ci/run`` of commit c4aea28 on a clean clone with an
+empty HOME (2026-12-23), read from build/signoff/downconverter/spec/ and the model bench's
+logs there. The chain rows simulate every
+block from its schematic except the IF filters, which are extracted from their drawn array
+(capacitance only).
 
-Ports
------
+Subcircuit and ports
+--------------------
+
+The block is the subcircuit ``downconverter`` in cells/downconverter.spice, which includes
+one file a block from cells/:
+
+.. code-block:: text
+
+   .subckt downconverter vdd vss rfp rfn lop lon outp outn band0 band1 band2 band3 band4
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +36,17 @@ Ports
    * - rfp, rfn
      - RF input from a 100 ohm differential source, AC coupled on chip
    * - lop, lon
-     - LO input from a 100 ohm differential source, +8 dBm nominal, at most +10 dBm
+     - LO input from a 100 ohm differential source, +6 to +10 dBm, +8 dBm nominal, AC
+       coupled on chip
    * - outp, outn
      - Differential IF output, for a load of 2 pF in parallel with 10 kohm
+   * - band0 to band4
+     - Band code, band0 the least significant bit, each held at vss or vdd while the
+       block runs
+
+The band pins drive only gates, through 200 kohm, and draw no DC. Hold them static: a code
+change retunes both filters and moves the gate bias, which then settles again (see Bias
+settling below).
 
 Operating conditions
 --------------------
@@ -63,213 +80,664 @@ Operating conditions
      - -40 C
      - bcs
 
-The LO is a sine at 1183.875 MHz. The gate bias follows the LO amplitude, so the switches
-conduct for about a quarter of the LO period from +6 to +10 dBm (see the conduction curve
-below).
+The LO is a sine. The gate bias follows the LO amplitude, so the switches conduct for about
+a quarter of the LO period over the LO range. The lowest LO level is +6 dBm. At +6 dBm and
+slow_hot the switches conduct for 20.5 % of the period at the 1220 MHz mode (CI), below the 22 % bound, and those rows
+are pending (Open items). Gain and rejection still hold there.
+
+Band code
+---------
+
+Set the code of the channel from this table. It is copied from cells/band_table.csv, which
+scripts/band_table.py generates by sweeping all 32 codes in .ac runs of the loaded LO
+filter at RC x 0.80, 1.00 and 1.23 about the typical corner and keeping the code with the
+smallest worst gate phase error. The last column is that worst error. The tuning bench
+checks the same codes at every corner in CI (rows lo_phase_error_typical and
+lo_phase_error).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 15 30
+
+   * - Channel
+     - Centre (MHz)
+     - LO (MHz)
+     - Code
+     - Worst gate phase error (deg)
+   * - 21
+     - 474
+     - 437.875
+     - 30
+     - 0.68
+   * - 22
+     - 482
+     - 445.875
+     - 29
+     - 0.71
+   * - 23
+     - 490
+     - 453.875
+     - 28
+     - 0.75
+   * - 24
+     - 498
+     - 461.875
+     - 28
+     - 0.71
+   * - 25
+     - 506
+     - 469.875
+     - 27
+     - 0.66
+   * - 26
+     - 514
+     - 477.875
+     - 26
+     - 0.67
+   * - 27
+     - 522
+     - 485.875
+     - 25
+     - 0.74
+   * - 28
+     - 530
+     - 493.875
+     - 25
+     - 0.71
+   * - 29
+     - 538
+     - 501.875
+     - 24
+     - 0.64
+   * - 30
+     - 546
+     - 509.875
+     - 23
+     - 0.73
+   * - 31
+     - 554
+     - 517.875
+     - 23
+     - 0.71
+   * - 32
+     - 562
+     - 525.875
+     - 22
+     - 0.66
+   * - 33
+     - 570
+     - 533.875
+     - 21
+     - 0.77
+   * - 34
+     - 578
+     - 541.875
+     - 21
+     - 0.66
+   * - 35
+     - 586
+     - 549.875
+     - 20
+     - 0.73
+   * - 36
+     - 594
+     - 557.875
+     - 20
+     - 0.70
+   * - 37
+     - 602
+     - 565.875
+     - 19
+     - 0.71
+   * - 38
+     - 610
+     - 573.875
+     - 19
+     - 0.72
+   * - 39
+     - 618
+     - 581.875
+     - 18
+     - 0.70
+   * - 40
+     - 626
+     - 589.875
+     - 18
+     - 0.72
+   * - 41
+     - 634
+     - 597.875
+     - 17
+     - 0.71
+   * - 42
+     - 642
+     - 605.875
+     - 17
+     - 0.70
+   * - 43
+     - 650
+     - 613.875
+     - 16
+     - 0.74
+   * - 44
+     - 658
+     - 621.875
+     - 16
+     - 0.67
+   * - 45
+     - 666
+     - 629.875
+     - 15
+     - 0.78
+   * - 46
+     - 674
+     - 637.875
+     - 15
+     - 0.64
+   * - 47
+     - 682
+     - 645.875
+     - 15
+     - 0.77
+   * - 48
+     - 690
+     - 653.875
+     - 14
+     - 0.70
+   * - 49
+     - 698
+     - 661.875
+     - 14
+     - 0.70
+   * - 50
+     - 706
+     - 669.875
+     - 13
+     - 0.79
+   * - 51
+     - 714
+     - 677.875
+     - 13
+     - 0.65
+   * - 52
+     - 722
+     - 685.875
+     - 13
+     - 0.74
+   * - 53
+     - 730
+     - 693.875
+     - 12
+     - 0.76
+   * - 54
+     - 738
+     - 701.875
+     - 12
+     - 0.63
+   * - 55
+     - 746
+     - 709.875
+     - 12
+     - 0.76
+   * - 56
+     - 754
+     - 717.875
+     - 11
+     - 0.75
+   * - 57
+     - 762
+     - 725.875
+     - 11
+     - 0.63
+   * - 58
+     - 770
+     - 733.875
+     - 11
+     - 0.76
+   * - 59
+     - 778
+     - 741.875
+     - 10
+     - 0.78
+   * - 60
+     - 786
+     - 749.875
+     - 10
+     - 0.65
+   * - 61
+     - 794
+     - 757.875
+     - 10
+     - 0.72
+   * - 62
+     - 802
+     - 765.875
+     - 9
+     - 0.82
+   * - 63
+     - 810
+     - 773.875
+     - 9
+     - 0.70
+   * - 64
+     - 818
+     - 781.875
+     - 9
+     - 0.67
+   * - 65
+     - 826
+     - 789.875
+     - 9
+     - 0.79
+   * - 66
+     - 834
+     - 797.875
+     - 8
+     - 0.78
+   * - 67
+     - 842
+     - 805.875
+     - 8
+     - 0.67
+   * - 68
+     - 850
+     - 813.875
+     - 8
+     - 0.70
+   * - 69
+     - 858
+     - 821.875
+     - 8
+     - 0.81
+   * - 1220 MHz mode
+     - 1220
+     - 1183.88
+     - 0
+     - 0.81
+
+With the LO running, lo_conduction reads the gates' phase error from the transient as well.
+At the 1220 MHz mode it reads 0.39 deg at typical, 0.91 deg at slow_cold and 1.02 deg at
+slow_hot (CI, +6 dBm), above the tuning bench's figures. The two differ in that the
+transient carries the switches' gate load over the whole LO cycle, where the .ac runs take
+it at one bias point. The rejection rows include the transient's error.
+
+Interface
+---------
+
+Conversion gain is the differential IF voltage at outp and outn, into the 2 pF and 10 kohm
+load, over the open-circuit EMF of the RF source. A matched source delivers half its EMF to
+a 100 ohm input, so a gain read against the port voltage is 6 dB higher than this one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Run
+   * - RF input impedance, channel 21
+     - 106.9 - j171.6 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - RF input impedance, channel 45
+     - 105.1 - j152.8 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - RF input impedance, channel 69
+     - 99.1 - j140.4 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - RF input impedance, 1220 MHz mode
+     - 91.8 - j128.1 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - LO input impedance at +8 dBm, channel 21
+     - 106.0 - j173.9 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - LO input impedance at +8 dBm, channel 45
+     - 102.1 - j151.7 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - LO input impedance at +8 dBm, channel 69
+     - 95.3 - j138.0 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - LO input impedance at +8 dBm, 1220 MHz mode
+     - 86.5 - j124.5 ohm
+     - ``make ports``, typical, 2026-12-23
+   * - Output common mode
+     - 0.453 V at typical, 0.400 to 0.503 V over the corners
+     - CI, if_op
+   * - Lowest LO level
+     - +6 dBm (conduction pending at slow_hot, see Open items)
+     - CI, lo_conduction
+   * - Bias settling after the LO starts
+     - 1 us (gate time constant about 190 ns)
+     - cells/lo_ppf.spice, CI, lo_conduction
+   * - Supply current
+     - 6.7 mA at typical (8.06 mW)
+     - CI, chain
+
+The port impedances are differential and taken at the fundamental while the LO runs (the
+LO port is a large-signal impedance at the LO level given). Output common mode is set by
+the IF amplifiers' loads to vss, so it follows vdd; a DC-coupled next stage must take its
+input at that level.
+
+Bias settling. The operating point has no LO, so the gate bias starts high and settles when
+the LO starts. vblo settles first, and the gates take it through 36 kohm behind the LO
+filter's 5 pF coupling capacitors, a time constant of about 190 ns. Allow 1 us after the LO
+starts or the code changes before you read the IF. lo_conduction, lo_stress and bank_stress
+read after that time, and lo_conduction prints the gates' remaining drift from 1.0 to
+1.1 us (-1.4 mV at +6 dBm and -2.4 mV at +10 dBm at typical, CI). The chain's FFT window
+opens at 0.25 us, so its image readings still carry some of the settling: on the release, a
+least-squares tone fit read the worst typical sample 0.4 dB lower over the last microsecond
+than over the whole window.
+
+Area. Only the IF filter array is drawn so far: 1266.1 x 268.0 um (0.339 mm2, ``make
+layout``). The RF and LO filters, the switches and the bias cells are not drawn, so the
+block's area is not known yet.
 
 Performance
 -----------
 
-Margin is the distance from the worst figure to the limit, in the limit's unit.
+The rows of both sign-off configurations, as signoff prints them. A row marked pending is
+listed in signoff/pending with its reason.
+
+.. results table: begin
+
+Generated by scripts/results_table.py from the .ci/run of commit c4aea28 on a clean clone with an empty HOME (2026-12-23).
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 14 14 18 14
 
    * - Row
      - Limit
      - Worst
      - Where
-     - Margin
-     - Source
+     - Status
    * - Image rejection at 32.125 MHz IF, every corner, mismatch
      - at least 40 dB
-     - 51.7 dB
-     - slow_hot sample 2
-     - 11.7 dB
-     - schematic, IF filters extracted
+     - 49.545 dB
+     - slow_hot sample 1
+     - met on the schematic
    * - Image rejection at 36.125 MHz IF, every corner, mismatch
      - at least 40 dB
-     - 50.7 dB
-     - slow_hot sample 2
-     - 10.7 dB
-     - schematic, IF filters extracted
+     - 48.496 dB
+     - slow_hot sample 1
+     - met on the schematic
    * - Image rejection at 40.125 MHz IF, every corner, mismatch
      - at least 40 dB
-     - 49.1 dB
-     - slow_hot sample 2
-     - 9.14 dB
-     - schematic, IF filters extracted
+     - 48.186 dB
+     - slow_hot sample 1
+     - met on the schematic
    * - Image rejection at 32.125 MHz IF, typical, no mismatch
      - at least 48 dB
-     - 79.1 dB
+     - 79.842 dB
      - typical
-     - 31.1 dB
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Image rejection at 36.125 MHz IF, typical, no mismatch
      - at least 48 dB
-     - 76.4 dB
+     - 76.921 dB
      - typical
-     - 28.4 dB
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Image rejection at 40.125 MHz IF, typical, no mismatch
      - at least 48 dB
-     - 81.6 dB
+     - 82.736 dB
      - typical
-     - 33.6 dB
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Image rejection, worst IF point, typical (stretch)
      - at least 55 dB
-     - 76.4 dB
+     - 76.921 dB
      - typical
-     - 21.4 dB
-     - schematic, IF filters extracted
+     - met on the schematic (stretch)
    * - Conversion gain, IF voltage over available source voltage, worst IF point
      - at least -16 dB
-     - -12.0 dB
+     - -13.847 dB
      - slow_hot
-     - 3.99 dB
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Supply power
      - at most 10 mW
-     - 7.96 mW
+     - 8.0636 mW
      - typical
-     - 2.04 mW
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Input 1 dB compression point
      - at least -20 dBm
-     - -6.53 dBm
+     - -5.813 dBm
      - slow_cold
-     - 13.5 dB
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Largest gate-to-channel voltage of any switch, LO at +10 dBm
      - at most 1.32 V
-     - 0.754 V
+     - 0.5685 V
      - slow_cold
-     - 0.566 V
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Phase margin of the IF bias reference loop
      - at least 60 deg
-     - 76.5 deg
+     - 76.458 deg
      - fast_cold
-     - 16.5 deg
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Model conversion gain against the transistors (model)
      - at most 1 dB
-     - 0.464 dB
+     - 0.5432 dB
      - slow_cold
-     - 0.536 dB
-     - model
+     - met on the schematic
    * - Change of model image rejection over absolute R error of -20 to +20 percent (model)
      - at most 3 dB
-     - 22.6 dB
+     - 22.945 dB
      - fast_cold
-     - missed by 19.6 dB
-     - model
+     - missed on the schematic
    * - Noise figure, estimate from .noise (stretch)
      - at most 22 dB
-     - 19.8 dB
+     - 21.525 dB
      - typical
-     - 2.23 dB
-     - schematic, IF filters extracted
+     - met on the schematic (stretch)
    * - Gate-to-channel voltage read with the LO raised to +20 dBm
      - at least 1.32 V
-     - 1.61 V
+     - 1.4432 V
      - typical plo_dbm=20
-     - 0.293 V
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Share of the LO period in which a switch's Vgs exceeds its model threshold
-     - 22 to 28 %
-     - 26.9 %
-     - fast_cold
-     - 1.1 %
-     - schematic, IF filters extracted
+     - at least 22, at most 28 %
+     - 22.099 %
+     - slow_hot
+     - met on the schematic
    * - Smallest source-drain voltage of the IF amplifier input pairs
      - at least 0.25 V
-     - 0.376 V
+     - 0.35913 V
      - fast_cold
-     - 0.126 V
-     - schematic
+     - met on the schematic
    * - IF amplifier tail source-drain voltage above its saturation voltage
      - at least 0.05 V
-     - 0.0906 V
-     - slow_cold
-     - 0.0406 V
-     - schematic
+     - 0.11986 V
+     - slow_hot
+     - met on the schematic
    * - IF filter rejection, band minimum at the corner's own RC
      - at least 70 dB
-     - 73.0 dB
+     - 72.964 dB
      - slow_hot
-     - 2.96 dB
-     - extracted IF filters
+     - met
    * - IF filter rejection, band minimum with the typical sheet resistance times 0.80
      - at least 70 dB
-     - 82.0 dB
+     - 81.992 dB
      - typical
-     - 12.0 dB
-     - extracted IF filters
+     - met
    * - IF filter rejection, band minimum with the typical sheet resistance times 1.23
      - at least 70 dB
-     - 72.7 dB
+     - 72.707 dB
      - typical
-     - 2.71 dB
-     - extracted IF filters
+     - met
    * - Filters A and B together over filter A alone, wanted sequence
-     - 5.9 to 6.1 dB
-     - 6.02 dB
+     - at least 5.9, at most 6.1 dB
+     - 6.0206 dB
      - typical
-     - 0.0794 dB
-     - extracted IF filters
+     - met
+   * - Model conversion gain against the transistors at typical (model)
+     - at most 1 dB
+     - 0.5108 dB
+     - typical
+     - met on the schematic
    * - Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm
-     - 22 to 28 %
-     - 27.2 %
-     - fast_cold plo_dbm=6
-     - 0.76 %
-     - schematic, IF filters extracted
+     - at least 22, at most 28 %
+     - 20.54 %
+     - slow_hot plo_dbm=6
+     - missed on the schematic
    * - Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm
-     - 22 to 28 %
-     - 27.3 %
-     - fast_cold plo_dbm=6
-     - 0.73 %
-     - schematic, IF filters extracted
+     - at least 22, at most 28 %
+     - 20.749 %
+     - slow_hot plo_dbm=6
+     - missed on the schematic
    * - Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm
-     - 22 to 28 %
-     - 26.5 %
+     - at least 22, at most 28 %
+     - 26.809 %
      - fast_cold plo_dbm=10
-     - 1.52 %
-     - schematic, IF filters extracted
+     - met on the schematic
    * - Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm
-     - 22 to 28 %
-     - 26.5 %
+     - at least 22, at most 28 %
+     - 26.824 %
      - fast_cold plo_dbm=10
-     - 1.46 %
-     - schematic, IF filters extracted
+     - met on the schematic
+   * - Image rejection, worst IF point, channel 45 (666 MHz), typical, no mismatch
+     - at least 48 dB
+     - 75.616 dB
+     - typical fch_mhz=666
+     - met on the schematic
+   * - Conversion gain, worst IF point, channel 45 (666 MHz), typical
+     - at least -16 dB
+     - -11.752 dB
+     - typical fch_mhz=666
+     - met on the schematic
+   * - Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 45 (666 MHz), typical
+     - at least 22, at most 28 %
+     - 24.136 %
+     - typical fch_mhz=666
+     - met on the schematic
+   * - Image rejection, worst IF point, channel 21 (474 MHz), slow_hot, no mismatch
+     - at least 48 dB
+     - 74.635 dB
+     - slow_hot fch_mhz=474
+     - met on the schematic
+   * - Conversion gain, worst IF point, channel 21 (474 MHz), slow_hot
+     - at least -16 dB
+     - -13.263 dB
+     - slow_hot fch_mhz=474
+     - met on the schematic
+   * - Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 21 (474 MHz), slow_hot
+     - at least 22, at most 28 %
+     - 22.96 %
+     - slow_hot fch_mhz=474
+     - met on the schematic
+   * - Image rejection, worst IF point, channel 69 (858 MHz), fast_cold, no mismatch
+     - at least 48 dB
+     - 77.364 dB
+     - fast_cold fch_mhz=858
+     - met on the schematic
+   * - Conversion gain, worst IF point, channel 69 (858 MHz), fast_cold
+     - at least -16 dB
+     - -10.673 dB
+     - fast_cold fch_mhz=858
+     - met on the schematic
+   * - Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 69 (858 MHz), fast_cold
+     - at least 22, at most 28 %
+     - 26.727 %
+     - fast_cold fch_mhz=858
+     - met on the schematic
+   * - Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone, channels 21 and 69 at +6 and +10 dBm
+     - at least 22, at most 28 %
+     - 21.461 %
+     - slow_hot fch_mhz=858 plo_dbm=6
+     - missed on the schematic
+   * - Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone, channels 21 and 69 at +6 and +10 dBm
+     - at least 22, at most 28 %
+     - 21.659 %
+     - slow_hot fch_mhz=858 plo_dbm=6
+     - missed on the schematic
+   * - LO phase error at the 16 gates, worst over every UHF channel and the 1220 MHz mode
+     - at most 0.6 deg
+     - 0.46309 deg
+     - typical
+     - met on the schematic
+   * - LO phase error at the 16 gates, worst over every UHF channel and the 1220 MHz mode, every corner
+     - at most 1 deg
+     - 0.77815 deg
+     - fast_cold
+     - met on the schematic
+   * - Largest gate-to-channel voltage of any band switch over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm
+     - at most 1.32 V
+     - 1.1699 V
+     - fast_cold fch_mhz=1220 plo_dbm=10 temp=105
+     - met on the schematic
+   * - Largest gate-to-channel voltage of any band switch over the LO cycle, slow_cold, LO at +6 dBm
+     - at most 1.32 V
+     - 0.88796 V
+     - slow_cold fch_mhz=1220 plo_dbm=6
+     - met on the schematic
+   * - Largest on-resistance of the largest units' switches over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm
+     - at most 10 ohm
+     - 6.7575 ohm
+     - fast_cold fch_mhz=474 plo_dbm=10 temp=105
+     - met on the schematic
+   * - Largest on-resistance of the largest units' switches over the LO cycle, slow_cold, LO at +6 dBm
+     - at most 10 ohm
+     - 8.0249 ohm
+     - slow_cold fch_mhz=474 plo_dbm=6
+     - met on the schematic
+   * - Lowest junction voltage of any band switch's source or drain over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm
+     - at least 0 V
+     - 0.15511 V
+     - fast_cold fch_mhz=1220 plo_dbm=10 temp=105
+     - met on the schematic
+   * - Lowest junction voltage of any band switch's source or drain over the LO cycle, slow_cold, LO at +6 dBm
+     - at least 0 V
+     - 0.036462 V
+     - slow_cold fch_mhz=1220 plo_dbm=6
+     - met on the schematic
+   * - IF filter rejection, band minimum at the corner's own RC, extracted filter
+     - at least 70 dB
+     - 72.964 dB
+     - rc_high
+     - met
+
+.. results table: end
 
 Curves
 ------
 
-Rejection and gain against IF, transistors, without mismatch (CI):
+Image rejection against IF at each corner, transistors, without mismatch (CI). Read each
+line as one corner; the 48 dB limit applies at typical and the 40 dB limit under mismatch:
 
 .. image:: datasheet_rejection.png
 
+Conversion gain against IF at each corner (CI). The slope across the band is the IF
+filters' own shape and the IF node's pole:
+
 .. image:: datasheet_gain.png
 
-Gain against input level at slow_cold, from the compression bench (CI):
+Gain against input level at slow_cold, the one corner of the compression row (CI). The
+1 dB point is where the line crosses the dotted level 1 dB below the small-signal gain:
 
 .. image:: datasheet_compression.png
 
 Band-minimum rejection from the model against a common scale of every rppd, with the
-capacitors at each corner and no mismatch (CI, model bench):
+capacitors at each corner and no mismatch (CI, model bench). The spread is the height of
+each curve over the range:
 
 .. image:: datasheet_spread.png
 
-Switch conduction against LO level at typical. The +8 dBm point is CI's chain run, and the
-+6 and +10 dBm points are the lower of the i and q switch in CI's lo_conduction runs:
+Switch conduction against LO level at typical, the one corner of this curve. The +8 dBm
+point is CI's chain run, and the +6 and +10 dBm points are the lower of the i and q switch
+in CI's lo_conduction runs; the band is the 22 to 28 % row:
 
 .. image:: datasheet_conduction.png
 
-Worst rejection without mismatch, model against transistors, one point a corner (CI):
+Worst rejection without mismatch, model against transistors, one point a corner (CI).
+Points on the diagonal agree:
 
 .. image:: datasheet_model_vs_chain.png
+
+Image rejection against UHF channel at typical (``make channels`` for the transistors and
+``make model-channels`` for the model, 2026-12-23, with the chain at 21 steps a LO period). The transistor line is the worst of the three
+IF points without mismatch at each channel's code; the model gives the same figure and the
+rms rejection over mismatch at the kit's sigma, whose median sample reads about 1.6 dB
+higher:
+
+.. image:: datasheet_channel_rejection.png
+
+Conversion gain against UHF channel at typical, worst IF point, from the same runs:
+
+.. image:: datasheet_channel_gain.png
 
 The IF filter array as drawn (``make layout``):
 
@@ -279,13 +747,15 @@ The model
 ---------
 
 filigree/model.py holds the chain's equations. The RF and LO filters are nodal solves of
-their element values, which the model bench reads from each unit of the kit simulated at
-the corner. The four RF phases (as their Norton form about the LO) and the eight IF nodes
-are solved together over one LO period, switched by a conductance table of the switch and
-driven by the LO filter's gate phasors, which gives each path's gain, phase and pole. The
-IF amplifier is its open-circuit gain behind its output impedance, and the IF filters are
-the nodal solve of filigree/ppf.py with the extracted array's wire capacitance. The bench
-compares the model's gain at 36.125 MHz with one single-tone chain run at each corner.
+their element values, with each stage's bank at the code in use as a series RC across the
+stage capacitor and its off-state load on the two nodes. The model bench reads every
+element and bank from the kit simulated at the corner. The four RF phases and the eight IF
+nodes are solved together over one LO period, switched by a conductance table of the switch
+and driven by the LO filter's gate phasors, which gives each path's gain, phase and pole.
+The IF amplifier is its open-circuit gain behind its output impedance, and the IF filters
+are the nodal solve of filigree/ppf.py with the extracted array's wire capacitance. The
+bench compares the model's gain at 36.125 MHz with one single-tone chain run at each corner
+at the 1220 MHz code (CI):
 
 .. list-table::
    :header-rows: 1
@@ -299,47 +769,46 @@ compares the model's gain at 36.125 MHz with one single-tone chain run at each c
      - rms rejection, kit sigma
      - Noise figure
    * - typical
-     - -9.78 dB
-     - -10.22 dB
-     - 0.44 dB
-     - 76.8 dB
-     - 8.5 dB
-     - 53.7 dB
-     - 19.9 dB
-   * - slow_cold
-     - -9.17 dB
-     - -9.63 dB
-     - 0.46 dB
-     - 78.3 dB
-     - 20.6 dB
-     - 53.3 dB
-     - 18.5 dB
-   * - slow_hot
      - -11.19 dB
-     - -11.60 dB
-     - 0.41 dB
-     - 77.5 dB
-     - 20.9 dB
-     - 53.0 dB
-     - 22.0 dB
+     - -11.70 dB
+     - 0.51 dB
+     - 78.8 dB
+     - 6.6 dB
+     - 55.6 dB
+     - 21.5 dB
+   * - slow_cold
+     - -10.59 dB
+     - -11.13 dB
+     - 0.54 dB
+     - 79.0 dB
+     - 21.7 dB
+     - 54.1 dB
+     - 20.1 dB
+   * - slow_hot
+     - -12.80 dB
+     - -13.25 dB
+     - 0.45 dB
+     - 77.1 dB
+     - 21.8 dB
+     - 53.5 dB
+     - 23.8 dB
    * - fast_cold
-     - -8.66 dB
-     - -9.10 dB
-     - 0.43 dB
+     - -9.95 dB
+     - -10.46 dB
+     - 0.52 dB
      - 79.8 dB
-     - 22.6 dB
-     - 54.5 dB
-     - 17.9 dB
+     - 22.9 dB
+     - 58.9 dB
+     - 19.3 dB
 
-Mismatch in the model draws each switch's threshold and beta, each IF amplifier's gain and
-each IF node's capacitance from the kit's mismatch models for the drawn sizes (the values
-are in the model's Sigma class). It leaves out the mismatch of the RF, LO and IF filter
-elements, which the split in doc/matching.rst puts at a median of 73.6 dB for the IF
-filters and 76.5 dB for the RF and LO filters with lo_bias. At typical the model's rms
-rejection is 53.7 dB, against a median of 58.2 dB and a worst of 51.4 dB in 16 chain
-samples with the extracted IF filters (``make mismatch16``, 2026-12-22, with the RF and LO
-filters' earlier poles and the earlier gate bias). The model reads about 0.4 dB of gain
-above the transistors at every corner; the rest of that difference was not traced.
+The noise figure column is the model's (Design review, R16); the stretch row noise_figure
+comes from the noise bench's .noise estimate.
+
+Mismatch in the model draws each switch's threshold, mobility and length, each IF
+amplifier's gain through its devices' one-sigma sensitivities, and each IF node's
+capacitance, from the kit's mismatch models for the drawn sizes. It leaves out the
+mismatch of the RF, LO and IF filter elements. doc/matching.rst compares the model's rms
+rejection with 16-sample chain runs.
 
 Longer runs
 -----------
@@ -350,24 +819,37 @@ These make targets run outside CI, and their results are written in doc/:
    :header-rows: 1
 
    * - Target
+     - Runs
      - Result
+   * - ``make channels``
+     - chain at all 49 UHF channels at typical, without mismatch, 21 steps a LO period
+       (2026-12-23)
+     - rejection 74.3 to 76.2 dB (worst at channel 21), gain -11.79 to -11.66 dB
+   * - ``make model-channels``
+     - the model at all 49 channels at typical (2026-12-23)
+     - rejection 78.3 to 78.6 dB without mismatch, rms 56.8 to 58.3 dB, gain -11.27 to
+       -11.14 dB
+   * - ``make ports``
+     - lo_conduction at typical at channels 21, 45 and 69 and the 1220 MHz mode, +8 dBm
+       (2026-12-23)
+     - the port impedances above
    * - ``make mismatch16``
-     - 16 samples of seed 11 at typical, extracted IF filter: 51.4 dB worst, 58.2 dB
-       median (2026-12-22, doc/design_notes.rst)
-   * - ``make split``
-     - mismatch one block group at a time (doc/matching.rst)
+     - chain, 16 mismatch samples of seed 11 at typical and slow_hot
+     - doc/matching.rst
+   * - ``make mismatch-uhf``
+     - the same at channel 21, 21 steps a LO period (2026-12-23)
+     - worst 53.3 dB and median 59.9 dB at typical, 51.2 and 58.4 dB at slow_hot
    * - ``make crossings``
-     - every block's shortest bench at the crossings and the LO at +6 and +10 dBm
-       (doc/crossings.rst, 2026-12-22, before the gate bias followed the LO)
-   * - ``make datasheet``
-     - the curves on this page, from the build folder of a sign-off run
+     - each block's shortest bench at the crossings, with channels 21 and 69
+     - doc/crossings.rst
 
 Open items
 ----------
 
-signoff/pending lists what is not met. The model's rejection spread over R x 0.80 to 1.20
-misses its 3 dB limit at every corner (8.5 dB at typical to 22.6 dB at fast_cold). At typical the RF filter's unequal
-output admittance carries the LO's phase error into the image, and at the other corners the
-sweep takes the IF filters outside the RC range they were placed for (doc/design_notes.rst,
-Rejection spread over R, analysis). The 16-sample run was made before the RF and LO poles
-moved and the gate bias changed; CI's four-sample mismatch rows are on the present design.
+signoff/pending lists what is not met, each with its best figure. The model's rejection
+spread over R x 0.80 to 1.20 misses its 3 dB limit at every corner: at typical the RF
+filter's unequal output admittance carries the LO's phase error into the image, and at the
+other corners the sweep takes the IF filters outside the RC range they were placed for
+(doc/design_notes.rst, Rejection spread over R, analysis). Conduction at slow_hot with the
+LO at +6 dBm reads below 22 % at the 1220 MHz mode and at channels 21 and 69 (Design notes,
+"Conduction below 22 % at slow_hot with +6 dBm").

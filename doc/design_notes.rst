@@ -784,9 +784,69 @@ pending with those figures.
 CI past its time with the banks
 -------------------------------
 
-The banks add some 80 transistors and 160 resistors (each an OSDI instance) to the
-chain, and a chain run took about 1.8 times as long. CI ran 2977 s on 8 cores against
-35 minutes. The chain now reads its three IF points from two three-tone transients in
-place of three two-tone ones (no third-order product of a run's tones lands on a measured
-point), and lo_conduction steps 21 times a LO period, as the chain does, so that its UHF
-runs take fewer steps.
+The banks add 80 transistors and 160 resistors to the chain. The kit's resistors are
+r3_cmc models loaded through OSDI, each with its own internal and thermal nodes, and in a
+short profiling run of the typical chain they took about 40 % of the load time (the
+circuit has 2197 equations, 932 with ideal resistors in their place). A 1220 MHz chain run
+took about 1.8 times as long as before, and CI ran 2977 s on 8 cores against 35 minutes.
+The 20 chain runs at the 1220 MHz mode are 16 mismatch samples and four corners, which
+eight cores take in three waves, so the wall time follows the length of one chain run.
+The chain now takes 16 steps a LO period in place of 21, which shortens every run by a
+quarter. With 16 steps the i and q gates, a quarter period apart, also fall on the same
+sampling phases. The check ran the chain at slow_hot with CI's first two mismatch samples
+at both step counts (``signoff sim signoff/downconverter.toml chain --corner slow_hot
+--samples 2 --at lo_steps=16``, and 21, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_hot, 1220 MHz mode
+     - 16 steps
+     - 21 steps
+   * - Rejection, worst IF point, no mismatch
+     - 72.65 dB
+     - 73.52 dB
+   * - Rejection, worst IF point, sample 1
+     - 48.19 dB
+     - 48.51 dB
+   * - Rejection, worst IF point, sample 2
+     - 50.31 dB
+     - 50.74 dB
+   * - Gain, worst IF point, no mismatch
+     - -13.85 dB
+     - -13.73 dB
+
+The coarser step reads rejection near 50 dB 0.3 to 0.4 dB lower and gain 0.12 dB lower,
+both on the side of the limits. Rejection near 75 dB moves by a few dB with the step at
+every step count, because there the image lies 90 dB or more below the wanted tone.
+
+At the UHF channels the same points a LO period make a longer step. Channel 21 at
+slow_hot, checked against a finer run (same command with ``--at fch_mhz=474``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_hot, channel 21
+     - 16 steps
+     - 21 steps
+     - 42 steps
+   * - Rejection at 32.125, 36.125 and 40.125 MHz
+     - 78.1, 74.6, 75.8 dB
+     - 81.3, 76.9, 74.7 dB
+     - 80.4, 77.9, 72.7 dB
+   * - Gain, worst IF point
+     - -13.26 dB
+     - -13.17 dB
+     - -13.11 dB
+
+The gain at 16 steps reads 0.16 dB below the 42-step run, and the rejection stays within
+3 dB of it at the 73 to 80 dB level, against the 48 dB of the UHF rows.
+
+lo_stress also ran at the deck default of reltol 1e-4, which at +20 dBm took 606 s. At
+reltol 1e-3, as the other LO benches run, the worst gate-to-channel voltage at +10 dBm
+moves by under 2 mV and the +20 dBm figure reads 1.443 V against 1.449 V, in less than half
+the time. The planted fault on the IF filter rotation aimed at model_gain_agreement, which
+ran the model bench at four corners two at a time beside the other faults (440 s). It now
+aims at model_gain_agreement_typical, a copy of that row at typical alone, and the faults
+take 253 s. The next whole run, on a clean clone of commit c4aea28, took 2341 s, still over
+the 35 minutes: the spec group took 2010 s, most of it the three waves of chain runs.

@@ -49,8 +49,8 @@ First review
        solve.
      - Rows if_ppf_rejection (75.6 dB worst, slow_hot), if_ppf_rejection_r080
        (82.7 dB) and if_ppf_rejection_r123 (75.5 dB), from the if_ppf_block bench
-       with a four-phase drive. ``make r3`` runs it at typical. The 1 % sweep of the
-       model bench is not built yet (pending, model_bench).
+       with a four-phase drive. ``make r3`` runs it at typical. The model bench sweeps
+       R x 0.80 to 1.20 in 41 steps for row model_irr_spread, which stays pending.
    * - R4
      - A 1 % error in one IF path leaves 52 dB, and sixteen small switches give about
        43 dB in the worst of four samples.
@@ -64,9 +64,9 @@ First review
      - A drop made from vdd or from the IF bias current moves conduction from 34 %
        to 16 % over the corners, while every other row still passes.
      - medium
-     - lo_bias takes the drop as 0.41 of its threshold replica's voltage, with the
-       replica's source at vcm. A drop from an LO amplitude detector is not built, so
-       conduction follows the LO level (pending, lo_detector).
+     - lo_bias first took the drop as 0.41 of its threshold replica's voltage. It now
+       sets vblo from a valley detector on the four LO phases, one PMOS Vsg above the
+       deepest coupled gate, so the drop follows the LO level (R11).
      - Row conduction, 22 to 28 % at every corner, from the switch's own Vgs against
        its model threshold: 24.6 to 25.6 %. ``make r5`` runs chain at every corner.
    * - R6
@@ -81,11 +81,12 @@ First review
      - Faults aimed at mismatch rows rerun 16 chain runs each and take CI past 30
        minutes.
      - medium
-     - The circuit faults aim at irr_36_typical (one chain run) and at
-       model_gain_agreement (the model bench, about 2 minutes a corner), and the layout
-       fault at LVS of if_ppf.
-     - The whole ``.ci/run`` with its three planted faults took 31.8 minutes on 8 cores
-       (2026-12-23, README).
+     - The circuit faults aim at rows of one run or of the model: swapped_lo_pair at
+       uhf_ch21_rejection (the shortest chain run), unrotated_filter_b at
+       model_gain_agreement, lo_bank_bit_swapped at lo_phase_error_typical (the tuning
+       bench), and the layout fault at LVS of if_ppf.
+     - The whole ``.ci/run`` with its four planted faults took 2341 s on 8 cores, of
+       which the faults 253 s (2026-12-23, README).
    * - R8
      - The filter's output resistance alone sets about 20 dB of noise figure, and a
        .noise of the IF section leaves the front end out.
@@ -123,7 +124,8 @@ Second review
      - high
      - A configuration of kind analog for if_ppf, with DRC, LVS and extraction, and
        the chain run with the extracted filter at every corner and with mismatch.
-     - Not built yet (pending, if_ppf_layout and if_ppf_analog).
+     - signoff/if_ppf.toml (kind analog): zero DRC errors and an LVS match, and every
+       row of signoff/downconverter.toml runs the extracted filter.
    * - 3
      - "Available source voltage" can mean the EMF or half of it. The matched
        reading hides 6 dB of gain and reads the noise figure 6 dB low.
@@ -139,7 +141,8 @@ Second review
      - medium
      - R error is taken about the typical R and C at every corner, and only the
        other parameters come from the corner.
-     - Not built yet. The rule stands in the pending row of model_irr_spread.
+     - The model bench takes R about its typical value with C at the corner (row
+       model_irr_spread, pending after three recorded attempts).
 
 Review of the first cut
 -----------------------
@@ -220,3 +223,115 @@ Review of the first cut
      - Model bench at typical: 19.89 dB with the source correlated,
        19.86 dB with every node uncorrelated; stretch row noise_figure
        19.8 dB at typical from the noise bench.
+
+Review of the release
+---------------------
+
+The 1220 MHz release was reviewed on its netlists, benches and waveforms, with 16 held-out
+mismatch samples at typical and at slow_hot and an independent least-squares tone fit.
+In the last column of this table and the next, "CI" is the ``.ci/run`` of commit c4aea28 on a
+clean clone (2026-12-23, README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - if_op biased the IF amplifiers from an ideal vdd/4 divider and loaded them with
+       stand-ins.
+     - medium
+     - if_op takes vcm from lo_bias with the LO running and loads the amplifiers with
+       if_ppf and the output load, as bias_loop does.
+     - Rows if_pair_headroom and if_tail_headroom at every corner (0.359 V worst pair V_SD at fast_cold, 0.120 V worst tail margin at slow_hot, CI); tests in
+       tests/test_if_benches.py.
+   * - R18
+     - lo_stress read the gates before the gate bias had settled.
+     - low
+     - lo_stress runs 1.1 us and reads the last 100 ns, 21 steps a LO period.
+     - Rows gate_stress (0.568 V worst, slow_cold, CI) and gate_stress_detects (1.443 V at +20 dBm, CI).
+   * - R19
+     - The conduction rows at +6 and +10 dBm left out slow_hot, where the 22 % bound is
+       reached.
+     - medium
+     - The four rows run at every corner. With the tuned LO filter, slow_hot at +6 dBm
+       reads below 22 %, and three attempts on the bank did not close it (Design
+       notes, "Conduction below 22 % at slow_hot with +6 dBm").
+     - Rows conduction_i/q_lo_6dbm and _10dbm at every corner (+10 dBm 23.5 to 26.8 %, +6 dBm 20.5 % at slow_hot, CI), the +6 dBm rows
+       pending with their best figures.
+   * - R20
+     - The layout document quoted the script's estimate, not the extracted spread.
+     - low
+     - scripts/if_ppf_spread.py reads the extracted netlist of the if_ppf block bench
+       and checks every phase-to-phase spread against 0.3 % of its stage capacitor.
+     - ``make test`` runs it after the sign-off (largest spread 1.98 fF against a bound
+       of 8.74 fF, doc/if_ppf_layout.rst); tests/test_if_ppf_spread.py.
+   * - R21
+     - A fresh clone stopped at ``import gdstk``, and the README no longer said what
+       SIGNOFF PASS means.
+     - medium
+     - scripts/setup.sh installs make and the Python packages and checks the tools and
+       the kit; .ci/run calls it. The README names the set-up command and says that
+       only SIGNOFF PASS is signed off.
+     - .ci/run on a clean clone of commit c4aea28 with an empty HOME, which installs what it uses through scripts/setup.sh (2026-12-23).
+   * - R22
+     - The porting note, this table and the datasheet described an earlier design.
+     - medium
+     - All three were rewritten for the tuned design, with every figure naming its run.
+     - doc/porting_note.rst, doc/datasheet.rst and this table.
+   * - R27
+     - The model's rms rejection read 53.7 dB at typical, about 6 dB below what 16
+       held-out samples imply (median 61.4 dB less 1.6 dB).
+     - medium
+     - The model took the IF amplifier's input-device length term from gm as the root
+       of beta (0.2 % for 2 nm), where a one-device run gives 0.032 %. The term is now
+       measured at the corner (Matching, "The model's rms rejection").
+     - Model bench: rms rejection 55.6 dB at typical, median of 32 model samples 58.5 dB
+       (CI), beside the 16-sample chain runs in doc/matching.rst.
+
+Review of the UHF mode plan
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Bank switches at the LO filter's bias cannot reach 10 ohm and forward-bias when
+       off.
+     - high
+     - The LO filter is biased from a replica one switch Vgs below vdd (vf, near vcm)
+       with the gates AC coupled through 5 pF; off units' inner nodes sit at 0.65 vdd.
+       Split units were ruled out (Design notes, "Split bank units ruled out").
+     - bank_stress rows at slow_cold with +6 dBm and at ff, 1.32 V, 105 C with +10 dBm
+       (gate-to-channel 1.170 V worst at ff, 1.32 V, 105 C; on-resistance 8.02 ohm worst at slow_cold; lowest junction voltage 0.036 V, slow_cold, CI); tests/test_bank_stress.py.
+   * - R24
+     - A larger AC coupling slows the gates' DC and breaks the conduction row.
+     - high
+     - 5 pF with 36 kohm holds the gates' time constant at 190 ns, and lo_conduction
+       prints gate_drift_mv beside vblo_drift_mv.
+     - Conduction rows at the 1220 MHz mode and at channels 21 and 69 (gate drift -0.6 to -4.2 mV from 1.0 to 1.1 us, CI).
+   * - R25
+     - UHF rows at every corner and under mismatch take CI to about 53 minutes.
+     - high
+     - CI runs channel 45 at typical, 21 at slow_hot and 69 at fast_cold, and the
+       tuning bench at every corner. The 49-channel sweep and the UHF mismatch runs are
+       make targets, and the model gives rejection and gain against channel.
+     - CI wall time in the README: 2341 s on 8 cores (2026-12-23), over the 35 minutes, because the banks lengthen every chain run (doc/design_notes.rst, CI past its time with the banks).
+   * - R26
+     - A least-error code table lands on a zero of the equal-ripple error and loses the
+       corners.
+     - medium
+     - scripts/band_table.py keeps for every setting the code with the smallest worst
+       LO gate phase error over .ac runs at RC x 0.80, 1.00 and 1.23.
+     - Rows lo_phase_error_typical and lo_phase_error (tuning bench, every corner,
+       0.463 deg at typical and 0.778 deg worst at fast_cold, CI); tests/test_tuning.py; fault lo_bank_bit_swapped.

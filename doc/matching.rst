@@ -81,3 +81,85 @@ largest single term. Its current is fixed by its own tail, so its threshold does
 reach the gain, but its length does, through gm.
 
 These single runs are a design aid and are not repeated in CI.
+
+The model's rms rejection
+-------------------------
+
+The model bench gives the rms rejection over mismatch at the kit's sigma, from each path's
+sensitivities to the threshold, mobility and length of its devices. For a leak summed from
+many small errors, the median sample reads about 1.6 dB above the rms figure. On the
+1220 MHz release the model gave 53.7 dB at typical, while 16 held-out chain samples gave a
+median of 61.4 dB, so the model stood about 6 dB low.
+
+The overstated term was the IF input device's length. The model took its gm as the root of
+beta, so that 2 nm of length moved the path by 0.2 %, while a one-device run moves it by
+0.032 %. The amplifier terms are now taken from .ac runs
+of the amplifier at the corner with one device one sigma off (an input device and a tail
+2 nm longer, a load and the degeneration one sigma of resistance higher). The model then gives a leak of
+-71.4 dB for one input device at one sigma against the chain's -71.2 dB above.
+
+The switch terms were checked the same way, in single runs at typical with one device
+changed (wanted at 36.125 MHz, image at 40.125 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change of one switch
+     - Chain
+     - Model
+   * - 20 nm longer
+     - -62.2 dB
+     - -60.7 dB
+   * - Threshold 17.8 mV higher
+     - -52.3 dB
+     - -52.8 dB
+   * - 2 nm longer (one sigma)
+     - -79.7 dB, at the run's floor
+     - not read
+
+A longer switch conducts slightly more at low Vgs and slightly less at high Vgs (reverse
+short-channel effect): the kit's table for a 2 nm longer switch reads +3.3 % of
+conductance at Vgs 0.30 V, +2.3 % at 0.40 V, +0.9 % at 0.50 V and -0.3 % at 0.80 V. The
+model takes a second conductance table of the longer switch for this term. Splitting the IF
+node's capacitance into its Miller part at each frequency and solving the whole RF network
+in place of its Norton equivalent each moved the leaks by 1 dB or less, and the gate
+waveform's harmonics sit 45 dB below the fundamental, so neither was kept.
+
+On the release's cells the model's rms rejection rose from 53.7 to 57.7 dB (median of 32
+model samples 60.3 dB), against 59.8 dB from the held-out median. With the tuned RF and LO
+filters at the 1220 MHz code the model bench reads 55.6 dB at typical (median of 32 model
+samples 58.5 dB) and 53.5 dB at slow_hot (median 56.6 dB) in CI. ``make mismatch16`` on the
+tuned design is in the table below.
+
+16-sample runs of the tuned design
+----------------------------------
+
+``make mismatch16`` and ``make mismatch-uhf`` run the chain with mismatch in every block,
+16 samples of seed 11 (which CI does not use), at typical and at slow_hot. The figure is
+the worst IF point of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Worst of 16
+     - Median
+   * - 1220 MHz release, held out
+     - typical
+     - 53.8 dB
+     - 61.4 dB
+   * - 1220 MHz release, held out
+     - slow_hot
+     - 52.3 dB
+     - 59.1 dB
+   * - Channel 21, 21 steps a LO period (``make mismatch-uhf``, 2026-12-23)
+     - typical
+     - 53.3 dB
+     - 59.9 dB
+   * - Channel 21, 21 steps a LO period (``make mismatch-uhf``, 2026-12-23)
+     - slow_hot
+     - 51.2 dB
+     - 58.4 dB
+
+The release's figures come from the review's held-out seeds; the others from seed 11.

@@ -6,14 +6,15 @@ image-rejection mixer with 58-dB IRR for DTV receivers" (Yuan, Li, Huang and Wan
 of Semiconductors 30(6), 2009), which was built in 0.18 um CMOS at 1.8 V. A 1183.875 MHz LO
 brings the 1220 MHz channel to 36.125 MHz, two-stage RC polyphase filters make the RF and
 LO quadrature, four passive double-balanced cells convert, and four-stage polyphase filters
-reject the image. This note describes what changed on SG13G2 at 1.2 V, and why.
+reject the image. On SG13G2 at 1.2 V the RF and LO filters are also tuned by a 5-bit band
+code, so that the same core takes UHF channels 21 to 69 (474 to 858 MHz) with the LO
+36.125 MHz below the channel centre. This note describes what changed, and why.
 
 The paper's figures are measured unless it says otherwise. The figures of this design are
-simulated, and each names its run. "CI" below means ``.ci/run`` on a clean clone of commit
-653d972 (2026-12-23), whose figures are listed in the README under Results. Gain here is the
-differential IF voltage over the source's open-circuit EMF (Design review, second review,
-case 3). The paper does not state its reference, so the two gain figures can differ by a
-definition as well as by the design.
+simulated, and each names its run. "CI" below means the run that the README names under
+Results. Gain here is the differential IF voltage over the source's open-circuit EMF
+(Design review, second review, case 3). The paper does not state its reference, so the two
+gain figures can differ by a definition as well as by the design.
 
 Supply and devices
 ------------------
@@ -42,30 +43,35 @@ Supply and devices
      - section 3.3
      - 0.345 V (l = 0.2 um, tt, 27 C, bulk on source)
      - ``python3 scripts/gmid.py --lengths 0.2`` (2026-12-23)
+   * - Frequency range
+     - 1220 MHz
+     - Table 1
+     - 1220 MHz and UHF channels 21 to 69, by a 5-bit code
+     - cells/band_table.csv
    * - Supply power
      - 11 mW
      - Table 1
-     - 7.93 mW (typical)
+     - 8.06 mW (typical)
      - CI
    * - Conversion gain
      - -13.5 dB
      - Table 1
-     - -10.2 dB at typical, -11.5 dB worst (slow_hot)
-     - CI (typical from Crossings, "LO level")
+     - -12.2 dB at typical, -13.8 dB worst (slow_hot) at 1220 MHz; -11.8 dB at channel 45
+     - CI
    * - Image rejection
      - at least 58 dB
      - Table 1
-     - 80.5 dB at typical, 55.6 dB worst of four mismatch samples at every corner
+     - 76.9 dB at typical, 48.2 dB worst of four mismatch samples at every corner; 74.3 to 76.2 dB over the UHF channels at typical (``make channels``)
      - CI
    * - Input 1 dB compression
      - -15 dBm
      - Table 1
-     - -6.7 dBm (slow_cold)
+     - -5.8 dBm (slow_cold)
      - CI
    * - Noise figure
      - 20 dB (simulated, section 3.4)
      - Table 1
-     - 19.6 dB, estimate from .noise (typical)
+     - 21.5 dB, estimate from .noise (typical)
      - CI
 
 The supply falls to 1.08 V at the slow corners. The filters and switches are passive and
@@ -76,7 +82,7 @@ at vcm, which leaves the tail a few hundred millivolts. Two rows of the specific
 watch this (see the next section).
 
 As in the original, where the amplifiers take most of the power (section 4), nearly all of
-the 7.93 mW goes to the four IF amplifiers, two 0.8 mA tails each (cells/if_amp.spice).
+the supply power goes to the four IF amplifiers, two 0.8 mA tails each (cells/if_amp.spice).
 
 PMOS IF pair and its bias
 -------------------------
@@ -114,11 +120,11 @@ higher at typical than at slow_cold (Design review, R1).
      - Source
    * - Input pair V_SD
      - at least 0.25 V
-     - 0.376 V (fast_cold)
+     - 0.359 V (fast_cold)
      - CI
    * - Tail margin above saturation
      - at least 0.05 V
-     - 0.091 V (slow_cold)
+     - 0.120 V (slow_hot)
      - CI
    * - Phase margin of the IF bias loop
      - at least 60 deg
@@ -134,19 +140,16 @@ Gate bias generator
 
 The paper biases the switch gates at B_LO = V_th - A_LO sin 45 deg (section 3.3, Eq. (7)),
 so that each switch conducts for about a quarter of the LO period, where it found the
-highest gain. With 0.5 V of threshold and 212 mV of LO crest this gives 0.35 V. The measured
-optimum, about 0.39 V, was applied from an adjustable external source (section 4), and the
-paper puts the 40 mV difference down to the process corner (section 3.3).
+highest gain. The measured optimum was applied from an adjustable external source
+(section 4).
 
-This design makes the bias on chip in lo_bias, so it must follow the threshold over the
-corners by itself. A replica of one switch (24/0.2 um) runs as a diode at 0.5 uA/um, where
-its V_GS sits at its threshold. Its source is at vcm and its bulk on vss, as the switches'
-are, so it carries their body effect as well. A resistor divider sets vblo at 0.41 of the
-replica voltage below the replica's gate. That drop is near 0.707 of the 0.43 V LO crest
-that cells/lo_bias.spice is designed for, which is Eq. (7) measured from the replica. An
-earlier drop of 0.46 gave 21.5 % conduction at typical (Design notes, "Conduction below the
-22 % row"). Drops made from vdd or from the IF bias current moved conduction from 34 % to 16 %
-over the corners (Design review, R5).
+This design makes both terms of Eq. (7) on chip in lo_bias. A threshold replica of one
+switch (24/0.2 um at 0.5 uA/um, source at vcm, bulk on vss) gives V_th with the switches'
+body effect. A valley detector of four PMOS followers, each coupled to one LO phase, sets
+vblo one Vsg above the deepest gate, and its coupling ratio of about 0.8 makes the detector
+read the valley as 0.707 of the gate amplitude. vblo then reaches the gates through 36 kohm
+behind the LO filter's 5 pF output coupling, about 190 ns, so the bias is settled 1 us after
+the LO starts. Conduction therefore follows the LO level as well as the corner.
 
 .. list-table::
    :header-rows: 1
@@ -160,69 +163,74 @@ over the corners (Design review, R5).
    * - Bias source
      - external, adjustable
      - section 4
-     - lo_bias, threshold replica with its source at vcm
+     - lo_bias: threshold replica and valley detector on the four LO phases
      - cells/lo_bias.spice
    * - Drop below threshold
      - A_LO sin 45 deg
      - Eq. (7)
-     - 0.41 of the replica voltage
+     - follows the gate amplitude through the detector
      - cells/lo_bias.spice
-   * - Gate bias
-     - 0.35 V computed, 0.39 V measured
-     - sections 3.3 and 4
-     - not recorded as a figure
-     -
    * - Conduction
      - about 25 %
      - section 3.3
-     - 24.6 to 26.2 % at the four corners (row 22 to 28 %)
+     - 22.1 to 27.1 % at +8 dBm at the four corners; 20.5 % at slow_hot with +6 dBm
      - CI
 
-The drop does not follow the LO amplitude, which is the second term of Eq. (7). Conduction
-therefore moves with the LO level (next section) and reaches 27.4 % at the fast_hot_low
-crossing (Crossings). The item lo_detector in signoff/pending stays open until the drop is
-taken from an LO amplitude detector.
+The bound of 22 % is missed at slow_hot with the LO at +6 dBm, where the tuned LO filter's
+bank takes about 2.2 dB of LO from the gates (Design notes, "Conduction below 22 % at
+slow_hot with +6 dBm"). Those rows stay pending with their best figures.
 
 LO level
 --------
 
-The LO comes from a 100 ohm differential source at +8 dBm nominal and at most +10 dBm
-(README, Ports). The level is higher than the original's 3 dBm after its LO filter
-(212 mV at the gate, section 3.3), and it is part of the fix for path mismatch (Design
-review, R4). A larger swing lowers the switches' on-resistance and so its share of the
-mismatch between the four paths. The LO filter is two stages of 200 ohm behind 10 pF
-coupling capacitors, with the gate bias fed through 20 kohm from vblo (cells/lo_ppf.spice).
-The original instead raised the LO filter's load ratio to about 30 for voltage gain
+The LO comes from a 100 ohm differential source at +8 dBm nominal, +6 to +10 dBm. The
+level is higher than the original's 3 dBm after its LO filter (212 mV at the gate,
+section 3.3), and it is part of the fix for path mismatch (Design review, R4). A larger
+swing lowers the switches' on-resistance and so its share of the mismatch between the four
+paths. The original instead raised the LO filter's load ratio to about 30 for voltage gain
 (section 3.2).
 
-The specification limits the swing. It holds the gate-to-channel voltage of every switch
-at or below 1.32 V with the LO at +10 dBm. CI reads 0.68 V at worst (slow_cold). At +20 dBm
-the same bench read 1.661 V, so the row does detect an overdrive (Design review, R6,
-``make r6``, first cut, 2026-12-22).
+The specification holds the gate-to-channel voltage of every switch at or below 1.32 V
+with the LO at +10 dBm. CI reads 0.568 V at worst (slow_cold), and the same bench reads 1.443 V with the LO at
++20 dBm (row gate_stress_detects), so the row does detect an overdrive.
+
+Channel-tuned RF and LO filters
+-------------------------------
+
+The paper's filters are fixed at one frequency. Here each stage capacitor of both the RF
+and the LO filter is a fixed part and a bank of five binary units, bit k on band<k>, and
+one code scales every stage of both filters (code 0 for the 1220 MHz mode, up to 2.7 times
+the capacitance at code 31 for channel 21). Each stage keeps its 200 ohm.
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 38 38
 
-   * - Figure, typical
-     - +6 dBm
-     - +8 dBm
-     - +10 dBm
-   * - Rejection, worst IF point
-     - 83.0 dB
-     - 80.5 dB
-     - 84.3 dB
-   * - Conversion gain, worst IF point
-     - -11.7 dB
-     - -10.2 dB
-     - -10.3 dB
-   * - Switch conduction
-     - 14.0 %
-     - 24.7 %
-     - 30.7 %
+   * - Part
+     - RF filter
+     - LO filter
+   * - Bias of the stage nodes
+     - vcm, through 20 kohm
+     - vf, one switch Vgs below vdd, through 4 kohm
+   * - Bank switch
+     - sg13_lv_nmos, 8.75 um a unit, l = 0.13 um, on the first-stage side of each unit
+     - sg13_lv_nmos, 16 um a unit, l = 0.13 um, on the first-stage side of each unit
+   * - Switch gate
+     - band bit through 200 kohm
+     - band bit through 200 kohm, with a gate-to-unit capacitor in stage 1
+   * - Off unit's inner node
+     - vcm through 200 kohm
+     - bit line pulled to 0.65 vdd, through 200 kohm
+   * - Output
+     - DC to the switch sources
+     - 5 pF to the gates, 36 kohm from vblo
 
-The +8 dBm column is CI and the others come from ``make crossings`` (2026-12-22, Crossings,
-"LO level"). Rejection and gain hold over the range, but conduction leaves the 22 to 28 %
-row at both ends.
+The code of each channel comes from scripts/band_table.py, which runs .ac of the loaded
+LO filter at RC x 0.80, 1.00 and 1.23 for all 32 codes and keeps the code with the
+smallest worst gate phase error (Design review, R26). The table is committed as
+cells/band_table.csv and benches/band_table.spice. The banks cost the 1220 MHz mode about
+1.3 dB of gain in the RF filter and 0.7 dB in the LO filter, which the conversion gain row
+absorbs.
 
 Filter impedances and the ratio k
 ---------------------------------

@@ -1,11 +1,12 @@
 # filigree-tuner downconverter
 
-This is a SAW-less image-reject downconverter for a DVB-T tuner on IHP SG13G2. A
-1183.875 MHz LO brings the 1220 MHz channel down to a 36.125 MHz IF, and the image at
-1147.75 MHz is rejected across 32.125 to 40.125 MHz. The chain is a double-quadrature
-passive mixer of sg13_lv devices at 1.2 V. Its image rejection comes from two
-four-stage IF polyphase filters whose poles are staggered, so that rejection holds over
-plus and minus 20 % of absolute RC spread.
+This is a SAW-less image-reject downconverter for a DVB-T tuner on IHP SG13G2. It takes
+one channel, UHF channels 21 to 69 (474 to 858 MHz) or the 1220 MHz channel, with the LO
+36.125 MHz below the channel centre, and brings it to a 36.125 MHz IF while it rejects the
+image across 32.125 to 40.125 MHz. The chain is a double-quadrature passive mixer of sg13_lv
+devices at 1.2 V. A static 5-bit code (band0 to band4) tunes the RF and LO polyphase
+filters to the channel, and two four-stage IF polyphase filters with staggered poles hold
+the rejection over plus and minus 20 % of absolute RC spread.
 
 ```
             rf_ppf                 mixer x4              if_amp x4            if_ppf
@@ -16,6 +17,7 @@ plus and minus 20 % of absolute RC spread.
  lop ─┬─ lo_ppf ─ lo_i±, lo_q± ── gates of all 16 switches (DC = vblo)
  lon ─┘     ▲
         lo_bias: vcm (switch sources, IF amp inputs), vblo (gates)      if_bias: vbp (IF amp tails)
+ band0..4: capacitor banks of rf_ppf and lo_ppf, code from cells/band_table.csv
 ```
 
 Filter B takes the RF-Q pair rotated by one phase (qq as its i phase, -qi as its q
@@ -27,61 +29,110 @@ with that array extracted.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit b8dbe79 (2026-12-23), read from
-build/signoff/downconverter/spec/values.csv and build/signoff/if_ppf/spec/values.csv. Every
-chain row simulates the schematic of every block except the IF filters, which are extracted
-from their drawn array (capacitance only). The mismatch rows take four fixed-seed samples at
-each corner, and the model rows come from the Python model against one chain run at each
-corner. doc/datasheet.rst has the curves.
+These are the rows of `.ci/run` on a clean clone of commit c4aea28 with an empty HOME
+(2026-12-23), read from build/signoff/downconverter/spec/table.md and
+build/signoff/if_ppf/spec/table.md. Every chain row simulates the schematic of every block
+except the IF filters, which are extracted from their drawn array (capacitance only). The
+mismatch rows take four fixed-seed samples at each corner, the UHF rows run channel 45 at
+typical, 21 at slow_hot and 69 at fast_cold, and the model rows come from the Python model
+against one chain run at each corner. doc/datasheet.rst has the curves, the code table
+and the port figures.
 
-| Row | Limit | Worst | Where | Margin | Netlist |
-|---|---|---|---|---|---|
-| Image rejection at 32.125 MHz IF, every corner, mismatch | at least 40 dB | 51.7 dB | slow_hot sample 2 | 11.7 dB | schematic, IF filters extracted |
-| Image rejection at 36.125 MHz IF, every corner, mismatch | at least 40 dB | 50.7 dB | slow_hot sample 2 | 10.7 dB | schematic, IF filters extracted |
-| Image rejection at 40.125 MHz IF, every corner, mismatch | at least 40 dB | 49.1 dB | slow_hot sample 2 | 9.14 dB | schematic, IF filters extracted |
-| Image rejection at 32.125 MHz IF, typical, no mismatch | at least 48 dB | 79.1 dB | typical | 31.1 dB | schematic, IF filters extracted |
-| Image rejection at 36.125 MHz IF, typical, no mismatch | at least 48 dB | 76.4 dB | typical | 28.4 dB | schematic, IF filters extracted |
-| Image rejection at 40.125 MHz IF, typical, no mismatch | at least 48 dB | 81.6 dB | typical | 33.6 dB | schematic, IF filters extracted |
-| Image rejection, worst IF point, typical (stretch) | at least 55 dB | 76.4 dB | typical | 21.4 dB | schematic, IF filters extracted |
-| Conversion gain, IF voltage over available source voltage, worst IF point | at least -16 dB | -12.0 dB | slow_hot | 3.99 dB | schematic, IF filters extracted |
-| Supply power | at most 10 mW | 7.96 mW | typical | 2.04 mW | schematic, IF filters extracted |
-| Input 1 dB compression point | at least -20 dBm | -6.53 dBm | slow_cold | 13.5 dB | schematic, IF filters extracted |
-| Largest gate-to-channel voltage of any switch, LO at +10 dBm | at most 1.32 V | 0.754 V | slow_cold | 0.566 V | schematic, IF filters extracted |
-| Phase margin of the IF bias reference loop | at least 60 deg | 76.5 deg | fast_cold | 16.5 deg | schematic, IF filters extracted |
-| Model conversion gain against the transistors (model) | at most 1 dB | 0.464 dB | slow_cold | 0.536 dB | model |
-| Change of model image rejection over absolute R error of -20 to +20 percent (model) | at most 3 dB | 22.6 dB | fast_cold | missed by 19.6 dB | model |
-| Noise figure, estimate from .noise (stretch) | at most 22 dB | 19.8 dB | typical | 2.23 dB | schematic, IF filters extracted |
-| Gate-to-channel voltage read with the LO raised to +20 dBm | at least 1.32 V | 1.61 V | typical plo_dbm=20 | 0.293 V | schematic, IF filters extracted |
-| Share of the LO period in which a switch's Vgs exceeds its model threshold | 22 to 28 % | 26.9 % | fast_cold | 1.1 % | schematic, IF filters extracted |
-| Smallest source-drain voltage of the IF amplifier input pairs | at least 0.25 V | 0.376 V | fast_cold | 0.126 V | schematic |
-| IF amplifier tail source-drain voltage above its saturation voltage | at least 0.05 V | 0.0906 V | slow_cold | 0.0406 V | schematic |
-| IF filter rejection, band minimum at the corner's own RC | at least 70 dB | 73.0 dB | slow_hot | 2.96 dB | extracted IF filters |
-| IF filter rejection, band minimum with the typical sheet resistance times 0.80 | at least 70 dB | 82.0 dB | typical | 12.0 dB | extracted IF filters |
-| IF filter rejection, band minimum with the typical sheet resistance times 1.23 | at least 70 dB | 72.7 dB | typical | 2.71 dB | extracted IF filters |
-| Filters A and B together over filter A alone, wanted sequence | 5.9 to 6.1 dB | 6.02 dB | typical | 0.0794 dB | extracted IF filters |
-| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | 22 to 28 % | 27.2 % | fast_cold plo_dbm=6 | 0.76 % | schematic, IF filters extracted |
-| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | 22 to 28 % | 27.3 % | fast_cold plo_dbm=6 | 0.73 % | schematic, IF filters extracted |
-| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | 22 to 28 % | 26.5 % | fast_cold plo_dbm=10 | 1.52 % | schematic, IF filters extracted |
-| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | 22 to 28 % | 26.5 % | fast_cold plo_dbm=10 | 1.46 % | schematic, IF filters extracted |
+The run took 2341 s (39.0 minutes) on 8 cores, over the 35 minutes that CI is allowed. The
+spec group took 2010 s and the four planted faults 253 s. The bank devices of the tuned
+filters (80 transistors and 160 kit resistors, each an OSDI model) make a 1220 MHz chain
+run about 1.8 times as long as before, and the 20 chain runs of the locked rows fill eight
+cores in three waves (doc/design_notes.rst, CI past its time with the banks).
 
-The IF filter array has zero DRC errors and an LVS match of 64 devices and 11 ports. The
-three planted faults are caught: one mixer's LO pair swapped fails irr_36_typical, filter B
-fed without its rotation fails model_gain_agreement, and one filter unit wired to the wrong
-phase fails LVS. model_irr_spread is unmet after three recorded attempts and stays in
-signoff/pending with its best figure.
+The verdicts are SIGNOFF OPEN for downconverter and SIGNOFF PASS for if_ppf. The IF
+filter array has zero DRC errors and an LVS match. The four planted faults are caught: one
+mixer's LO pair swapped fails uhf_ch21_rejection, filter B fed without its rotation fails
+model_gain_agreement_typical, one LO filter unit on its neighbouring bit fails
+lo_phase_error_typical, and one IF filter unit wired to the wrong phase fails LVS.
+signoff/pending holds the rows still unmet, each with its best figure: model_irr_spread,
+and the conduction rows at slow_hot with the LO at +6 dBm (conduction_i_lo_6dbm,
+conduction_q_lo_6dbm, conduction_i_uhf and conduction_q_uhf), all after three recorded
+attempts.
+
+<!-- results table: begin -->
+
+Generated by scripts/results_table.py from the .ci/run of commit c4aea28 on a clean clone with an empty HOME (2026-12-23).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Image rejection at 32.125 MHz IF, every corner, mismatch | at least 40 dB | 49.545 dB | slow_hot sample 1 | met on the schematic |
+| Image rejection at 36.125 MHz IF, every corner, mismatch | at least 40 dB | 48.496 dB | slow_hot sample 1 | met on the schematic |
+| Image rejection at 40.125 MHz IF, every corner, mismatch | at least 40 dB | 48.186 dB | slow_hot sample 1 | met on the schematic |
+| Image rejection at 32.125 MHz IF, typical, no mismatch | at least 48 dB | 79.842 dB | typical | met on the schematic |
+| Image rejection at 36.125 MHz IF, typical, no mismatch | at least 48 dB | 76.921 dB | typical | met on the schematic |
+| Image rejection at 40.125 MHz IF, typical, no mismatch | at least 48 dB | 82.736 dB | typical | met on the schematic |
+| Image rejection, worst IF point, typical (stretch) | at least 55 dB | 76.921 dB | typical | met on the schematic (stretch) |
+| Conversion gain, IF voltage over available source voltage, worst IF point | at least -16 dB | -13.847 dB | slow_hot | met on the schematic |
+| Supply power | at most 10 mW | 8.0636 mW | typical | met on the schematic |
+| Input 1 dB compression point | at least -20 dBm | -5.813 dBm | slow_cold | met on the schematic |
+| Largest gate-to-channel voltage of any switch, LO at +10 dBm | at most 1.32 V | 0.5685 V | slow_cold | met on the schematic |
+| Phase margin of the IF bias reference loop | at least 60 deg | 76.458 deg | fast_cold | met on the schematic |
+| Model conversion gain against the transistors (model) | at most 1 dB | 0.5432 dB | slow_cold | met on the schematic |
+| Change of model image rejection over absolute R error of -20 to +20 percent (model) | at most 3 dB | 22.945 dB | fast_cold | missed on the schematic |
+| Noise figure, estimate from .noise (stretch) | at most 22 dB | 21.525 dB | typical | met on the schematic (stretch) |
+| Gate-to-channel voltage read with the LO raised to +20 dBm | at least 1.32 V | 1.4432 V | typical plo_dbm=20 | met on the schematic |
+| Share of the LO period in which a switch's Vgs exceeds its model threshold | at least 22, at most 28 % | 22.099 % | slow_hot | met on the schematic |
+| Smallest source-drain voltage of the IF amplifier input pairs | at least 0.25 V | 0.35913 V | fast_cold | met on the schematic |
+| IF amplifier tail source-drain voltage above its saturation voltage | at least 0.05 V | 0.11986 V | slow_hot | met on the schematic |
+| IF filter rejection, band minimum at the corner's own RC | at least 70 dB | 72.964 dB | slow_hot | met |
+| IF filter rejection, band minimum with the typical sheet resistance times 0.80 | at least 70 dB | 81.992 dB | typical | met |
+| IF filter rejection, band minimum with the typical sheet resistance times 1.23 | at least 70 dB | 72.707 dB | typical | met |
+| Filters A and B together over filter A alone, wanted sequence | at least 5.9, at most 6.1 dB | 6.0206 dB | typical | met |
+| Model conversion gain against the transistors at typical (model) | at most 1 dB | 0.5108 dB | typical | met on the schematic |
+| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | at least 22, at most 28 % | 20.54 % | slow_hot plo_dbm=6 | missed on the schematic |
+| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +6 dBm | at least 22, at most 28 % | 20.749 % | slow_hot plo_dbm=6 | missed on the schematic |
+| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | at least 22, at most 28 % | 26.809 % | fast_cold plo_dbm=10 | met on the schematic |
+| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone at +10 dBm | at least 22, at most 28 % | 26.824 % | fast_cold plo_dbm=10 | met on the schematic |
+| Image rejection, worst IF point, channel 45 (666 MHz), typical, no mismatch | at least 48 dB | 75.616 dB | typical fch_mhz=666 | met on the schematic |
+| Conversion gain, worst IF point, channel 45 (666 MHz), typical | at least -16 dB | -11.752 dB | typical fch_mhz=666 | met on the schematic |
+| Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 45 (666 MHz), typical | at least 22, at most 28 % | 24.136 % | typical fch_mhz=666 | met on the schematic |
+| Image rejection, worst IF point, channel 21 (474 MHz), slow_hot, no mismatch | at least 48 dB | 74.635 dB | slow_hot fch_mhz=474 | met on the schematic |
+| Conversion gain, worst IF point, channel 21 (474 MHz), slow_hot | at least -16 dB | -13.263 dB | slow_hot fch_mhz=474 | met on the schematic |
+| Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 21 (474 MHz), slow_hot | at least 22, at most 28 % | 22.96 % | slow_hot fch_mhz=474 | met on the schematic |
+| Image rejection, worst IF point, channel 69 (858 MHz), fast_cold, no mismatch | at least 48 dB | 77.364 dB | fast_cold fch_mhz=858 | met on the schematic |
+| Conversion gain, worst IF point, channel 69 (858 MHz), fast_cold | at least -16 dB | -10.673 dB | fast_cold fch_mhz=858 | met on the schematic |
+| Share of the LO period in which a switch's Vgs exceeds its model threshold, channel 69 (858 MHz), fast_cold | at least 22, at most 28 % | 26.727 % | fast_cold fch_mhz=858 | met on the schematic |
+| Share of the LO period in which an i-phase switch's Vgs exceeds its model threshold, LO alone, channels 21 and 69 at +6 and +10 dBm | at least 22, at most 28 % | 21.461 % | slow_hot fch_mhz=858 plo_dbm=6 | missed on the schematic |
+| Share of the LO period in which a q-phase switch's Vgs exceeds its model threshold, LO alone, channels 21 and 69 at +6 and +10 dBm | at least 22, at most 28 % | 21.659 % | slow_hot fch_mhz=858 plo_dbm=6 | missed on the schematic |
+| LO phase error at the 16 gates, worst over every UHF channel and the 1220 MHz mode | at most 0.6 deg | 0.46309 deg | typical | met on the schematic |
+| LO phase error at the 16 gates, worst over every UHF channel and the 1220 MHz mode, every corner | at most 1 deg | 0.77815 deg | fast_cold | met on the schematic |
+| Largest gate-to-channel voltage of any band switch over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm | at most 1.32 V | 1.1699 V | fast_cold fch_mhz=1220 plo_dbm=10 temp=105 | met on the schematic |
+| Largest gate-to-channel voltage of any band switch over the LO cycle, slow_cold, LO at +6 dBm | at most 1.32 V | 0.88796 V | slow_cold fch_mhz=1220 plo_dbm=6 | met on the schematic |
+| Largest on-resistance of the largest units' switches over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm | at most 10 ohm | 6.7575 ohm | fast_cold fch_mhz=474 plo_dbm=10 temp=105 | met on the schematic |
+| Largest on-resistance of the largest units' switches over the LO cycle, slow_cold, LO at +6 dBm | at most 10 ohm | 8.0249 ohm | slow_cold fch_mhz=474 plo_dbm=6 | met on the schematic |
+| Lowest junction voltage of any band switch's source or drain over the LO cycle, ff at 1.32 V and 105 C, LO at +10 dBm | at least 0 V | 0.15511 V | fast_cold fch_mhz=1220 plo_dbm=10 temp=105 | met on the schematic |
+| Lowest junction voltage of any band switch's source or drain over the LO cycle, slow_cold, LO at +6 dBm | at least 0 V | 0.036462 V | slow_cold fch_mhz=1220 plo_dbm=6 | met on the schematic |
+| IF filter rejection, band minimum at the corner's own RC, extracted filter | at least 70 dB | 72.964 dB | rc_high | met |
+
+<!-- results table: end -->
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the
-packages in requirements.txt, and `signoff`, the sign-off command that this project is
-judged by. From a fresh clone, this runs the chain at typical and prints its figures:
+You need ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 and `signoff`, the sign-off command that this project is judged by. Its last
+line is its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that every
+failure is on the pending list). On a fresh machine, this installs make and the Python
+packages of requirements.txt and checks the tools and the kit:
+
+```
+bash scripts/setup.sh
+```
+
+This runs the chain at typical at the 1220 MHz mode and at channels 21, 45 and 69, four
+runs side by side, and prints their figures. It took 715 s on 2026-12-23 with other runs
+sharing the machine. The figures land in build/chain/spec/table.md and values.csv:
 
 ```
 make chain
 ```
 
-This draws the IF filter array, runs the tests and both sign-off configurations, as CI
-does (31.8 minutes on 8 cores, with the three planted faults):
+This draws the IF filter array, runs the tests and both sign-off configurations with the
+four planted faults, as CI does (2341 s on 8 cores in the run above):
 
 ```
 make test
@@ -93,20 +144,26 @@ capacitance. These targets run outside CI, and their results are written in doc/
 
 | Target | Runs | Results |
 |---|---|---|
-| `make review` | the design review's runs | doc/design_review.rst |
+| `make channels` | the chain at all 49 UHF channels at typical, without mismatch | doc/datasheet.rst, curves against channel |
+| `make model-channels` | the model at all 49 UHF channels, with its rms rejection | doc/datasheet.rst, curves against channel |
+| `make ports` | RF and LO port impedances at channels 21, 45, 69 and the 1220 MHz mode | doc/datasheet.rst, Interface |
+| `make mismatch16` | chain mismatch in every block, 16 samples at typical and slow_hot | doc/matching.rst |
+| `make mismatch-uhf` | the same at channel 21 | doc/matching.rst |
+| `make crossings` | each block's shortest bench at the crossings, channels 21 and 69 and the 1220 MHz mode, and the LO at +6 and +10 dBm | doc/crossings.rst |
 | `make split` | chain mismatch in one block group at a time, 16 samples | doc/matching.rst |
-| `make mismatch16` | chain mismatch in every block, 16 samples at typical and slow_hot | doc/design_notes.rst |
-| `make crossings` | each block's shortest bench at the crossings, and the LO at +6 and +10 dBm | doc/crossings.rst |
-| `make datasheet` | the datasheet's curves, from the build folder of a sign-off run | doc/datasheet.rst |
+| `make tuning` | the tuning bench at every corner | doc/design_review.rst, R26 |
+| `make band-table` | regenerates cells/band_table.csv and benches/band_table.spice | cells/band_table.csv |
+| `make review` | the first review's runs | doc/design_review.rst |
+| `make datasheet` | the datasheet's curves, from the build folders of a sign-off run and of `make channels` and `make model-channels` | doc/datasheet.rst |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit a block, and the top cell downconverter |
+| cells/ | One SPICE subcircuit a block, the top cell downconverter, and the band code table (band_table.csv, generated by scripts/band_table.py) |
 | benches/ | ngspice decks, their post scripts, the model bench (model_bench.py) and the crossing corners (crossings.toml) |
-| filigree/ | The FFT tone reader, the polyphase filter solver and the chain model |
-| scripts/ | gm/ID tables from the kit's models, IF filter pole placement and layout, the mismatch split, the LO capacitor skew run, the datasheet curves |
+| filigree/ | The FFT tone reader, the polyphase filter solver, the chain model and the tuning solve |
+| scripts/ | Set-up, gm/ID tables from the kit's models, IF filter pole placement and layout, the band code table, the mismatch split, the LO capacitor skew run, the datasheet curves and results tables |
 | signoff/ | The sign-off configurations (the chain, and the drawn IF filter alone), the locked limits and the pending list |
 | doc/ | The datasheet, the porting note, the design review table, the design notes, matching, crossings and the IF filter layout |
 | tests/ | pytest tests, with test inputs in tests/cases/ and the planted faults in tests/faults/ |
@@ -117,5 +174,6 @@ capacitance. These targets run outside CI, and their results are written in doc/
 |---|---|
 | vdd, vss | 1.2 V supply (1.08 to 1.32 V) and ground |
 | rfp, rfn | RF input from a 100 ohm differential source, AC coupled on chip |
-| lop, lon | LO input from a 100 ohm differential source, +8 dBm nominal, at most +10 dBm |
+| lop, lon | LO input from a 100 ohm differential source, +6 to +10 dBm, +8 dBm nominal |
 | outp, outn | Differential IF output into 2 pF in parallel with 10 kohm |
+| band0 to band4 | Band code, band0 the least significant bit, each static at vss or vdd (doc/datasheet.rst, Band code) |
