@@ -834,8 +834,10 @@ These make targets run outside CI, and their results are written in doc/:
        (2026-12-23)
      - the port impedances above
    * - ``make mismatch16``
-     - chain, 16 mismatch samples of seed 11 at typical and slow_hot
-     - doc/matching.rst
+     - chain, 16 mismatch samples of seed 11 at typical and slow_hot, 1220 MHz mode
+       (2026-12-23)
+     - worst 50.0 dB and median 57.6 dB at typical, 48.0 and 55.6 dB at slow_hot
+       (doc/matching.rst)
    * - ``make mismatch-uhf``
      - the same at channel 21, 21 steps a LO period (2026-12-23)
      - worst 53.3 dB and median 59.9 dB at typical, 51.2 and 58.4 dB at slow_hot

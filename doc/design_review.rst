@@ -290,8 +290,8 @@ clean clone (2026-12-23, README).
      - The model took the IF amplifier's input-device length term from gm as the root
        of beta (0.2 % for 2 nm), where a one-device run gives 0.032 %. The term is now
        measured at the corner (Matching, "The model's rms rejection").
-     - Model bench: rms rejection 55.6 dB at typical, median of 32 model samples 58.5 dB
-       (CI), beside the 16-sample chain runs in doc/matching.rst.
+     - Model bench: rms rejection 55.6 dB at typical (CI), 0.4 dB below the median of 16
+       chain samples less 1.6 dB (57.6 dB, ``make mismatch16``, 2026-12-23, doc/matching.rst).
 
 Review of the UHF mode plan
 ---------------------------

@@ -129,7 +129,10 @@ On the release's cells the model's rms rejection rose from 53.7 to 57.7 dB (medi
 model samples 60.3 dB), against 59.8 dB from the held-out median. With the tuned RF and LO
 filters at the 1220 MHz code the model bench reads 55.6 dB at typical (median of 32 model
 samples 58.5 dB) and 53.5 dB at slow_hot (median 56.6 dB) in CI. ``make mismatch16`` on the
-tuned design is in the table below.
+tuned design gives a median of 57.6 dB at typical (table below), which less 1.6 dB is
+56.0 dB, so the model's rms figure stands 0.4 dB below it, within 2 dB. The release's own
+16 samples of seed 11 read 51.4 dB worst and 58.2 dB median at typical (2026-12-22), so the
+tuned filters cost about 0.6 dB of median there.
 
 16-sample runs of the tuned design
 ----------------------------------
@@ -153,6 +156,14 @@ the worst IF point of each sample.
      - slow_hot
      - 52.3 dB
      - 59.1 dB
+   * - 1220 MHz mode, tuned design, 16 steps a LO period (``make mismatch16``, 2026-12-23)
+     - typical
+     - 50.0 dB
+     - 57.6 dB
+   * - 1220 MHz mode, tuned design, 16 steps a LO period (``make mismatch16``, 2026-12-23)
+     - slow_hot
+     - 48.0 dB
+     - 55.6 dB
    * - Channel 21, 21 steps a LO period (``make mismatch-uhf``, 2026-12-23)
      - typical
      - 53.3 dB
@@ -162,4 +173,6 @@ the worst IF point of each sample.
      - 51.2 dB
      - 58.4 dB
 
-The release's figures come from the review's held-out seeds; the others from seed 11.
+The release's figures come from the review's held-out seeds; the others from seed 11. Every
+sample of every run holds the 40 dB row. At slow_hot the model's rms figure, 53.5 dB, stands
+0.5 dB below the 16-sample median less 1.6 dB (54.0 dB).
