@@ -433,8 +433,8 @@ block's area is not known yet.
 Performance
 -----------
 
-The rows of both sign-off configurations, as signoff prints them. A row marked pending is
-listed in signoff/pending with its reason.
+The rows of both sign-off configurations, as signoff prints them. Every row that reads
+"missed" is listed in signoff/pending with its reason and best figure.
 
 .. results table: begin
 
