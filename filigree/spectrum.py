@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 
 WINDOW_S = 2.0e-6
-LOBE_BINS = 3
 
-# Use Nuttall's minimum-sidelobe coefficients of the four-term Blackman-Harris window (-98 dB).
-# Harris's -92 dB set leaks about -90 dB into a lobe sum 8 bins away, this set below -97 dB.
+# Use Nuttall's minimum-sidelobe coefficients of the four-term Blackman-Harris window, so that
+# content off the tones' grid leaks at -98 dB at most.
 WINDOW_TERMS = (0.3635819, 0.4891775, 0.1365995, 0.0106411)
+
+# Harris's three-term coefficients (-67 dB), for records too short for the four-term window
+THREE_TERM_WINDOW = (0.42323, 0.49755, 0.07922)
 
 
 class SpectrumError(ValueError):
@@ -98,39 +100,69 @@ def analysis_window(time, value, window_s=WINDOW_S):
     return step, value[-count:].copy()
 
 
-def _window(count):
+def _window(count, terms=WINDOW_TERMS):
     phase = 2 * np.pi * np.arange(count) / count
-    return sum((-1) ** order * term * np.cos(order * phase) for order, term in enumerate(WINDOW_TERMS))
+    return sum((-1) ** order * term * np.cos(order * phase) for order, term in enumerate(terms))
 
 
-def tone_amplitude(samples, step, frequency_hz):
+def _window_response(window, step, frequency_hz):
+    phase = 2 * np.pi * frequency_hz * step * np.arange(window.size)
+    return np.sum(window * np.exp(-1j * phase))
+
+
+def tone_amplitudes(samples, step, frequencies_hz: Sequence[float], terms=WINDOW_TERMS):
+    """Peak amplitudes of tones at known frequencies, from the windowed transform at each.
+
+    Each transform holds every listed tone's response, at positive and negative frequency,
+    through the window's own response, so the small system of those responses is solved and
+    the listed tones read apart however their bins fall. Content that is not listed leaks at the
+    window's sidelobe level.
+    """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
+    frequencies = [float(frequency) for frequency in frequencies_hz]
     if samples.ndim != 1 or not np.isfinite(samples).all():
         raise SpectrumError("samples must be a 1-D array of finite values")
     if not (math.isfinite(step) and step > 0):
         raise SpectrumError(f"time step {step} s is not positive")
+    if len(terms) < 2:
+        raise SpectrumError(f"a window of {len(terms)} terms has no main lobe")
+    if not frequencies:
+        raise SpectrumError("no tone frequency to read")
 
-    # Check the tone lies clear of DC and Nyquist
+    # Check each main lobe lies clear of DC and Nyquist
     bin_width = 1.0 / (count * step)
-    tone_bin = frequency_hz / bin_width if math.isfinite(frequency_hz) else math.nan
-    lowest = (LOBE_BINS + 1) * bin_width
-    highest = (count // 2 - LOBE_BINS - 1) * bin_width
-    if not lowest <= frequency_hz <= highest:
-        raise SpectrumError(
-            f"tone at {frequency_hz} Hz is outside the readable {lowest:.6e} to {highest:.6e} Hz "
-            f"of the record (Nyquist {0.5 / step:.6e} Hz)")
+    lowest = (len(terms) + 1) * bin_width
+    highest = (count // 2 - len(terms) - 1) * bin_width
+    for frequency in frequencies:
+        if not (math.isfinite(frequency) and lowest <= frequency <= highest):
+            raise SpectrumError(
+                f"tone at {frequency} Hz is outside the readable {lowest:.6e} to {highest:.6e} Hz "
+                f"of the record (Nyquist {0.5 / step:.6e} Hz)")
 
-    # Sum the power over the main lobe
-    window = _window(count)
-    spectrum = np.fft.rfft(samples * window)
-    bins = np.arange(math.ceil(tone_bin - LOBE_BINS), math.floor(tone_bin + LOBE_BINS) + 1)
-    power = np.sum(np.abs(spectrum[bins]) ** 2)
+    # Transform the windowed record at each tone
+    window = _window(count, terms)
+    read = np.array([_window_response(window * samples, step, frequency) for frequency in frequencies])
 
-    # Correct for noise bandwidth and coherent gain
-    coherent_gain = window.mean()
-    noise_bandwidth = count * np.sum(window**2) / np.sum(window) ** 2
-    return 2 * math.sqrt(power / noise_bandwidth) / (count * coherent_gain)
+    # Solve for the tones' phasors, each tone reaching every transform at +f and -f
+    size = len(frequencies)
+    system = np.zeros((2 * size, 2 * size))
+    for row, at in enumerate(frequencies):
+        for column, tone in enumerate(frequencies):
+            direct = _window_response(window, step, at - tone) / 2
+            mirror = _window_response(window, step, at + tone) / 2
+            system[2 * row:2 * row + 2, 2 * column:2 * column + 2] = [
+                [direct.real + mirror.real, -direct.imag + mirror.imag],
+                [direct.imag + mirror.imag, direct.real - mirror.real]]
+    if np.linalg.cond(system) > 1e6:
+        raise SpectrumError(f"tones at {frequencies} Hz lie too close to read apart in {count * step:.6e} s")
+    right = np.column_stack((read.real, read.imag)).ravel()
+    parts = np.linalg.solve(system, right)
+    return [math.hypot(parts[2 * index], parts[2 * index + 1]) for index in range(size)]
+
+
+def tone_amplitude(samples, step, frequency_hz, terms=WINDOW_TERMS):
+    return tone_amplitudes(samples, step, [frequency_hz], terms)[0]
 
 
 def tone_phasor(samples, step, frequency_hz, cycle_tolerance=1e-3):
@@ -173,8 +205,13 @@ def read_tone_phasors(path, frequencies_hz: Sequence[float], window_s):
     return _read_tones(path, frequencies_hz, window_s, tone_phasor)
 
 
-def read_tone_amplitudes(path, frequencies_hz: Sequence[float], window_s=WINDOW_S):
-    return _read_tones(path, frequencies_hz, window_s, tone_amplitude)
+def read_tone_amplitudes(path, frequencies_hz: Sequence[float], window_s=WINDOW_S, terms=WINDOW_TERMS):
+    time, value = read_record(path)
+    try:
+        step, samples = analysis_window(time, value, window_s)
+        return tone_amplitudes(samples, step, frequencies_hz, terms)
+    except SpectrumError as error:
+        raise SpectrumError(f"{path}: {error}") from None
 
 
 def rejection_db(wanted_gain, image_gain):

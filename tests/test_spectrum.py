@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from filigree.spectrum import (SpectrumError, analysis_window, read_record, read_tone_amplitudes,
-                               read_tone_phasors, rejection_db, tone_amplitude, tone_phasor, worst)
+from filigree.spectrum import (THREE_TERM_WINDOW, WINDOW_TERMS, SpectrumError, analysis_window,
+                               read_record, read_tone_amplitudes, read_tone_phasors, rejection_db,
+                               tone_amplitude, tone_amplitudes, tone_phasor, worst)
 from tone_records import STEP_S, tone_record, write_record
 
 CASES = Path(__file__).parent / "cases"
@@ -66,6 +67,75 @@ def test_neighbour_leakage_below_95_db():
             leakages.append(20 * math.log10(tone_amplitude(samples, STEP_S, frequency + offset)))
     print(f"worst leakage 8 bins away {max(leakages):.1f} dB")
     assert max(leakages) < -95
+
+
+def test_leakage_off_the_tone_grid_below_95_db():
+    time = np.arange(100000) * STEP_S
+    leakages = []
+    for fraction in np.linspace(0, 0.95, 20):
+        frequency = (64 + fraction) * BIN_HZ
+        samples = np.cos(2 * np.pi * frequency * time + 0.7)
+        for offset_bins in (4.5, -4.5, 5.3, -6.7, 13.1):
+            leakages.append(20 * math.log10(tone_amplitude(samples, STEP_S, frequency + offset_bins * BIN_HZ)))
+    print(f"worst leakage 4.5 bins or more away, off the grid {max(leakages):.1f} dB")
+    assert max(leakages) < -95
+
+
+# Chain record of 1.5 us, tones 4 MHz or 6 bins apart
+
+@pytest.mark.parametrize("small_above", [False, True])
+def test_tones_six_bins_apart_read_apart(small_above):
+    large_frequency = 32.125e6 if not small_above else 36.125e6
+    small_frequency = large_frequency + (4e6 if small_above else -4e6)
+    small_v = AMPLITUDE_V * 1e-4
+    time, value = tone_record([(AMPLITUDE_V, large_frequency, 0.4), (small_v, small_frequency, 2.0)])
+    step, samples = analysis_window(time, value, 1.5e-6)
+    print(f"1.5 us window, small tone {'above' if small_above else 'below'}: "
+          f"{error_db(tone_amplitude(samples, step, small_frequency), small_v):+.4f} dB")
+    assert abs(error_db(tone_amplitude(samples, step, large_frequency), AMPLITUDE_V)) < TOLERANCE_DB
+    assert abs(error_db(tone_amplitude(samples, step, small_frequency), small_v)) < TOLERANCE_DB
+
+
+# Half of that record, 3 bins apart, read together
+
+@pytest.mark.parametrize("terms", [None, THREE_TERM_WINDOW])
+@pytest.mark.parametrize("small_above", [False, True])
+def test_tones_three_bins_apart_read_apart_together(small_above, terms):
+    large_frequency = 36.125e6
+    small_frequency = large_frequency + (4e6 if small_above else -4e6)
+    small_v = AMPLITUDE_V * 10 ** (-75 / 20)
+    time, value = tone_record([(AMPLITUDE_V, large_frequency, 1.0), (small_v, small_frequency, 0.2)])
+    step, samples = analysis_window(time, value, 0.75e-6)
+    options = {} if terms is None else {"terms": terms}
+    large, small = tone_amplitudes(samples, step, (large_frequency, small_frequency), **options)
+    print(f"0.75 us window, {len(terms or WINDOW_TERMS)} terms, -75 dB tone: {error_db(small, small_v):+.4f} dB")
+    assert abs(error_db(large, AMPLITUDE_V)) < TOLERANCE_DB
+    assert abs(error_db(small, small_v)) < TOLERANCE_DB
+
+
+def test_tone_three_bins_from_another_read_alone_leaks():
+    time, value = tone_record([(AMPLITUDE_V, 36.125e6, 1.0), (AMPLITUDE_V * 1e-3, 40.125e6, 0.2)])
+    step, samples = analysis_window(time, value, 0.75e-6)
+    assert abs(error_db(tone_amplitude(samples, step, 40.125e6), AMPLITUDE_V * 1e-3)) > 3
+
+
+def test_tones_too_close_to_read_apart_fail():
+    step, samples = window_of([(AMPLITUDE_V, 32.125e6, 0.0)])
+    with pytest.raises(SpectrumError, match="too close"):
+        tone_amplitudes(samples, step, (32.125e6, 32.125e6 + 1e3))
+
+
+def test_no_frequency_fails():
+    step, samples = window_of([(AMPLITUDE_V, 32.125e6, 0.0)])
+    with pytest.raises(SpectrumError, match="no tone frequency"):
+        tone_amplitudes(samples, step, ())
+
+
+@pytest.mark.parametrize("terms", [(), (1.0,)])
+def test_window_without_main_lobe_fails(terms):
+    step, samples = window_of([(AMPLITUDE_V, 32.125e6, 0.0)])
+    with pytest.raises(SpectrumError, match="no main lobe"):
+        tone_amplitude(samples, step, 32.125e6, terms)
 
 
 @pytest.mark.parametrize("frequency", [-1e6, 0.0, 1.0e6, 24.999e9, 30e9, math.nan])
