@@ -13,13 +13,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GROUPS = {
     "switches": ("mixer",),
+    "rf_filter": ("rf_ppf",),
+    "lo_filter": ("lo_ppf", "lo_bias"),
+    "if_section": ("if_amp", "if_bias", "if_ppf"),
     "if_amp": ("if_amp", "if_bias"),
     "rf_lo": ("rf_ppf", "lo_ppf", "lo_bias"),
     "if_ppf": ("if_ppf",),
     "all": ("mixer", "if_amp", "if_bias", "rf_ppf", "lo_ppf", "lo_bias", "if_ppf"),
 }
 CELLS = GROUPS["all"]
-KIT_DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\b[^;]*?)(\s*;.*)?$", re.I)
+KIT_DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;]*?)(\s*;.*)?$", re.I)
 FIGURES = ("irr_32_db", "irr_36_db", "irr_40_db", "irr_min_db")
 
 

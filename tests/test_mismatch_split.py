@@ -15,6 +15,7 @@ CELL = """* test cell
 XM1 a b vss vss sg13_lv_nmos w=24u l=0.2u ng=4
 XR1 a b vss rppd w=4u l=14.9u ; 982.8 ohm
 XC1 a b cap_cmim w=20u l=20u
+XR2 a vss vss rhigh w=0.5u l=68u b=0
 XW1 a vss cparasitic c=15f
 .ends test
 """
@@ -32,14 +33,15 @@ def figures(worst, middle):
 
 
 def test_quiet_cell_marks_every_kit_device(tmp_path):
-    print("quieting a cell of three kit devices and one wire load")
+    print("quieting a cell of four kit devices and one wire load")
     path = tmp_path / "test.spice"
     path.write_text(CELL)
-    assert split.quiet_cell(path) == 3
+    assert split.quiet_cell(path) == 4
     text = path.read_text()
     assert "w=24u l=0.2u ng=4 mm_ok=0" in text
     assert "l=14.9u mm_ok=0 ; 982.8 ohm" in text
     assert "cap_cmim w=20u l=20u mm_ok=0" in text
+    assert "rhigh w=0.5u l=68u b=0 mm_ok=0" in text
     assert "cparasitic c=15f\n" in text
 
 
