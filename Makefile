@@ -7,12 +7,13 @@ SPREAD_NETLIST := build/signoff/if_ppf/spec/if_ppf_block/typical/cells.spice
 CROSSINGS := benches/crossings.toml
 CORNERS := typical slow_cold slow_hot fast_cold
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_rc_low,fast_rc_high
-SPLIT_GROUPS := switches if_amp rf_lo if_ppf
+SPLIT_GROUPS := switches rf_filter lo_filter if_section
+SPLIT_CORNER ?= slow_hot
 UHF_CENTRES := $(shell seq -s, 474 8 858)
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all test pytest signoff layout-spread chain channels model-channels ports mismatch-uhf noise other-corners gmid poles layout band-table tuning split mismatch16 crossings review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain channels model-channels ports mismatch-uhf noise other-corners gmid poles layout band-table tuning settling split mismatch16 crossings lo-level review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -55,9 +56,9 @@ other-corners: layout
 # runs for the design review findings, outside CI
 review: layout r1 r2 r3 r5 r6 r8
 
-# chain mismatch with one group of blocks at a time, 16 samples at typical
+# chain mismatch with one group of blocks at a time, 16 samples at slow_hot
 split: layout
-	for group in $(SPLIT_GROUPS); do $(PYTHON) scripts/mismatch_split.py $$group || exit 1; done
+	for group in $(SPLIT_GROUPS); do $(PYTHON) scripts/mismatch_split.py $$group --corner $(SPLIT_CORNER) || exit 1; done
 
 # chain mismatch in every block, 16 samples at typical and slow_hot
 mismatch16: layout
@@ -70,6 +71,17 @@ crossings: layout
 	$(SIGNOFF) sim $(CROSSINGS) if_op bias_loop tuning --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) chain lo_stress --corner $(CROSSING_CORNERS) --samples 0 --at fch_mhz=474,858,1220 --out build/crossings/corners || status=1; \
 	$(SIGNOFF) sim $(CONFIG) chain --corner typical --samples 0 --at plo_dbm=6,10 --out build/crossings/lo_level || status=1; \
+	exit $$status
+
+# conduction against LO level at every corner, and the chain against LO level at typical and
+# slow_hot, at the 1220 MHz mode, for the datasheet
+lo-level: layout
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) lo_conduction --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --at fch_mhz=1220 --at plo_dbm=0,2,3,4,5,6,8,10 --out build/lo_level/conduction || status=1; \
+	$(SIGNOFF) sim $(CONFIG) chain --corner typical,slow_hot --samples 0 --at fch_mhz=1220 --at plo_dbm=2,4,6,8,10 --out build/lo_level/chain || status=1; \
+	mkdir -p build/lo_level/spec; \
+	rm -rf build/lo_level/spec/lo_conduction build/lo_level/spec/chain; \
+	cp -r build/lo_level/conduction/spec/lo_conduction build/lo_level/chain/spec/chain build/lo_level/spec/ || status=1; \
 	exit $$status
 
 # the chain at every UHF channel at typical, without mismatch
@@ -104,7 +116,7 @@ r5:
 
 r6:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lo_stress --corner $$corner --samples 0 || exit 1; done
-	$(SIGNOFF) sim $(CONFIG) lo_stress --corner typical --samples 0 --at plo_dbm=20
+	$(SIGNOFF) sim $(CONFIG) lo_stress --corner typical --samples 0 --at plo_dbm=22
 
 r8: noise
 
@@ -125,6 +137,12 @@ band-table:
 # LO and RF quadrature with the band code table at every corner
 tuning:
 	$(SIGNOFF) sim $(CONFIG) tuning --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/tuning
+
+# gate bias settling after the LO starts, LO alone, every corner at +6 and +10 dBm, 1.5 us a run
+settling: layout
+	@echo "settling: eight LO-alone runs of 1.5 us, three side by side, about 12 minutes"
+	$(SIGNOFF) sim $(CONFIG) gate_settling --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --at plo_dbm=6,10 -j 3 --out build/settling
+	$(PYTHON) scripts/settling_table.py build/settling/spec
 
 # IF filter array: build/gds/if_ppf.gds and doc/if_ppf_layout.png
 layout:

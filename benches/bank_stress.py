@@ -128,7 +128,7 @@ def deck(header, netlist, switches, paths, fch_mhz, plo_dbm):
     vectors = ["v(vdd)", *(f"v(band{bit})" for bit in range(BITS))]
     for switch in switches:
         path = paths[switch.cell]
-        vectors += [switch.vector(path, quantity) for quantity in ("vgs", "vds", "vsb")]
+        vectors += [switch.vector(path, quantity) for quantity in ("vgs", "vds", "vsb", "ijd", "ijs")]
         if switch.largest:
             vectors.append(switch.vector(path, "gds"))
     alo = source_amplitude(plo_dbm)
@@ -201,7 +201,9 @@ def stress(record, switches, paths, window_s=WINDOW_S):
     """Worst on-resistance, junction and gate-to-channel voltage over the last window_s, with the device of each.
 
     The model reports vgs, vds and vsb from its lower-potential terminal, so vsb is the lower junction
-    and vgs, vgs - vds are the gate against both ends of the channel.
+    and vgs, vgs - vds are the gate against both ends of the channel. It reports the junction
+    currents ijd and ijs positive in forward bias and negative for the reverse leakage, so the forward
+    figure is the larger of the two and reads negative while every junction stays reverse-biased.
     """
     time = column(record, "time")
     keep = time >= time[-1] - window_s * (1 + 1e-6)
@@ -218,9 +220,12 @@ def stress(record, switches, paths, window_s=WINDOW_S):
         path = paths[switch.cell]
         vgs, vds, vsb = (column(record, switch.vector(path, quantity))[keep] for quantity in ("vgs", "vds", "vsb"))
         gate = max(np.max(np.abs(vgs)), np.max(np.abs(vgs - vds)))
+        drain, source = (column(record, switch.vector(path, quantity))[keep] for quantity in ("ijd", "ijs"))
+        forward = max(np.max(drain), np.max(source))
         for prefix in ("bank", switch.cell):
             take(f"{prefix}_vgc_max_v", float(gate), switch, True)
             take(f"{prefix}_junction_min_v", float(np.min(vsb)), switch, False)
+            take(f"{prefix}_junction_forward_max_a", float(forward), switch, True)
         if switch.largest and switch.bit in on:
             gds = column(record, switch.vector(path, "gds"))[keep]
             if np.min(gds) <= 0:

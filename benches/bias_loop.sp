@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 
 * input common mode from the LO bias, as the mixers pass it on; its LO detector inputs
 * idle, because only vcm reaches the amplifiers
-xlo_bias vdd 0 vcm vblo 0 0 0 0 lo_bias
+xlo_bias vdd 0 vcm vblo vf 0 0 0 0 lo_bias
 
 xcore vdd 0 vbp ref sense if_bias_core
 lbreak ref sense 1e6

@@ -43,6 +43,12 @@ xdut vdd 0 rfp rfn lop lon outp outn band0 band1 band2 band3 band4 downconverter
 cload outp outn 2p
 rload outp outn 10k
 
+* window, opened once the gate bias has settled after the LO starts
+.param window_open = 0.25u
+.param window_length = 1.5u
+.csparam window_open_s = {window_open}
+.csparam window_stop_s = {window_open + window_length}
+
 * LO frequency and steps a LO period, read back by the control block for its time step
 .param lo_steps = 16
 vflo flo_value 0 {flo}
@@ -85,7 +91,7 @@ repeat 3
   alterparam fwanted_mhz = $&fw
   alterparam fimage_mhz = $&fi
   reset
-  tran $step_first 2.25u 0 $step_max
+  tran $step_first $&window_stop_s 0 $step_max
 
   * conduction and power from the first run
   if run = 1
@@ -102,9 +108,9 @@ repeat 3
     let early = overdrive[0,$firsts]
     let late = overdrive[1,$ends]
     let share = ((early + abs(early))/2 + (late + abs(late))/2)/(abs(early) + abs(late) + 1e-30)
-    let inside = (start ge 1.0u)*(start lt 1.1u)
+    let inside = (start ge window_stop_s - 0.1u)*(start lt window_stop_s)
     let conduction_pct = 100*mean(share*width*inside)/mean(width*inside)
-    meas tran idd avg i(vdd) from=0.25u to=2.25u
+    meas tran idd avg i(vdd) from=$&window_open_s to=$&window_stop_s
     let power_mw = -1000*idd*mean(v(vdd))
     echo "conduction_pct = $&conduction_pct"
     echo "power_mw = $&power_mw"

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from filigree.spectrum import SpectrumError, read_tone_amplitudes, rejection_db, worst
 
 TONE_PLAN = {1: (32.125, 36.125), 2: (36.125, 40.125), 3: (40.125, 32.125)}
+WINDOW_S = 1.5e-6
 IF_LABELS = {32.125: "32", 36.125: "36", 40.125: "40"}
 FREQUENCY_TOLERANCE_MHZ = 1e-3
 STRAY_MARGIN_DB = 20
@@ -66,15 +67,16 @@ def read_tone_lines(log_path):
     return tones
 
 
-def measure_gains(run_dir, tones):
+def measure_gains(run_dir, tones, window_s=WINDOW_S):
     wanted_gains = {}
     image_gains = {}
     for run, (wanted_mhz, image_mhz, emf_v) in sorted(tones.items()):
         record = Path(run_dir) / f"chain_{run}.dat"
-        progress(f"reading {record.name}, wanted {wanted_mhz} MHz, image {image_mhz} MHz")
+        progress(f"reading {record.name} over its last {window_s * 1e6:g} us, wanted {wanted_mhz} MHz, "
+                 f"image {image_mhz} MHz")
         unused_mhz = next(if_mhz for if_mhz in IF_LABELS if if_mhz not in (wanted_mhz, image_mhz))
         wanted_v, image_v, unused_v = read_tone_amplitudes(
-            record, (wanted_mhz * 1e6, image_mhz * 1e6, unused_mhz * 1e6))
+            record, (wanted_mhz * 1e6, image_mhz * 1e6, unused_mhz * 1e6), window_s)
 
         # Check the undriven IF point is quiet
         # A run whose sources kept another run's frequencies reads an undriven point as loud as its tones.
@@ -93,24 +95,32 @@ def gain_db(gain):
     return 20 * math.log10(gain)
 
 
+def rejections_db(wanted_gains, image_gains):
+    return {f"irr_{label}_db": rejection_db(wanted_gains[if_mhz], image_gains[if_mhz])
+            for if_mhz, label in IF_LABELS.items()}
+
+
 def chain_figures(run_dir):
     run_dir = Path(run_dir)
     tones = read_tone_lines(run_dir / "run.log")
     wanted_gains, image_gains = measure_gains(run_dir, tones)
 
     # Rejection and gain at each IF point
-    rejections = {}
-    gains = {}
-    for if_mhz, label in IF_LABELS.items():
-        rejections[f"irr_{label}_db"] = rejection_db(wanted_gains[if_mhz], image_gains[if_mhz])
-        gains[f"gain_{label}_db"] = gain_db(wanted_gains[if_mhz])
+    rejections = rejections_db(wanted_gains, image_gains)
+    gains = {f"gain_{label}_db": gain_db(wanted_gains[if_mhz]) for if_mhz, label in IF_LABELS.items()}
 
     # Worst IF point
     worst_rejection = worst(rejections)
     worst_gain = worst(gains)
     progress(f"worst rejection {worst_rejection[0]}, worst gain {worst_gain[0]}")
+
+    # Read the window's second half too, which moves if the chain still settles in the window
+    late = rejections_db(*measure_gains(run_dir, tones, WINDOW_S / 2))
+    late_worst = worst(late)
+    progress(f"second half of the window: worst rejection {late_worst[0]}")
     return [*rejections.items(), ("irr_min_db", worst_rejection[1]),
-            *gains.items(), ("gain_min_db", worst_gain[1])]
+            *gains.items(), ("gain_min_db", worst_gain[1]),
+            ("irr_min_late_db", late_worst[1]), ("irr_late_change_db", late_worst[1] - worst_rejection[1])]
 
 
 def main():

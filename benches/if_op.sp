@@ -9,7 +9,7 @@ vamps vdd_amps 0 pwl(0 0 1u {vdd})
 * input common mode from the LO bias, on a supply of its own; its LO detector inputs idle,
 * because only vcm reaches the amplifiers
 vlo_bias vdd_lo_bias 0 pwl(0 0 1u {vdd})
-xlo_bias vdd_lo_bias 0 vcm vblo 0 0 0 0 lo_bias
+xlo_bias vdd_lo_bias 0 vcm vblo vf 0 0 0 0 lo_bias
 
 xbias vdd_bias 0 vbp if_bias
 xamp1 vdd_amp1 0 vcm vcm op1 on1 vbp if_amp

@@ -40,12 +40,13 @@ rload outp outn 10k
 + v(lop) v(lon) v(lo_src_p) v(lo_src_n) v(rfp) v(rfn) v(rf_src_p) v(rf_src_n)
 
 .control
-* Run to 1.1 us and read the last 100 ns, as the chain does. The operating point has no LO,
-* so vblo starts high and the gates take their DC from it through 36 kohm behind the 5 pF
-* coupling capacitors (about 190 ns); 300 ns would read the bias before it settles.
+* Run to 0.5 us and read the last 100 ns. The operating point has no LO, so vblo and the gates
+* start from their no-LO levels; they settle within 0.35 us of the LO starting at every
+* corner and level (Design notes, Gate bias settling after the LO starts), and the drift
+* prints below show it.
 * 40 ps at every channel, because the phase and impedance projections need more than
 * 21 points a period at the UHF channels to hold 0.02 deg
-tran 20p 1.1u 0 40p
+tran 20p 0.5u 0 40p
 
 * conduction of an i-phase switch (mixer ii) and a q-phase switch (mixer iq)
 * Each step's share above threshold is taken from the line between its end points, so that
@@ -58,7 +59,7 @@ set ends = "$&ends"
 set firsts = "$&firsts"
 let start = time[0,$firsts]
 let width = time[1,$ends] - start
-let inside = (start ge 1.0u)*(start lt 1.1u)
+let inside = (start ge 0.4u)*(start lt 0.5u)
 foreach phase i q
   let early = overdrive_{$phase}[0,$firsts]
   let late = overdrive_{$phase}[1,$ends]
@@ -67,9 +68,9 @@ foreach phase i q
 end
 
 * bias and LO level at the gates
-meas tran vblo_v avg v(xdut.vblo) from=1.0u to=1.1u
-meas tran vblo_before avg v(xdut.vblo) from=0.9u to=1.0u
-meas tran lo_swing pp v(xdut.lo_i_p) from=1.0u to=1.1u
+meas tran vblo_v avg v(xdut.vblo) from=0.4u to=0.5u
+meas tran vblo_before avg v(xdut.vblo) from=0.3u to=0.4u
+meas tran lo_swing pp v(xdut.lo_i_p) from=0.4u to=0.5u
 let vblo_drift_mv = 1000*(vblo_v - vblo_before)
 let lo_crest_v = lo_swing/2
 let conduction_pct = min(conduction_i_pct, conduction_q_pct)
@@ -79,19 +80,27 @@ echo "conduction_pct = $&conduction_pct"
 echo "lo_crest_v = $&lo_crest_v"
 echo "vblo_drift_mv = $&vblo_drift_mv"
 
-* gate DC drift over whole LO periods that end at 1.0 and 1.1 us
+* gate DC drift of an i and a q gate over whole LO periods that end at 0.4 and 0.5 us
 * The gates take their DC from vblo through their own resistors, behind the coupling
 * capacitors, so they settle apart from vblo.
 * Every integral runs to the end of the run, because a measure that ends inside the run stops
 * at the next time point past its end.
 let periods = floor(0.1u*lo_hz)
 let span = periods/lo_hz
-let before_start = 1.0u - span
-let window_start = 1.1u - span
-meas tran gate_from_before integ v(xdut.lo_i_p) from=$&before_start to=1.1u
-meas tran gate_from_middle integ v(xdut.lo_i_p) from=1.0u to=1.1u
-meas tran gate_from_window integ v(xdut.lo_i_p) from=$&window_start to=1.1u
-let gate_drift_mv = 1000*(gate_from_window - gate_from_before + gate_from_middle)/span
+let before_start = 0.4u - span
+let window_start = 0.5u - span
+foreach phase i q
+  meas tran gate_from_before integ v(xdut.lo_{$phase}_p) from=$&before_start to=0.5u
+  meas tran gate_from_middle integ v(xdut.lo_{$phase}_p) from=0.4u to=0.5u
+  meas tran gate_from_window integ v(xdut.lo_{$phase}_p) from=$&window_start to=0.5u
+  let gate_{$phase}_drift_mv = 1000*(gate_from_window - gate_from_before + gate_from_middle)/span
+end
+echo "gate_i_drift_mv = $&gate_i_drift_mv"
+echo "gate_q_drift_mv = $&gate_q_drift_mv"
+let gate_drift_mv = gate_i_drift_mv
+if abs(gate_q_drift_mv) gt abs(gate_i_drift_mv)
+  let gate_drift_mv = gate_q_drift_mv
+end
 echo "gate_drift_mv = $&gate_drift_mv"
 
 * LO phase error at the gates, the i pair against the q pair
@@ -104,10 +113,10 @@ let i_cos = lo_i*cos(omega*time)
 let i_sin = lo_i*sin(omega*time)
 let q_cos = lo_q*cos(omega*time)
 let q_sin = lo_q*sin(omega*time)
-meas tran i_cos_sum integ i_cos from=$&window_start to=1.1u
-meas tran i_sin_sum integ i_sin from=$&window_start to=1.1u
-meas tran q_cos_sum integ q_cos from=$&window_start to=1.1u
-meas tran q_sin_sum integ q_sin from=$&window_start to=1.1u
+meas tran i_cos_sum integ i_cos from=$&window_start to=0.5u
+meas tran i_sin_sum integ i_sin from=$&window_start to=0.5u
+meas tran q_cos_sum integ q_cos from=$&window_start to=0.5u
+meas tran q_sin_sum integ q_sin from=$&window_start to=0.5u
 let q_lag = (i_cos_sum - j(i_sin_sum))*(q_cos_sum + j(q_sin_sum))
 let lo_phase_deviation_deg = 180/pi*ph(q_lag*(-j(1)))
 let lo_phase_error_deg = abs(lo_phase_deviation_deg)
@@ -122,30 +131,30 @@ let lo_v_cos = lo_port_v*cos(omega*time)
 let lo_v_sin = lo_port_v*sin(omega*time)
 let lo_i_cos = lo_port_i*cos(omega*time)
 let lo_i_sin = lo_port_i*sin(omega*time)
-meas tran lo_v_cos_sum integ lo_v_cos from=$&window_start to=1.1u
-meas tran lo_v_sin_sum integ lo_v_sin from=$&window_start to=1.1u
-meas tran lo_i_cos_sum integ lo_i_cos from=$&window_start to=1.1u
-meas tran lo_i_sin_sum integ lo_i_sin from=$&window_start to=1.1u
+meas tran lo_v_cos_sum integ lo_v_cos from=$&window_start to=0.5u
+meas tran lo_v_sin_sum integ lo_v_sin from=$&window_start to=0.5u
+meas tran lo_i_cos_sum integ lo_i_cos from=$&window_start to=0.5u
+meas tran lo_i_sin_sum integ lo_i_sin from=$&window_start to=0.5u
 let lo_zin = (lo_v_cos_sum - j(lo_v_sin_sum))/(lo_i_cos_sum - j(lo_i_sin_sum))
 let lo_zin_re_ohm = real(lo_zin)
 let lo_zin_im_ohm = imag(lo_zin)
 echo "lo_zin_re_ohm = $&lo_zin_re_ohm"
 echo "lo_zin_im_ohm = $&lo_zin_im_ohm"
 
-* RF port impedance at the probe, Hann-weighted over the settled 0.6 to 1.1 us
+* RF port impedance at the probe, Hann-weighted over the settled 0.25 to 0.5 us
 * The window keeps the LO's feedthrough, 32 MHz away, out of the projection.
 let rf_omega = 2*pi*(lo_hz + 32.125e6)
-let hann = 0.5 - 0.5*cos(2*pi*(time - 0.6u)/0.5u)
+let hann = 0.5 - 0.5*cos(2*pi*(time - 0.25u)/0.25u)
 let rf_port_v = hann*(v(rfp) - v(rfn))
 let rf_port_i = hann*(v(rf_src_p) - v(rfp) - v(rf_src_n) + v(rfn))/100
 let rf_v_cos = rf_port_v*cos(rf_omega*time)
 let rf_v_sin = rf_port_v*sin(rf_omega*time)
 let rf_i_cos = rf_port_i*cos(rf_omega*time)
 let rf_i_sin = rf_port_i*sin(rf_omega*time)
-meas tran rf_v_cos_sum integ rf_v_cos from=0.6u to=1.1u
-meas tran rf_v_sin_sum integ rf_v_sin from=0.6u to=1.1u
-meas tran rf_i_cos_sum integ rf_i_cos from=0.6u to=1.1u
-meas tran rf_i_sin_sum integ rf_i_sin from=0.6u to=1.1u
+meas tran rf_v_cos_sum integ rf_v_cos from=0.25u to=0.5u
+meas tran rf_v_sin_sum integ rf_v_sin from=0.25u to=0.5u
+meas tran rf_i_cos_sum integ rf_i_cos from=0.25u to=0.5u
+meas tran rf_i_sin_sum integ rf_i_sin from=0.25u to=0.5u
 let rf_zin = (rf_v_cos_sum - j(rf_v_sin_sum))/(rf_i_cos_sum - j(rf_i_sin_sum))
 let rf_zin_re_ohm = real(rf_zin)
 let rf_zin_im_ohm = imag(rf_zin)

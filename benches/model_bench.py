@@ -449,16 +449,16 @@ vlo_p lo_src_p 0 sin(0 {alo} {lo_hz})
 vlo_n lo_src_n 0 sin(0 {-alo} {lo_hz})
 rlo_p lo_src_p lop {model.LO_SOURCE_OHM}
 rlo_n lo_src_n lon {model.LO_SOURCE_OHM}
-xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd 0 {band_pins(code)} lo_ppf
-xbias vdd 0 vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
+xlo lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd 0 {band_pins(code)} vf pre_i_p pre_q_p pre_i_n pre_q_n lo_ppf
+xbias vdd 0 vcm vblo vf pre_i_p pre_q_p pre_i_n pre_q_n lo_bias
 {mixers}
 .options klu
-.save v(vcm) v(vblo) v(xlo.vf) v(xlo.vhi)
+.save v(vcm) v(vblo) v(vf) v(xlo.vhi)
 .control
 tran 20p {BIAS_SETTLE_S + BIAS_READ_S} 0 40p
 meas tran vcm avg v(vcm) {window}
 meas tran vblo avg v(vblo) {window}
-meas tran filter_dc avg v(xlo.vf) {window}
+meas tran filter_dc avg v(vf) {window}
 meas tran line_dc avg v(xlo.vhi) {window}
 .endc"""
     log = simulator.run(tag, body)

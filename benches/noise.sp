@@ -47,7 +47,7 @@ rload outp outn 10k
 
 * input common mode from a copy of the LO bias, as the mixers give it; its LO detector
 * inputs idle, because only vcm reaches the amplifiers
-xnbias vdd 0 nvcm nvblo 0 0 0 0 lo_bias
+xnbias vdd 0 nvcm nvblo nvf 0 0 0 0 lo_bias
 xnifb vdd 0 nvbp if_bias
 
 * Feed each port through a noiseless rfe, so that .noise holds the IF section's own noise.

@@ -3,8 +3,8 @@
 
 * quadrature generation, both filters tuned by one band code
 Xrf_ppf rfp rfn rf_i_p rf_q_p rf_i_n rf_q_n vcm vss band0 band1 band2 band3 band4 rf_ppf
-Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4 lo_ppf
-Xlo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias
+Xlo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4 vf lo_pre_i_p lo_pre_q_p lo_pre_i_n lo_pre_q_n lo_ppf
+Xlo_bias vdd vss vcm vblo vf lo_pre_i_p lo_pre_q_p lo_pre_i_n lo_pre_q_n lo_bias
 
 * mixers, RF phase times LO phase
 Xmix_ii rf_i_p rf_i_n lo_i_p lo_i_n ii_p ii_n vcm vss mixer
@@ -31,6 +31,10 @@ XWlo_ip lo_i_p vss cparasitic c=30f
 XWlo_qp lo_q_p vss cparasitic c=30f
 XWlo_in lo_i_n vss cparasitic c=30f
 XWlo_qn lo_q_n vss cparasitic c=30f
+XWpre_ip lo_pre_i_p vss cparasitic c=20f
+XWpre_qp lo_pre_q_p vss cparasitic c=20f
+XWpre_in lo_pre_i_n vss cparasitic c=20f
+XWpre_qn lo_pre_q_n vss cparasitic c=20f
 XWii_p ii_p vss cparasitic c=15f
 XWii_n ii_n vss cparasitic c=15f
 XWiq_p iq_p vss cparasitic c=15f

@@ -1,73 +1,140 @@
 * LO gate bias
-.subckt lo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n
+.subckt lo_bias vdd vss vcm vblo vf sense_i_p sense_q_p sense_i_n sense_q_n
+Xcore vdd vss vcm vblo vf sense_i_p sense_q_p sense_i_n sense_q_n drive drive vf_drive vf_drive lo_bias_core
+.ends lo_bias
 
-* string current, 17 uA at typical
-XRtop vdd vrep vss rppd w=1u l=132u b=0
+* Both loops stay open here, vblo's between drive and gate and vf's between vf_drive and
+* vf_gate, so that benches/gate_loops.sp can break them at the driving gates; lo_bias above
+* closes them.
+.subckt lo_bias_core vdd vss vcm vblo vf sense_i_p sense_q_p sense_i_n sense_q_n drive gate vf_drive vf_gate
 
-* threshold replica, one switch at 0.5 uA/um so that its Vgs sits at Vth
-XMrep vrep vrep vcm vss sg13_lv_nmos w=24u l=0.2u ng=4
+* reference, PTAT over rppd
+* The current at which the threshold replica's Vgs equals the switch's model threshold moves
+* as T over the rppd sheet within 7 % at the four corners (17 % less at ff is the largest
+* step), so every current below is a multiple of nVt ln 8 over 36 kohm, 2 uA at typical.
+* Both devices sit in weak inversion at 0.05 uA/um.
+XMra nref nref vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMrb pref nref nrs vss sg13_lv_nmos w=320u l=1u ng=32
+XRrs nrs vss vss rppd w=1u l=138u b=0
+XMrc pref pref vdd vdd sg13_lv_pmos w=4u l=2u
+XMrd nref pref vdd vdd sg13_lv_pmos w=4u l=2u
 
-* vcm foot, 25 kohm carries the replica's 11 uA
-XRcm vcm vss vss rppd w=1u l=96u b=0
+* start-up
+* With the reference off, the weak pull-up lifts nsu and XMsu3 feeds pref into nref. Running,
+* XMsu2 holds nsu near vss, so XMsu3 sits 0.2 V below its threshold.
+XMsu1 nsu vss vdd vdd sg13_lv_pmos w=0.5u l=40u
+XMsu2 nsu nref vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMsu3 pref nsu nref vss sg13_lv_nmos w=1u l=1u
 
-* string load
-* The former fixed divider stays as a plain load, so that the replica current and vcm are
-* those the IF amplifiers were sized for.
-XRload1 vrep nload vss rppd w=0.5u l=79.5u b=0
-XRload2 nload vss vss rppd w=0.5u l=114.5u b=0
+* vcm string
+* The string of the release at four times its current, so that vcm keeps its value within
+* 7 mV at every corner (the IF amplifiers' headroom follows it) from a quarter of the source
+* resistance.
+XRtop vdd vstr vss rppd w=1u l=33u b=0
+XMstr vstr vstr vcm vss sg13_lv_nmos w=96u l=0.2u ng=16
+XRcm vcm vss vss rppd w=1u l=24u b=0
+XRload1 vstr nload vss rppd w=0.5u l=19.875u b=0
+XRload2 nload vss vss rppd w=0.5u l=28.625u b=0
 
-* reference current, 1 uA from 0.71 Mohm
-XMref pref pref vdd vdd sg13_lv_pmos w=1u l=2u
-XRref pref vss vss rhigh w=0.5u l=240u b=0
+* threshold replica, one switch at the current of its model threshold
+* XMth is a switch with its source at vcm, so vrep - vcm follows the model threshold within
+* -4 to +9 mV over the corners. XMret takes its 40 uA back out of vcm.
+XMth vrep vrep vcm vss sg13_lv_nmos w=24u l=0.2u ng=4
+XMfeed vtop pref vdd vdd sg13_lv_pmos w=100u l=2u ng=25
+XMnf nret pref vdd vdd sg13_lv_pmos w=4u l=2u
+XMnd nret nret vss vss sg13_lv_nmos w=4u l=2u
+XMret vcm nret vss vss sg13_lv_nmos w=80u l=2u ng=20
 
-* mirror outputs, 1 uA a finger, long channel for matching
-XMup vblo pref vdd vdd sg13_lv_pmos w=8u l=2u ng=8
-XMfeed vrep pref vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-XMsink_feed nsink pref vdd vdd sg13_lv_pmos w=10u l=2u ng=10
-XMsink_diode nsink nsink vss vss sg13_lv_nmos w=20u l=2u ng=4
-XMsink vdet nsink vss vss sg13_lv_nmos w=20u l=2u ng=4
+* level shift above the replica, 115 mV at typical
+* The detector's offset against its replica is flat over temperature but about 100 mV short
+* (Design notes, Gate bias tracking over the corners). 40 uA through rhigh gives a shift that
+* holds within 4 % from -40 to 105 C; the rppd part adds the small rise with temperature.
+XRshift vtop vmid vss rhigh w=2u l=3.31u b=0
+XRshift_pd vmid vrep vss rppd w=2u l=3.85u b=0
 
-* detector bias, one Vsg below the replica
-* XMfeed returns to vrep the 10 uA that XMdet_rep takes, so the NMOS replica keeps its current.
-* 0.31 uA/um is well below the detectors' density at the valley. The lower Vsg lifts vblo by
-* a fixed step, which with the coupling ratio holds conduction at +6 dBm as well as at +10 dBm,
-* and keeps vdet at 0.18 V at slow_cold, enough for XMsink.
-XMdet_rep vdet vdet vrep vrep sg13_lv_pmos w=32u l=0.3u ng=8
+* detector bias, one detector Vsg below vtop
+* 10 uA in one 4 um finger is 2.5 uA/um, near the detectors' density at the valley, where the
+* difference of the two Vsg moves least with process and temperature.
+XMdet_rep vdet vdet vtop vtop sg13_lv_pmos w=4u l=0.3u
+XMvdet vdet nref vss vss sg13_lv_nmos w=200u l=1u ng=20
 
-* coupling to the LO phases
-* 300 fF against 46 fF plus the detector gate and wire load passes about 0.8 of the gate
-* amplitude; the valley detector reads that as 0.707. Every phase carries the same network,
-* so the LO filter's quadrature balance is kept.
-XCc_ip lo_i_p det_ip cap_cmim w=14.1u l=14.1u
-XCc_qp lo_q_p det_qp cap_cmim w=14.1u l=14.1u
-XCc_in lo_i_n det_in cap_cmim w=14.1u l=14.1u
-XCc_qn lo_q_n det_qn cap_cmim w=14.1u l=14.1u
+* coupling to the LO filter outputs, ahead of the gate coupling capacitors
+* Sensing there keeps the gates' DC step off the detectors, which would otherwise carry it into
+* vdet and back to vblo. 216 fF against the shunt, the detector gate and the wire passes 0.85
+* of the filter output, 0.795 of the gate amplitude, which with the detector's own rise against
+* A_LO holds vblo at vcm + Vth - A_LO sin 45 degrees.
+XCc_ip sense_i_p det_ip cap_cmim w=11.96u l=11.96u
+XCc_qp sense_q_p det_qp cap_cmim w=11.96u l=11.96u
+XCc_in sense_i_n det_in cap_cmim w=11.96u l=11.96u
+XCc_qn sense_q_n det_qn cap_cmim w=11.96u l=11.96u
 XCs_ip det_ip vss cap_cmim w=5.5u l=5.5u
 XCs_qp det_qp vss cap_cmim w=5.5u l=5.5u
 XCs_in det_in vss cap_cmim w=5.5u l=5.5u
 XCs_qn det_qn vss cap_cmim w=5.5u l=5.5u
 
-* detector gate bias, 200 kohm: 75 ns against 0.85 ns LO period
-XRb_ip det_ip vdet vss rhigh w=0.5u l=68u b=0
-XRb_qp det_qp vdet vss rhigh w=0.5u l=68u b=0
-XRb_in det_in vdet vss rhigh w=0.5u l=68u b=0
-XRb_qn det_qn vdet vss rhigh w=0.5u l=68u b=0
+* detector gate bias, 27 kohm: 10 ns, so the filter's DC recovery reaches vblo only briefly
+XRb_ip det_ip vdet vss rhigh w=0.5u l=10u b=0
+XRb_qp det_qp vdet vss rhigh w=0.5u l=10u b=0
+XRb_in det_in vdet vss rhigh w=0.5u l=10u b=0
+XRb_qn det_qn vdet vss rhigh w=0.5u l=10u b=0
 
-* valley detector onto vblo
-* vblo takes the deepest of the four gates plus one Vsg. 8 uA keeps its output resistance low,
-* so vblo settles well within the gates' own 190 ns behind the LO filter's 5 pF and 36 kohm.
-XMdet_ip vss det_ip vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
-XMdet_qp vss det_qp vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
-XMdet_in vss det_in vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
-XMdet_qn vss det_qn vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
+* valley detector, folded into the vblo loop
+* The detectors' drains meet at fold, which XMfold holds at 16 uA while the cascode takes
+* the 8 uA of XMload, so the detectors carry 8 uA on average whatever vblo must sink. fold
+* sits where the cascode replica puts it, 2 uA across 50 kohm, about 0.1 V and PTAT: four Vt at
+* every temperature for the sink, and at least 0.16 V below vblo for the detectors.
+XMdet_ip fold det_ip vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
+XMdet_qp fold det_qp vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
+XMdet_in fold det_in vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
+XMdet_qn fold det_qn vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
+XMfold fold nfold vss vss sg13_lv_nmos w=80u l=0.3u ng=8
+XMfold_ref nfold nfold vss vss sg13_lv_nmos w=10u l=0.3u
+XMfold_feed nfold pref vdd vdd sg13_lv_pmos w=4u l=2u
+XMcas drive vcas fold vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMcasb vcas vcas ncas vss sg13_lv_nmos w=2u l=0.5u
+XRcas ncas vss vss rppd w=1u l=192u b=0
+XMicas vcas pref vdd vdd sg13_lv_pmos w=4u l=2u
+XMload drive pref vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+
+* vblo loop compensation
+* 0.15 pF sets the crossing at 70 to 230 MHz over the corners. The gate network behind vblo
+* holds the loop's phase near -118 degrees from 3 to 100 MHz, so the 40 kohm zero near
+* 26 MHz is needed for the margin (gate_loops).
+XCdrive drive nz cap_cmim w=10u l=10u
+XRz nz vss vss rhigh w=0.5u l=14.8u b=0
+
+* vblo output
+* XMsink takes the gates' charge when the LO starts, up to about 0.3 mA. The pull-up is a
+* resistor, because a mirror output here coupled vblo's 0.3 V step into pref through its
+* gate-drain capacitance and left a 200 ns tail on every current.
+XMsink vblo gate vss vss sg13_lv_nmos w=20u l=0.3u ng=4
+XRup vdd vblo vss rppd w=1u l=56u b=0
+
+* LO filter DC, one bank switch Vgs below vdd
+* The bank switches carry no DC and their gates sit at vdd, so the replica sets their drive.
+* vf reads 0.26 V at slow_cold and 0.47 V at fast_cold, about 10 mV below the release, whose
+* replica drain sat at vdd.
+XMrep vfd vdd vfr vss sg13_lv_nmos w=1u l=0.13u
+XRrep vfr vss vss rppd w=1u l=22u b=0
+XMrep_load vfd vfd vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+
+* vf follower
+* XMfol copies XMrep at its current and XMdrv supplies the filter's DC charge, so vf reads
+* 60 to 130 ohm up to 5 MHz in place of the replica's 1.2 kohm.
+XMfol vf_drive vdd vf vss sg13_lv_nmos w=1u l=0.13u
+XMfol_load vf_drive vfd vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+XMdrv vf vf_gate vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12
+XRdrv vf vss vss rppd w=1u l=11u b=0
+XCvf_drive vf_drive vss cap_cmim w=13u l=13u
 
 * decoupling
 XCcm vcm vss cap_cmim w=50u l=50u
-XCblo vblo vss cap_cmim w=50u l=50u
+XCdet vdet vss cap_cmim w=50u l=50u
+XCrep vrep vss cap_cmim w=25u l=25u
 
 * wire loads, estimated
 XWdet_ip det_ip vss cparasitic c=5f
 XWdet_qp det_qp vss cparasitic c=5f
 XWdet_in det_in vss cparasitic c=5f
 XWdet_qn det_qn vss cparasitic c=5f
-.ends lo_bias
+.ends lo_bias_core

@@ -1,22 +1,17 @@
 * LO polyphase filter
-.subckt lo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4
+.subckt lo_ppf lop lon lo_i_p lo_q_p lo_i_n lo_q_n vblo vdd vss band0 band1 band2 band3 band4 vf s2_0 s2_1 s2_2 s2_3
 
 * AC coupling, 10 pF is 13 ohm at 1.2 GHz against 200 ohm stages
 XCin_p lop in_p cap_cmim w=81.6u l=81.6u
 XCin_n lon in_n cap_cmim w=81.6u l=81.6u
 
-* filter DC, one switch Vgs below vdd
-* The bank switches carry no DC and their gates sit at vdd, so the replica sets their drive.
-* vf reads 0.27 V at slow_cold, where the switches need the overdrive, and 0.51 V at ff,
-* 1.32 V and 105 C, where the s1 nodes swing by 0.36 V at +10 dBm and must stay above vss.
-XMrep vdd vdd vf vss sg13_lv_nmos w=1u l=0.13u
-XRrep vf vss vss rppd w=1u l=20.5u b=0
-
-* bias to vf
-* 4 kohm and the replica's 1.6 kohm into the 40 pF of input and gate coupling settle the
-* filter's DC within about 0.15 us of the LO starting.
-XRb_p in_p vf vss rppd w=1u l=15.1u b=0
-XRb_n in_n vf vss rppd w=1u l=15.1u b=0
+* bias to vf, which lo_bias drives
+* 0.8 kohm into the 40 pF of input and gate coupling, with 4.5 kohm at the gates, keeps the
+* slowest mode of the gate-drive network near 40 ns, so that the gates settle within 0.25 us
+* of the LO starting (Design notes, Gate bias settling after the LO starts). It costs 2.4 % of
+* the gate amplitude.
+XRb_p in_p vf vss rppd w=2u l=6.04u b=0
+XRb_n in_n vf vss rppd w=2u l=6.04u b=0
 
 * off-unit level, 0.65 vdd
 * An off unit's inner node follows its stage input (0.69 V at +10 dBm in stage 1), so it is
@@ -258,15 +253,15 @@ XMb2d4 s1_0 gb2d4 nb2d4 vss sg13_lv_nmos w=256u l=0.13u ng=32
 XRg2d4 gb2d4 band4 vss rhigh w=0.5u l=68u b=0
 XRn2d4 nb2d4 line4 vss rhigh w=0.5u l=68u b=0
 
-* gate coupling, 5 pF against the four gates, the detector and the wire load
-* vblo reaches the gates through 36 kohm, 190 ns with the coupling, and carries 20 pF through
-* 9 kohm in all, as it did through the filter's bias resistors before.
+* gate coupling, 5 pF against the four gates and the wire load
+* vblo reaches the gates through 4.5 kohm, 24 ns with the coupling, from lo_bias's low output
+* resistance. The detector senses s2, ahead of these capacitors.
 XCo_ip s2_0 lo_i_p cap_cmim w=57.68u l=57.68u
 XCo_qp s2_1 lo_q_p cap_cmim w=57.68u l=57.68u
 XCo_in s2_2 lo_i_n cap_cmim w=57.68u l=57.68u
 XCo_qn s2_3 lo_q_n cap_cmim w=57.68u l=57.68u
-XRo_ip lo_i_p vblo vss rppd w=1u l=138u b=0
-XRo_qp lo_q_p vblo vss rppd w=1u l=138u b=0
-XRo_in lo_i_n vblo vss rppd w=1u l=138u b=0
-XRo_qn lo_q_n vblo vss rppd w=1u l=138u b=0
+XRo_ip lo_i_p vblo vss rppd w=1u l=17.25u b=0
+XRo_qp lo_q_p vblo vss rppd w=1u l=17.25u b=0
+XRo_in lo_i_n vblo vss rppd w=1u l=17.25u b=0
+XRo_qn lo_q_n vblo vss rppd w=1u l=17.25u b=0
 .ends lo_ppf

@@ -5,9 +5,11 @@
 XCin_p rfp in_p cap_cmim w=81.6u l=81.6u
 XCin_n rfn in_n cap_cmim w=81.6u l=81.6u
 
-* CM bias to vcm, 20 kohm stays 100x above the stage impedance
-XRb_p in_p vcm vss rppd w=1u l=76.6u b=0
-XRb_n in_n vcm vss rppd w=1u l=76.6u b=0
+* CM bias to vcm, 6.6 kohm, 33 times the stage impedance
+* The switch gates kick the RF and IF nodes when the LO starts, and 6.6 kohm returns their DC
+* to vcm within about 0.2 us.
+XRb_p in_p vcm vss rppd w=1u l=25.3u b=0
+XRb_n in_n vcm vss rppd w=1u l=25.3u b=0
 
 * The RF notches sit at the ends of R x 0.80 to 1.20 and the LO notches inside it, so that
 * the product of the RF and LO quadrature errors stays small over the whole range.

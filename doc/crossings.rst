@@ -183,5 +183,8 @@ LO level
 The +8 dBm column is CI's typical chain run and the others come from ``make crossings``
 (2026-12-23). The gate bias follows the LO, so conduction stays within 23 to 25 % from +6 to
 +10 dBm at typical. Rejection without mismatch falls by about 10 dB at +10 dBm, at every
-channel, and stays above the 48 dB row by 16 dB or more. The cause was not traced in this
-run.
+channel, and stays above the 48 dB row by 16 dB or more. At the 1220 MHz mode the fall is the
+gate bias still settling in the FFT window, and a run to 4.25 us reads 76.5 dB at +10 dBm
+(Design notes, "Rejection at +10 dBm read while the gate bias settles"). At slow_hot the
+same run still reads 64.5 dB, because off LO bank units conduct at the LO's crest there. The
+UHF channels were not rerun.

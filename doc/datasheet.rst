@@ -81,9 +81,10 @@ Operating conditions
      - bcs
 
 The LO is a sine. The gate bias follows the LO amplitude, so the switches conduct for about
-a quarter of the LO period over the LO range. The lowest LO level is +6 dBm. At +6 dBm and
-slow_hot the switches conduct for 20.5 % of the period at the 1220 MHz mode (CI), below the 22 % bound, and those rows
-are pending (Open items). Gain and rejection still hold there.
+a quarter of the LO period over the LO range. The lowest LO level is +6 dBm. From +6 to
++10 dBm, at every corner, at the 1220 MHz mode and at channels 21 and 69, the switches
+conduct for 24.0 to 25.8 % of the period (lo_conduction, 2026-12-24; Design notes, Gate
+bias tracking over the corners).
 
 Band code
 ---------
@@ -402,14 +403,14 @@ a 100 ohm input, so a gain read against the port voltage is 6 dB higher than thi
      - 0.453 V at typical, 0.400 to 0.503 V over the corners
      - CI, if_op
    * - Lowest LO level
-     - +6 dBm (conduction pending at slow_hot, see Open items)
-     - CI, lo_conduction
+     - +6 dBm
+     - lo_conduction, 2026-12-24
    * - Bias settling after the LO starts
-     - 1 us (gate time constant about 190 ns)
-     - cells/lo_ppf.spice, CI, lo_conduction
+     - 246 ns, gates within 1 mV
+     - ``make settling``, 2026-12-24
    * - Supply current
-     - 6.7 mA at typical (8.06 mW)
-     - CI, chain
+     - 7.0 mA at typical (8.40 mW)
+     - chain, typical, 2026-12-24
 
 The port impedances are differential and taken at the fundamental while the LO runs (the
 LO port is a large-signal impedance at the LO level given). Output common mode is set by
@@ -417,14 +418,89 @@ the IF amplifiers' loads to vss, so it follows vdd; a DC-coupled next stage must
 input at that level.
 
 Bias settling. The operating point has no LO, so the gate bias starts high and settles when
-the LO starts. vblo settles first, and the gates take it through 36 kohm behind the LO
-filter's 5 pF coupling capacitors, a time constant of about 190 ns. Allow 1 us after the LO
-starts or the code changes before you read the IF. lo_conduction, lo_stress and bank_stress
-read after that time, and lo_conduction prints the gates' remaining drift from 1.0 to
-1.1 us (-1.4 mV at +6 dBm and -2.4 mV at +10 dBm at typical, CI). The chain's FFT window
-opens at 0.25 us, so its image readings still carry some of the settling: on the release, a
-least-squares tone fit read the worst typical sample 0.4 dB lower over the last microsecond
-than over the whole window.
+the LO starts. lo_bias drives vblo and the LO filter's DC from two low-impedance loops, and
+the gates take vblo through 4.5 kohm behind the LO filter's 5 pF coupling capacitors. Allow
+0.25 us after the LO starts or the code changes before you read the IF. The table gives the
+time after the LO starts at which each quantity's mean over whole LO periods stays within
+1 mV of its final value (0.2 % for conduction), from 1.5 us runs with the LO alone
+(``make settling``, which prints it). lo_conduction reads 0.4 to 0.5 us and prints the
+gates' drift over its last 100 ns, 0.17 mV or less at every corner and level.
+
+.. list-table:: Settling after the LO starts, LO alone
+   :header-rows: 1
+
+   * - Corner
+     - Channel
+     - LO
+     - Gates within 1 mV
+     - vblo within 1 mV
+     - vcm within 1 mV
+     - Conduction within 0.2 %
+     - Conduction of an i switch, settled
+   * - typical
+     - 1220 MHz
+     - +6 dBm
+     - 174 ns
+     - 38 ns
+     - 0 ns
+     - 195 ns
+     - 25.10 %
+   * - typical
+     - 1220 MHz
+     - +10 dBm
+     - 202 ns
+     - 104 ns
+     - 61 ns
+     - 202 ns
+     - 25.49 %
+   * - slow_cold
+     - 1220 MHz
+     - +6 dBm
+     - 210 ns
+     - 57 ns
+     - 0 ns
+     - 242 ns
+     - 25.52 %
+   * - slow_cold
+     - 1220 MHz
+     - +10 dBm
+     - 245 ns
+     - 133 ns
+     - 79 ns
+     - 249 ns
+     - 25.12 %
+   * - slow_hot
+     - 1220 MHz
+     - +6 dBm
+     - 210 ns
+     - 46 ns
+     - 0 ns
+     - 236 ns
+     - 24.08 %
+   * - slow_hot
+     - 1220 MHz
+     - +10 dBm
+     - 246 ns
+     - 126 ns
+     - 54 ns
+     - 242 ns
+     - 25.26 %
+   * - fast_cold
+     - 1220 MHz
+     - +6 dBm
+     - 138 ns
+     - 31 ns
+     - 0 ns
+     - 161 ns
+     - 25.41 %
+   * - fast_cold
+     - 1220 MHz
+     - +10 dBm
+     - 155 ns
+     - 73 ns
+     - 65 ns
+     - 168 ns
+     - 25.46 %
 
 Area. Only the IF filter array is drawn so far: 1266.1 x 268.0 um (0.339 mm2, ``make
 layout``). The RF and LO filters, the switches and the bias cells are not drawn, so the
@@ -852,6 +928,4 @@ signoff/pending lists what is not met, each with its best figure. The model's re
 spread over R x 0.80 to 1.20 misses its 3 dB limit at every corner: at typical the RF
 filter's unequal output admittance carries the LO's phase error into the image, and at the
 other corners the sweep takes the IF filters outside the RC range they were placed for
-(doc/design_notes.rst, Rejection spread over R, analysis). Conduction at slow_hot with the
-LO at +6 dBm reads below 22 % at the 1220 MHz mode and at channels 21 and 69 (Design notes,
-"Conduction below 22 % at slow_hot with +6 dBm").
+(doc/design_notes.rst, Rejection spread over R, analysis).

@@ -411,7 +411,9 @@ fixed share of A_LO. The network is the same on every phase, so the LO filter's 
 balance is kept, and it adds no feedback loop: the detector sees only the LO's AC
 amplitude, and the reference is a resistor-fed mirror, so no start-up check applies. The
 only path from vblo back to the detector is the switches' gate capacitance, which moves
-A_LO slightly with vblo. The cell adds 25 uA at typical.
+A_LO slightly with vblo. The cell adds 25 uA at typical. The gate bias was later redesigned
+with two feedback loops and a self-biased reference, each with its own row (Gate bias
+settling after the LO starts, and Gate bias tracking over the corners).
 
 The sizes are in cells/lo_bias.spice. The downconverter's instance is
 ``Xlo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n lo_bias``. The bias_loop and noise
@@ -728,7 +730,8 @@ With the gates AC coupled, the LO filter's own DC level settled slowly through i
 network, and vblo drifted within the read window. The filter's DC is now set through
 4 kohm from a stiffer replica, and the gates take vblo through 36 kohm behind 5 pF
 coupling capacitors (about 190 ns); lo_conduction prints gate_drift_mv beside
-vblo_drift_mv.
+vblo_drift_mv. That network still took microseconds, and it was replaced (Gate bias
+settling after the LO starts, below).
 
 Conduction counted in steps of 1/21
 -----------------------------------
@@ -776,10 +779,10 @@ use): the bank as designed 20.95 %, switches of half the size 21.7 %, and no ban
 22.35 %, against 22.55 % for the release without banks. Removing the bank does not reach
 the bound with margin, so the fix lies in the gate bias (a smaller drop, with a tighter
 tracking of A_LO so that fast_cold at +10 dBm stays below 28 %), which is a redesign of
-lo_bias left for later. The CI run of 2026-12-23 with the interpolated reading gives
-20.54 % (i) and 20.73 % (q) at 1220 MHz and 21.46 % and 21.64 % at channel 69; the rows
-conduction_i_lo_6dbm, conduction_q_lo_6dbm, conduction_i_uhf and conduction_q_uhf stay
-pending with those figures.
+lo_bias. The CI run of 2026-12-23 with the interpolated reading gave 20.54 % (i) and
+20.73 % (q) at 1220 MHz and 21.46 % and 21.64 % at channel 69. The redesigned gate bias
+(Gate bias tracking over the corners, below) holds every one of these rows at 24.0 to
+25.8 %, so they are no longer pending and their attempt records are removed.
 
 CI past its time with the banks
 -------------------------------
@@ -850,3 +853,728 @@ ran the model bench at four corners two at a time beside the other faults (440 s
 aims at model_gain_agreement_typical, a copy of that row at typical alone, and the faults
 take 253 s. The next whole run, on a clean clone of commit c4aea28, took 2341 s, still over
 the 35 minutes: the spec group took 2010 s, most of it the three waves of chain runs.
+
+A 1.5 us window and a tone reader that solves for the listed tones
+------------------------------------------------------------------
+
+The reader summed the power of three bins either side of each tone, which needs the tones
+8 bins apart, so the chain's window was 2 us (0.5 MHz bins). A 1.5 us window puts the three
+IF points 6 bins apart, and the second half of it, which shows whether the chain still
+settles in the window, puts them 3 bins apart. The reader now takes the windowed transform
+at each listed frequency and solves the small system of the tones' responses to one another
+through the window, at positive and negative frequency. Listed tones then read apart
+whatever their bins, and anything else in the record leaks at the window's sidelobes
+(-98 dB for the four-term window). tests/test_spectrum.py reads a -75 dB tone 3 bins from a
+full-scale one within 0.01 dB, and a tone read alone there misses by more than 3 dB.
+
+The chain now runs 1.75 us, with the window from 0.25 us, and also prints the worst
+rejection over the window's second half (irr_min_late_db) and its change from the whole
+window (irr_late_change_db). On the present cells at typical (``signoff sim
+signoff/downconverter.toml chain --corner typical --samples 0``, 2026-12-24, two runs side by
+side) the 1.5 us window read 76.67 dB and -12.23 dB against 76.92 dB and -12.24 dB from the
+2 us window, and took 331 s against 420 s. Its second half read 73.50 dB, because the
+gate bias of those cells was still settling in the window.
+
+Gate bias settling after the LO starts
+--------------------------------------
+
+The operating point has no LO, so vblo starts near 0.6 V and must fall by 0.1 to 0.28 V once
+the LO runs, while the chain's FFT window opens 0.25 us after the LO starts. On the release
+the gates still moved at 2 us: at typical with +8 dBm the i switch read 34.9 % at 0.1 us,
+24.8 % at 0.9 us and 23.5 % at 2.1 us. Four mechanisms held them back.
+
+1. The gate coupling (36 kohm into 5 pF) and the filter's DC node (4 kohm bias resistors and
+   the 1.2 kohm vf replica into the 40 pF of input and gate coupling) form one network. The
+   charge that each coupling capacitor gains at the gate side must leave the filter side,
+   so the slowest mode has a time constant near R_f (C_in + C_o) + R_o C_o, 270 to 330 ns,
+   with R_f the filter's DC resistance and R_o the gate resistance.
+2. The detector sensed the gates through 300 fF, biased through 200 kohm (75 ns), so the
+   gates' DC step reached the detector and pushed vblo further the same way.
+3. With smaller gate resistors, vblo itself became the slow node. The 8 uA valley detector
+   had to sink the gates' charge, and its Vsg rises logarithmically with that current.
+4. vcm, 14 kohm from the string, carried the detector's charge: it flowed through the
+   detector bias resistors into vdet, through the PMOS replica into vrep and the threshold
+   replica, and into vcm. vcm then crept by about 3 mV over 1 to 2 us, and the RF and IF
+   nodes with it.
+
+Runs with ideal drivers on vblo, vf, vdet and vcm showed what the network alone allows:
+with 1 kohm to vf and 4.5 kohm at the gates, the gates settled within 1 mV in 210 ns at
+slow_hot, channel 21, +10 dBm, the largest step, and in 156 ns at typical. With 5 kohm at
+the gates, 200 ohm on vf and 150 ohm on vblo took that to 279 ns, and 400 and 300 ohm to
+327 ns. The drivers were sized from that (LO-alone runs of 1.2 us, 2026-12-24).
+
+What was changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Release
+     - Now
+     - Why
+   * - Gate resistors XRo
+     - 36 kohm
+     - 4.5 kohm
+     - R_o C_o of 24 ns
+   * - Filter bias resistors XRb
+     - 4 kohm
+     - 0.8 kohm, from vf driven by lo_bias
+     - R_f (C_in + C_o) of 16 ns
+   * - vf
+     - a replica with 1.2 kohm output
+     - the same replica copied by a flipped follower, 60 to 130 ohm up to 5 MHz
+     - the filter's charge comes from vf
+   * - vblo
+     - valley detector with an 8 uA pull-up, about 5 kohm
+     - the detectors folded into a loop whose sink takes the gates' charge, 13 to 52 ohm at
+       1 MHz
+     - the gates' charge goes into vblo
+   * - Detector input
+     - the gates, 200 kohm bias
+     - the LO filter outputs ahead of the gate coupling, 27 kohm bias (10 ns)
+     - no DC step and no path back to vblo
+   * - vcm
+     - 14 kohm
+     - the same string at four times its current, 3.5 kohm, with the replicas on their
+       own branch
+     - no charge from the detector reaches vcm
+   * - RF filter bias resistors
+     - 20 kohm
+     - 6.6 kohm
+     - the RF and IF nodes return to vcm in about 0.2 us
+
+lo_ppf gained five ports (vf and the four filter outputs s2_0 to s2_3), and lo_bias now
+reads ``Xlo_bias vdd vss vcm vblo vf lo_pre_i_p lo_pre_q_p lo_pre_i_n lo_pre_q_n lo_bias``.
+The benches that use lo_bias for vcm alone (bias_loop, if_op, noise) leave vf open.
+
+Both drivers are feedback loops, so benches/gate_loops.sp breaks each at its driving gate,
+as bias_loop does, with the LO filter, the gates and the 16 switches as the load, and the
+rows vblo_loop_stability and vf_loop_stability hold 60 degrees. The vblo loop's phase stays
+near -118 degrees from 3 to 100 MHz, because the gate network behind vblo adds a distributed
+lag, so its compensation capacitor carries a 40 kohm zero. The reference of lo_bias is
+self-biased, so benches/bias_start.sp powers the cell up from a 2 us supply ramp and the row
+gate_bias_startup compares it with a cell at a steady supply.
+
+.. list-table:: gate_loops and bias_start, ``signoff sim signoff/downconverter.toml gate_loops bias_start --corner typical,slow_cold,slow_hot,fast_cold --samples 0``, 2026-12-24
+   :header-rows: 1
+
+   * - Corner
+     - vblo margin
+     - vblo crossing
+     - vblo at 1 and 5 MHz
+     - vf margin
+     - vf at 5 MHz
+     - Start-up error
+   * - typical
+     - 106.2 deg
+     - 132 MHz
+     - 25 and 97 ohm
+     - 97.4 deg
+     - 88 ohm
+     - under 1 uV
+   * - slow_cold
+     - 106.5 deg
+     - 70 MHz
+     - 52 and 245 ohm
+     - 93.8 deg
+     - 91 ohm
+     - under 1 uV
+   * - slow_hot
+     - 108.2 deg
+     - 70 MHz
+     - 51 and 173 ohm
+     - 96.0 deg
+     - 134 ohm
+     - under 1 uV
+   * - fast_cold
+     - 101.2 deg
+     - 225 MHz
+     - 13 and 55 ohm
+     - 97.7 deg
+     - 63 ohm
+     - under 1 uV
+
+The loops are linearized at the operating point, which has no LO. There vblo sits near
+0.6 V and its pull-up carries the least current, so the margins and impedances are those of
+the weakest case.
+
+Settling, read by the gate_settling bench from 1.5 us LO-alone runs (``make settling``): the
+time after the LO starts at which each quantity's mean over a whole LO period stays within
+its tolerance of the mean over the last 100 ns, 1 mV for the gates (i and q), vblo and vcm,
+0.2 % for the i and q switches' conduction.
+
+.. list-table:: Settling after the LO starts, LO alone
+   :header-rows: 1
+
+   * - Corner
+     - Channel
+     - LO
+     - Gates within 1 mV
+     - vblo within 1 mV
+     - vcm within 1 mV
+     - Conduction within 0.2 %
+     - Conduction of an i switch, settled
+   * - typical
+     - 1220 MHz
+     - +6 dBm
+     - 174 ns
+     - 38 ns
+     - 0 ns
+     - 195 ns
+     - 25.10 %
+   * - typical
+     - 1220 MHz
+     - +10 dBm
+     - 202 ns
+     - 104 ns
+     - 61 ns
+     - 202 ns
+     - 25.49 %
+   * - slow_cold
+     - 1220 MHz
+     - +6 dBm
+     - 210 ns
+     - 57 ns
+     - 0 ns
+     - 242 ns
+     - 25.52 %
+   * - slow_cold
+     - 1220 MHz
+     - +10 dBm
+     - 245 ns
+     - 133 ns
+     - 79 ns
+     - 249 ns
+     - 25.12 %
+   * - slow_hot
+     - 1220 MHz
+     - +6 dBm
+     - 210 ns
+     - 46 ns
+     - 0 ns
+     - 236 ns
+     - 24.08 %
+   * - slow_hot
+     - 1220 MHz
+     - +10 dBm
+     - 246 ns
+     - 126 ns
+     - 54 ns
+     - 242 ns
+     - 25.26 %
+   * - fast_cold
+     - 1220 MHz
+     - +6 dBm
+     - 138 ns
+     - 31 ns
+     - 0 ns
+     - 161 ns
+     - 25.41 %
+   * - fast_cold
+     - 1220 MHz
+     - +10 dBm
+     - 155 ns
+     - 73 ns
+     - 65 ns
+     - 168 ns
+     - 25.46 %
+
+At the UHF channels, LO-alone runs of 1.0 us read at 40 ps (2026-12-24) put the gates within
+1 mV at 249 ns at slow_hot, channel 21, +10 dBm, the largest step of all, 215 ns at slow_hot,
+channel 21, +6 dBm, 212 ns at slow_hot, channel 69, +6 dBm, and 136 to 155 ns at fast_cold,
+channels 21 and 69.
+
+lo_conduction now runs 0.5 us and reads the last 100 ns, against 1.1 us before, and prints
+the drift of an i and a q gate and of vblo between the last two 100 ns. On every row's point
+(``signoff sim signoff/downconverter.toml lo_conduction --corner
+typical,slow_cold,slow_hot,fast_cold --samples 0``, 2026-12-24) the gates drift by
+0.17 mV or less and vblo by 0.09 mV or less.
+
+Costs, against the release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Release
+     - Now
+     - Run
+   * - Gate crest, fast_cold, 1220 MHz, +10 dBm
+     - 0.3810 V
+     - 0.3695 V (-0.27 dB)
+     - LO alone, 2026-12-24
+   * - Gate crest, slow_hot, 1220 MHz, +6 dBm
+     - 0.2374 V
+     - 0.2310 V (-0.24 dB)
+     - LO alone, 2026-12-24
+   * - Gate crest, slow_hot, channel 21, +10 dBm
+     - 0.4350 V
+     - 0.4218 V (-0.27 dB)
+     - LO alone, 2026-12-24
+   * - Supply power, typical, chain
+     - 8.06 mW (CI)
+     - 8.40 mW
+     - chain, typical, 2026-12-24
+   * - Conversion gain, worst IF point, typical
+     - -12.24 dB
+     - -12.28 dB
+     - chain, typical, 2026-12-24
+   * - Rejection, worst IF point, typical, no mismatch
+     - 76.9 dB
+     - 76.4 dB
+     - chain, typical, 2026-12-24
+   * - Noise figure, typical
+     - 21.53 dB with the window opening 0.35 us after the LO, 22.13 dB settled
+     - 21.84 dB, the same with either window
+     - noise, typical, 2026-12-24
+
+The noise bench reads the chain's gain and the IF port impedance from a transient whose
+window opens 0.35 us after the LO starts. On the release the bias was still settling there,
+and the bench read 21.53 dB; with the window moved to 2 us (a copy of the bench, 2026-12-24)
+the release reads 22.13 dB, above the 22 dB stretch, and the redesign 21.84 dB with either
+window.
+
+Of the 2.4 to 3 % of gate amplitude, the 0.8 kohm filter bias takes about 2.4 % and the
+4.5 kohm gate resistors 0.4 % at 1220 MHz and 1.2 % at channel 21 (.ac of the release's LO
+filter with its gates, each resistor stepped alone, 2026-12-24). The extra 0.33 mW is mostly
+the vf follower (about 130 uA), the replicas' 50 uA, the vblo loop and the vcm string at four
+times its current. The 6.6 kohm RF bias resistors load the
+100 ohm source with 13.2 kohm differential, against 40 kohm before, which costs about
+0.03 dB of gain and adds about 0.02 dB of noise figure by arithmetic; the noise bench's
+.noise covers the IF section alone. The gate and filter resistors are in the LO path, where their noise
+modulates every switch alike and reaches the IF only as the RF signal times that
+modulation.
+
+Gate bias tracking over the corners
+-----------------------------------
+
+Settled, the release read 18.4 % at slow_hot with +6 dBm and about 27 % at fast_cold, so
+vblo sat about 30 mV too low hot and 15 mV too high fast. The conduction bound needs
+vblo = vcm + Vth - A_LO sin 45 degrees within about 9 mV at the 0.23 V gate crest of
++6 dBm, and the error was in the replica, not in the LO level.
+
+The threshold replica ran at 0.46 uA/um from the vcm string, whose current follows
+(vdd - vrep)/R. A DC sweep of a switch-sized diode with its source at vcm (2026-12-24) put
+its Vgs at the switch's model threshold at 40.7 uA at typical, 27.6 uA at slow_cold,
+46.7 uA at slow_hot and 29.7 uA at fast_cold. At the string's current it read 50 mV below
+the threshold at typical, 40 mV at slow_cold, 75 mV at slow_hot and 25 mV at fast_cold,
+a 50 mV spread. The current at the threshold divided by T over the rppd sheet is constant
+within 7 % (17 % lower at ff), while vdd over R is off by 38 mV between slow_hot and
+fast_cold and the string's own current by 45 mV. The replica therefore now takes its
+current from a PTAT reference over rppd (a weak-inversion pair at 8 to 1 over 36 kohm) at
+40 uA at typical, and reads within -4 to +9 mV of the threshold at the four corners.
+
+The detector's valley Vsg against a DC PMOS replica was measured at each corner at +6 and
++10 dBm. With the replica at 1.6 uA/um the difference was nearly flat over temperature and
+process (-42.8 to -50.0 mV at +6 dBm) but about 50 mV too low. With the replica at a
+quarter of that density it rose by 51 mV at slow_cold and 85 mV at slow_hot, so
+slow_cold fell to 17.6 % (attempt recorded below). A PTAT shift cannot make up a flat
+offset, so the replica stays dense (2.5 uA/um) and a level shift of 115 mV at typical sits
+between the threshold replica and the PMOS replica: 40 uA through rhigh, whose negative
+temperature coefficient against the PTAT current holds the shift within 4 % from -40 to
+105 C, and a small rppd part that adds the rise with temperature the fit asked for. The
+coupling ratio sets the slope against A_LO: 216 fF gives 0.795 of the gate amplitude at the
+detector, against 0.82 before, because the detector's own valley Vsg rises with the
+amplitude it sees.
+
+.. list-table:: Conduction, i and q switch, lo_conduction (0.4 to 0.5 us), ``signoff sim signoff/downconverter.toml lo_conduction --corner typical,slow_cold,slow_hot,fast_cold --samples 0``, 2026-12-24
+   :header-rows: 1
+
+   * - Corner
+     - 1220 MHz, +6 dBm
+     - 1220 MHz, +10 dBm
+     - Channel 21, +6 dBm
+     - Channel 21, +10 dBm
+     - Channel 69, +6 dBm
+     - Channel 69, +10 dBm
+   * - typical
+     - 25.04, 25.28 %
+     - 25.42, 25.68 %
+     - 25.55, 25.57 %
+     - 25.71, 25.74 %
+     - 25.27, 25.38 %
+     - 25.52, 25.65 %
+   * - slow_cold
+     - 25.49, 25.75 %
+     - 25.10, 25.37 %
+     - 25.65, 25.74 %
+     - 25.16, 25.25 %
+     - 25.49, 25.69 %
+     - 25.05, 25.26 %
+   * - slow_hot
+     - 24.04, 24.32 %
+     - 25.24, 25.52 %
+     - 24.87, 24.97 %
+     - 25.64, 25.74 %
+     - 24.46, 24.68 %
+     - 25.38, 25.62 %
+   * - fast_cold
+     - 25.33, 25.55 %
+     - 25.38, 25.60 %
+     - 25.71, 25.69 %
+     - 25.63, 25.61 %
+     - 25.49, 25.53 %
+     - 25.46, 25.51 %
+
+The ends are slow_hot at +6 dBm, 1220 MHz (24.04 %) and slow_cold at +6 dBm (25.75 %, q),
+so both ends lie within 23.5 to 26.5 %. The chain reads 25.0 % at typical with +8 dBm.
+The mismatch of the replicas and the rhigh shift was not run.
+
+Attempt with the PMOS replica at a quarter of its density
+---------------------------------------------------------
+
+Change: the detector replica at 0.4 uA/um in place of 1.6 uA/um, the threshold replica
+already at its PTAT current, no level shift. Run: LO alone, 1220 MHz, four corners at +6
+and +10 dBm (2026-12-24). Result: 23.4 % at typical, 24.6 % at slow_hot and 23.6 % at
+fast_cold, but 17.6 % and 19.2 % at slow_cold, because the detector's offset against a
+replica in weak inversion is PTAT while it was flat against the denser one. The dense
+replica and a flat level shift replaced it.
+
+Detector on the gates fed vdet
+------------------------------
+
+With ideal drivers on vblo and vcm but the release's detector, vcm dipped 22 mV at 0.1 us:
+the gates' DC step passed through the detector coupling, and the charge flowed through the
+bias resistors into vdet, through the PMOS replica into the threshold replica and into the
+vcm string. The detector now senses the LO filter outputs, whose DC returns to vf, so no
+net charge reaches vdet, and the replicas no longer sit on the vcm string.
+
+Return mirror of the threshold replica
+--------------------------------------
+
+The threshold replica's 40 uA flows into vcm and a mirror takes it out again. In weak
+inversion at 0.5 um, with vcm as its drain voltage, the mirror read 18.1 to 20.6 times its
+reference over the corners, and vcm moved by up to 8 mV. At 2 um and 0.5 uA/um it reads
+within about 3 uA. vcm reads 1.6 mV above the release at slow_cold and 6 to 7 mV below it at
+the other corners (operating point, 2026-12-24), so if_op's pair headroom falls by 7 mV to
+0.353 V and its tail margin rises to 0.125 V, both well inside their rows.
+
+Start-up device conducting at fast_cold
+---------------------------------------
+
+The first start-up pull-up (0.5/10 um) carried nearly the 2 uA of the device that holds nsu
+low at fast_cold, so nsu sat at 0.39 V and the start-up device fed 57 nA into the
+reference, 3 % of it. A 0.5/40 um pull-up leaves nsu near vss at every corner.
+
+vblo's step coupled into the reference
+--------------------------------------
+
+With a mirror output as vblo's pull-up, vblo's 0.3 V step at LO start reached pref through
+that output's gate-drain capacitance. pref recovers through the reference's own impedance,
+so every mirrored current carried a tail of about 200 ns, and the gates with them (1.4 mV
+at 0.1 us, 0.5 mV at 0.35 us at slow_cold). A low-impedance copy of pref from an NMOS mirror
+was tried, but its drain sat 0.5 V above its reference's and the ratio read 11.4 to 13.3
+in place of 10 over the corners. vblo's pull-up is now a 14.6 kohm resistor, and the tail
+is gone.
+
+vf follower with little gain
+----------------------------
+
+The follower's sensing device must copy the 1/0.13 um replica at its current, and its
+short channel leaves the loop 20 dB of gain, so vf read 170 to 330 ohm. A longer load and a
+wider driver with 65 uA standing in it raised the gain to 26 to 29 dB and brought vf to 63
+to 134 ohm at 5 MHz. The replica's drain now sits one PMOS Vsg below vdd, as the
+follower's does, which lowered vf by 18 mV until the replica's resistor was made 7 %
+longer; vf reads 10 to 11 mV below the release at the four corners (operating point,
+2026-12-24), and the bank_stress rows hold (8.13 ohm at slow_cold with +6 dBm against
+8.02 ohm, lowest junction 35 mV against 36 mV, 2026-12-24).
+
+Gate stress check at +20 dBm
+----------------------------
+
+gate_stress_detects read 1.30 V at +20 dBm against its 1.32 V, where the release read
+1.443 V. Above about +16 dBm vblo stops at 0.11 V, where the detectors' drains meet the
+fold node, so the gates swing about 0.11 V in place of 0.01 V and their negative crest
+reaches 1.03 V below vss in place of 1.17 V. At +20 dBm the switches therefore no longer see
+more than 1.32 V, and the row, which checks that lo_stress reads a stress above the limit,
+now raises the LO to +22 dBm, where it reads 1.587 V (``signoff sim
+signoff/downconverter.toml lo_stress --corner typical --samples 0 --at plo_dbm=22``,
+2026-12-24). gate_stress at +10 dBm reads 0.565 V at worst (slow_cold).
+
+A built vector name in an echo
+------------------------------
+
+lo_conduction first printed each gate's drift from inside its loop as
+``$&gate_{$phase}_drift_mv``, which ngspice 45 does not expand, and every run stopped on an
+unknown variable. The loop now sets the two vectors and the prints name them in full.
+
+Bank resistors and the chain's time
+-----------------------------------
+
+Each kit resistor is an r3_cmc instance with its own internal and thermal nodes. In a
+transient of 200 rhigh resistors in series (2026-12-24), each added five equations and took
+about ten times the time of an ideal resistor. A bank unit has two nodes with no DC path
+of their own, its gate and its inner node, and they need different levels (the band bit,
+and vhi or vf), so each unit needs two resistors unless units share a node. Sharing works
+only where two units' nodes carry the same signal:
+
+- In the LO filter, the stage-1 and stage-2 units whose switches share a stage-1 node have
+  inner nodes that follow different nodes (an input and a stage-2 node, 0.70 V and 0.37 V
+  about their DC at slow_cold with +10 dBm, in different phases), so a shared off gate cannot
+  follow both (a gate line shared by every unit of a bit once reached 1.46 V in this way).
+  Units whose inner nodes
+  follow the same input sit on different stage-1 nodes, so a shared gate of two on units
+  would ride neither channel and lose the drive. No LO bank resistor can go.
+- In the RF filter, the same pairs on one stage-1 node can share their gate and its resistor
+  (160 to 140 resistors). The off gate then couples the two inner nodes, which bridges an
+  input of stage 1 to an output of stage 2 of another phase.
+
+Every run below is ``signoff sim signoff/downconverter.toml chain --corner typical
+--samples 0 -j 1 --at fch_mhz=1220`` (at +8 dBm unless named), in pairs started together on
+2026-12-24 with a load average of 5 to 7 on the 8 cores, because other simulations were
+running. The time is that of the deck's run, from its deck to its last record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain, typical, 1220 MHz mode
+     - Run
+     - irr_min_db
+     - gain_min_db
+   * - first pair: as drawn, +10 dBm
+     - 7.2 min (431 s)
+     - 65.5 dB
+     - -11.97 dB
+   * - first pair: RF gates shared on each stage-1 node
+     - 6.9 min (416 s)
+     - 73.2 dB
+     - -12.24 dB
+   * - as drawn, run after the first pair
+     - 7.2 min (429 s)
+     - 76.9 dB
+     - -12.24 dB
+   * - second pair: as drawn
+     - 7.3 min (437 s)
+     - 76.9 dB
+     - -12.24 dB
+   * - second pair: LO banks replaced by linear capacitors of their code-0 value
+     - 5.1 min (308 s)
+     - 78.2 dB
+     - -12.25 dB
+
+Shared RF gates save 3 % of a run and cost 3.7 dB of rejection at typical, because the RF
+filter's quadrature error at the 1220 MHz mode rises from -40.0 to -36.0 dB (tuning bench
+at typical, 2026-12-24), so the change was not kept. The last row is not a design, and
+shows that the LO banks' 40 transistors and 80 resistors take about 30 % of a chain run
+(the pair ran side by side), which bounds what any change of the LO bank's devices can save.
+
+Bank junctions forward at +10 dBm
+---------------------------------
+
+The lowest junction of a LO bank switch is the filter's DC vf less the swing of the node
+that its drain sits on. Both stages put their switches on the stage-1 nodes, which swing
+least of the filter's nodes at the LO (0.37 V at slow_cold with +10 dBm, against 0.83 V at
+the inputs and 0.40 V at the stage-2 nodes, from a copy of the bank_stress deck that records
+the nodes, 2026-12-24), so no side of a unit sees a smaller swing.
+vf comes from the replica, 0.27 V at slow_cold and 0.30 V at slow_hot, and does not follow
+the LO, while the swing grows 1.6 times from +6 to +10 dBm. The slow corners at +10 dBm
+therefore set the lowest junction, not slow_cold at +6 dBm, and the rows
+bank_junction_slow_cold_10dbm and bank_junction_slow_hot_10dbm hold them at the 1220 MHz
+mode and channel 21. bank_stress prints bank_junction_forward_max_a beside the junction
+voltage, the largest junction current of any switch over the window, which reads negative
+while every junction stays reverse-biased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Committed cells, +10 dBm
+     - 1220 MHz mode
+     - Channel 21
+   * - slow_cold, lowest junction
+     - -0.101 V
+     - -0.087 V
+   * - slow_cold, largest forward junction current
+     - 1.4e-16 A
+     - 9.5e-17 A
+   * - slow_hot, lowest junction
+     - -0.066 V
+     - -0.057 V
+   * - slow_hot, largest forward junction current
+     - 7.5e-12 A
+     - 6.2e-12 A
+
+These come from ``signoff sim signoff/downconverter.toml bank_stress --corner slow_cold
+--samples 0 -j 2 --at plo_dbm=10 --at fch_mhz=474,1220`` (2026-12-24), whose runs at
+temp=105 are slow_hot. Every switch on the stage-1 node s1_1 reads the same lowest junction,
+and the largest of them (XMb1b4) carries the largest forward current.
+A copy of the bench run to 2.2 us, read over 2.1 to 2.2 us, gives -0.096 V at slow_cold and
+-0.061 V at slow_hot at the 1220 MHz mode (2026-12-24), so the 1.1 us figures lie within
+5 mV of the settled ones and the junctions stay forward.
+
+Any switch whose diffusion is DC coupled to a stage node needs vf at least the node's swing,
+so the junction needs vf of about 0.40 V at the slow corners with +10 dBm. The largest
+unit's Vgs is vdd - vf, and at 0.40 V it reads 25.4 ohm at slow_cold with +6 dBm against its
+10 ohm budget. Three arrangements were run (Bank junctions at +10 dBm, attempts 1 to 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Junctions at +10 dBm
+     - On-resistance at slow_cold, +6 dBm
+     - Gate crest, typical, +6 dBm
+   * - 1. vf 0.37 vdd, banks as drawn
+     - -0.010 V (stage-1 inner node)
+     - 25.4 ohm
+     - not run
+   * - 2. vf 0.37 vdd, switches 2.75 times wider, vhi 0.71 vdd
+     - +0.077 V or more
+     - 8.25 ohm
+     - 0.186 V against 0.241 V
+   * - 3. vf that follows the LO, vhi 0.71 vdd, banks as drawn
+     - +0.027 V or more
+     - 8.02 ohm
+     - as drawn
+
+Attempt 2 meets every bank row but costs 2.2 dB of gate amplitude, which takes conduction at
+slow_hot with +6 dBm to 16.7 %. Attempt 3 meets the junction, on-resistance and gate stress
+budgets together with no cost in gate amplitude, because the on-resistance budget is read at
++6 dBm and the junction's worst case at +10 dBm. It needs a vf network that raises vf with
+the LO level, which is not part of the banks, so on the committed cells the two rows stay
+missed and pending.
+
+.. list-table:: vf for the banks as drawn with vhi at 0.71 vdd
+   :header-rows: 1
+
+   * - Corner
+     - vf from the replica
+     - Stage-1 swing at +10 dBm
+     - vf needed at +10 dBm
+     - vf allowed at +6 dBm
+   * - slow_cold
+     - 0.27 V
+     - 0.37 V
+     - at least 0.40 V
+     - at most 0.31 V
+   * - slow_hot
+     - 0.30 V
+     - 0.37 V
+     - at least 0.40 V
+     - not budgeted
+   * - typical
+     - 0.39 V
+     - 0.36 V
+     - at least 0.39 V
+     - not budgeted
+   * - fast_cold
+     - 0.48 V
+     - 0.36 V
+     - at least 0.39 V
+     - not budgeted
+   * - ff, 1.32 V, 105 C
+     - 0.51 V
+     - 0.36 V
+     - at least 0.39 V
+     - not budgeted
+
+The stage-1 swing is vf less the lowest junction that bank_stress reads on the committed
+cells at +10 dBm at the 1220 MHz mode (``--corner typical`` and ``--corner fast_cold`` with
+``--at plo_dbm=10 --at fch_mhz=1220``, 2026-12-24, and the slow runs above). The need at
++10 dBm is that swing plus 0.03 V. vhi at 0.71 vdd clears the stage-1 inner nodes of the
+off units, which swing by 0.70 V about vhi and sag by up to 45 mV at 105 C, and it raises
+the gate stress at ff, 1.32 V, 105 C with +10 dBm from 1.170 V to 1.249 V. The 0.31 V at
++6 dBm is the vf at which the largest unit reaches 10 ohm, between the 8.02 ohm read at
+0.27 V and the 25.4 ohm at 0.40 V with the overdrive taken as linear in vf.
+
+Rejection at +10 dBm read while the gate bias settles
+-----------------------------------------------------
+
+``make crossings`` read 65.5 dB at +10 dBm at the 1220 MHz mode against 77.2 dB at +6 dBm
+(typical, no mismatch). The settled circuit does not fall: the chain's FFT window (0.25 to
+2.25 us) holds the last part of the gate bias settling, and the wanted tone's phase still
+moves there, so its spectrum spreads into the image bin 4 MHz away. The runs below split
+the chain at typical with the LO at +10 dBm, each a ``signoff sim signoff/downconverter.toml
+chain --corner typical --samples 0 -j 1 --at plo_dbm=10 --at fch_mhz=1220`` in a copy of the
+project with the change named (2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain at +10 dBm, typical, 1220 MHz mode
+     - irr_32_db
+     - irr_36_db
+     - irr_40_db
+   * - as drawn
+     - 71.4 dB
+     - 65.5 dB
+     - 65.6 dB
+   * - LO banks replaced by linear capacitors of their code-0 value (bridge and both shunts)
+     - 70.2 dB
+     - 67.8 dB
+     - 67.9 dB
+   * - RF banks replaced in the same way
+     - 71.3 dB
+     - 65.6 dB
+     - 65.8 dB
+   * - RF tones at -50 dBm in place of -40 dBm
+     - 71.7 dB
+     - 65.2 dB
+     - 65.7 dB
+   * - run to 4.25 us, so that the window opens at 2.25 us
+     - 78.6 dB
+     - 76.5 dB
+     - 80.6 dB
+
+Neither bank carries the fall, and it does not move with the tone level, so it is linear in
+the wanted tone. The two IF points whose image lies 4 MHz above the wanted tone (36.125 and
+40.125 MHz) fall most, and the point 8 MHz below (32.125 MHz) least. A least-squares fit of
+the wanted tone in 125 ns pieces of the as-drawn record shows the cause: its amplitude is
+settled by 0.9 us, but its phase moves from -158.9 deg at 0.9 us to -160.8 deg at 2.1 us with
+a time constant of about 0.4 us. A copy of lo_conduction run to 2.25 us (same date) gives
+the gate DC the same time constant. From 0.25 us to the end of the run the gate DC falls
+by 60 mV at +10 dBm against 34 mV at +6 dBm, and at 1.25 us it still lies 3 mV above its
+final value at +10 dBm. The LO phase at the gates moves by only 0.01 deg over the last
+microsecond, so the drift follows the gate DC through the mixers, not the LO filter's
+phase.
+
+A plain tone fit over the last microsecond does not show that the reading is settled. On
+run 1 of the as-drawn record it puts the image at -64.1 dB and the undriven 40.125 MHz point
+at -70.5 dB against the wanted tone. With the wanted tone's envelope taken as a polynomial
+in time, the image reads -77 to -81 dB and the undriven point -93 dB or lower. On the record
+run to 4.25 us the plain fit over its last microsecond gives -77.1, -81.1 and -78.0 dB for
+the three runs, with the undriven points at -94 dB or lower.
+
+At typical the fix lies in the gate bias settling, or in a later window, not in the banks.
+The row irr_typical_10dbm holds +10 dBm at typical with the specification's 48 dB on the
+chain as CI runs it, which reads 65.5 dB.
+
+slow_hot is different. Run to 4.25 us, the chain there still reads 64.5 dB at +10 dBm, and
+over its last microsecond the undriven points lie at -89 dB or lower while the image stays
+at -65 dB, so the fall is the settled circuit's. These runs are ``signoff sim
+signoff/downconverter.toml chain --corner slow_hot --samples 0 -j 1 --at plo_dbm=10 --at
+fch_mhz=1220`` with the 4.25 us deck in copies of the project (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain at +10 dBm, slow_hot, run to 4.25 us
+     - irr_32_db
+     - irr_36_db
+     - irr_40_db
+   * - as drawn
+     - 66.0 dB
+     - 65.9 dB
+     - 64.5 dB
+   * - LO banks replaced by linear capacitors of their code-0 value at typical
+     - 77.5 dB
+     - 74.5 dB
+     - 74.1 dB
+   * - vf at 0.37 vdd and vhi at 0.71 vdd (Bank junctions at +10 dBm, attempt 3)
+     - 74.9 dB
+     - 73.1 dB
+     - 71.7 dB
+
+The cause lies in the LO banks. In stage 1 the inner node of an off unit follows its input,
+and its gate follows the inner node, while in the quadrature phases (b and d) the switch's
+drain sits on a stage-1 node 90 degrees away. At the LO's crest the gate then rises above
+the drain, and at 105 C with vf at 0.30 V the switch conducts a little. A copy of the
+bank_stress deck that records the nodes (slow_hot, +10 dBm, 1220 MHz mode, 2026-12-24) shows
+it as a DC sag: the inner node of XMb1b4 sits at 0.642 V and that of XMb1a4 at 0.689 V,
+against 0.686 V on their line, so about 0.2 uA flows through the phase-b unit's 200 kohm
+and none through the phase-a unit's. The quadrature phases therefore carry a loss that the
+in-phase ones do not. The raised vf of attempt 3 takes the gate 0.1 V further below the
+drain and recovers 7.2 dB, so the vf that follows the LO, which the junction rows need, also
+mends this fall. An off gate that followed its drain more than its inner node would stay
+off without it, but would then sit up to vhi plus about half of the 0.8 V between inner node
+and drain away from its inner node at ff, 1.32 V, 105 C (near 1.29 V by that estimate, against
+1.32 V), so it was not drawn.

@@ -317,9 +317,11 @@ Review of the UHF mode plan
    * - R24
      - A larger AC coupling slows the gates' DC and breaks the conduction row.
      - high
-     - 5 pF with 36 kohm holds the gates' time constant at 190 ns, and lo_conduction
-       prints gate_drift_mv beside vblo_drift_mv.
-     - Conduction rows at the 1220 MHz mode and at channels 21 and 69 (gate drift -0.6 to -4.2 mV from 1.0 to 1.1 us, CI).
+     - 5 pF with 4.5 kohm from a low-impedance vblo, the filter's DC through 0.8 kohm from
+       a low-impedance vf, and the detector ahead of the gate coupling; the gates settle
+       within 1 mV in 246 ns at worst (Design notes, Gate bias settling after the LO
+       starts), and lo_conduction prints the i and q gates' drift beside vblo's.
+     - Conduction rows at the 1220 MHz mode and at channels 21 and 69 (gate drift 0.17 mV or less from 0.4 to 0.5 us, 2026-12-24); ``make settling``.
    * - R25
      - UHF rows at every corner and under mismatch take CI to about 53 minutes.
      - high
@@ -335,3 +337,45 @@ Review of the UHF mode plan
        LO gate phase error over .ac runs at RC x 0.80, 1.00 and 1.23.
      - Rows lo_phase_error_typical and lo_phase_error (tuning bench, every corner,
        0.463 deg at typical and 0.778 deg worst at fast_cold, CI); tests/test_tuning.py; fault lo_bank_bit_swapped.
+
+Review of the gate drive and bank plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The LO bank junctions forward-bias at the slow corners with +10 dBm, where no row
+       looked, because vf does not follow the LO.
+     - high
+     - Rows at slow_cold and slow_hot with +10 dBm. No bank arrangement meets the junction
+       and the 10 ohm on-resistance at one vf without losing gate amplitude; the banks as
+       drawn meet both with vhi at 0.71 vdd and a vf that rises to 0.40 V at +10 dBm, which
+       is a change of the vf network (Design notes, "Bank junctions forward at +10 dBm").
+     - Rows bank_junction_slow_cold_10dbm (-0.101 V) and bank_junction_slow_hot_10dbm
+       (-0.066 V), pending after three recorded attempts (bank_stress, 2026-12-24);
+       tests/test_bank_stress.py.
+   * - R32
+     - Rejection falls by 11 dB at +10 dBm for a cause not traced.
+     - medium
+     - At typical, traced to the gate bias still settling in the chain's FFT window: the
+       wanted tone's phase drifts and spreads into the image bin, and run to 4.25 us the
+       chain reads 76.5 dB at +10 dBm. At slow_hot the settled chain still reads 64.5 dB,
+       because off LO bank units in the quadrature phases conduct at the LO's crest; the
+       vf that the junction rows need recovers 7.2 dB (Design notes, "Rejection at +10 dBm
+       read while the gate bias settles").
+     - Row irr_typical_10dbm (65.5 dB at typical, chain, 2026-12-24). The 16-sample target
+       at slow_hot with +10 dBm was not added.
+   * - R37
+     - The CI-time levers save too little.
+     - medium
+     - The bank resistors cannot be halved while each off gate follows its own node.
+       Shared RF gates save 3 % of a chain run and cost 3.7 dB of rejection, so they were
+       not kept (Design notes, "Bank resistors and the chain's time").
+     - Chain runs side by side at typical, 2026-12-24.

@@ -144,12 +144,17 @@ highest gain. The measured optimum was applied from an adjustable external sourc
 (section 4).
 
 This design makes both terms of Eq. (7) on chip in lo_bias. A threshold replica of one
-switch (24/0.2 um at 0.5 uA/um, source at vcm, bulk on vss) gives V_th with the switches'
-body effect. A valley detector of four PMOS followers, each coupled to one LO phase, sets
-vblo one Vsg above the deepest gate, and its coupling ratio of about 0.8 makes the detector
-read the valley as 0.707 of the gate amplitude. vblo then reaches the gates through 36 kohm
-behind the LO filter's 5 pF output coupling, about 190 ns, so the bias is settled 1 us after
-the LO starts. Conduction therefore follows the LO level as well as the corner.
+switch (24/0.2 um, source at vcm, bulk on vss) gives V_th with the switches' body effect; it
+runs at the current where its Vgs equals the model threshold, about 40 uA at typical, taken
+from a PTAT reference over rppd so that it follows the threshold over process and
+temperature. A valley detector of four PMOS followers, each coupled to one LO filter output
+ahead of the gate coupling, sets vblo one Vsg above the deepest output, and its coupling
+ratio of 0.795 of the gate amplitude, with a 115 mV level shift above the replica, makes
+vblo = V_th - A_LO sin 45 deg from +6 to +10 dBm within 24.0 to 25.8 % conduction at every
+corner. The detectors sit in a loop that drives vblo with a few tens of ohm, and vblo
+reaches the gates through 4.5 kohm behind the LO filter's 5 pF output coupling, so the gates
+settle within 0.25 us of the LO starting (Design notes, Gate bias settling after the LO
+starts).
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +196,10 @@ paths. The original instead raised the LO filter's load ratio to about 30 for vo
 (section 3.2).
 
 The specification holds the gate-to-channel voltage of every switch at or below 1.32 V
-with the LO at +10 dBm. CI reads 0.568 V at worst (slow_cold), and the same bench reads 1.443 V with the LO at
-+20 dBm (row gate_stress_detects), so the row does detect an overdrive.
+with the LO at +10 dBm. CI reads 0.568 V at worst (slow_cold) on the release. With the
+redesigned gate bias the bench reads 0.565 V at worst (slow_cold) and 1.587 V with the LO at
++22 dBm (row gate_stress_detects, 2026-12-24), so the row does detect an overdrive. At
++20 dBm it reads 1.30 V, because vblo no longer falls below about 0.11 V.
 
 Channel-tuned RF and LO filters
 -------------------------------
@@ -223,7 +230,7 @@ the capacitance at code 31 for channel 21). Each stage keeps its 200 ohm.
      - bit line pulled to 0.65 vdd, through 200 kohm
    * - Output
      - DC to the switch sources
-     - 5 pF to the gates, 36 kohm from vblo
+     - 5 pF to the gates, 4.5 kohm from vblo
 
 The code of each channel comes from scripts/band_table.py, which runs .ac of the loaded
 LO filter at RC x 0.80, 1.00 and 1.23 for all 32 codes and keeps the code with the

@@ -16,14 +16,17 @@ from PIL import Image  # noqa: E402
 BUILD = Path("build/signoff/downconverter/spec")
 CHANNELS = Path("build/channels/spec")
 MODEL_CHANNELS = Path("build/model_channels/spec")
+LO_LEVEL = Path("build/lo_level/spec")
 DOC = Path("doc")
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold")
 IF_MHZ = {"32": 32.125, "36": 36.125, "40": 40.125}
 IRR_FIGURES = tuple(f"irr_{name}_db" for name in IF_MHZ)
 GAIN_FIGURES = tuple(f"gain_{name}_db" for name in IF_MHZ)
-NOMINAL_LO_DBM = 8.0
-LO_LEVELS_DBM = (6.0, 10.0)
+LO_MODE_MHZ = 1220.0
+CONDUCTION_LEVELS_DBM = (0.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+CHAIN_LEVELS_DBM = (2.0, 4.0, 6.0, 8.0, 10.0)
+CHAIN_LEVEL_CORNERS = ("typical", "slow_hot")
 R_SCALE_RANGE = (0.80, 1.20)
 CHANNEL_CENTRES_MHZ = tuple(474.0 + 8.0 * index for index in range(49))
 CHANNEL_COLUMNS = ["fch_mhz", "code", "irr_min_db", "irr_rms_db", "gain_min_db"]
@@ -229,8 +232,26 @@ def channel_folder(channels, centre_mhz):
     return Path(channels) / "chain" / f"typical_fch_mhz_{centre_mhz:.1f}"
 
 
-def lo_level_folder(lo_level, level_dbm):
-    return Path(lo_level) / "lo_conduction" / f"typical_plo_dbm_{level_dbm:g}"
+def lo_level_folder(lo_level, bench, corner, level_dbm):
+    return Path(lo_level) / bench / f"{corner}_fch_mhz_{LO_MODE_MHZ:.1f}_plo_dbm_{level_dbm:.1f}"
+
+
+def lowest_lo_level(data):
+    """Lowest LO level of the sweep from which every higher level holds conduction at every
+    corner and gain and rejection at the chain's corners, or None."""
+    def holds(level):
+        conduction = all(CONDUCTION_PCT[0] <= value <= CONDUCTION_PCT[1]
+                         for corner in CORNERS for value in data["lo_conduction"][corner][level])
+        chain = [data["lo_chain"][corner][level] for corner in CHAIN_LEVEL_CORNERS
+                 if level in data["lo_chain"][corner]]
+        return conduction and all(irr >= IRR_TYPICAL_MIN_DB and gain >= GAIN_MIN_DB for irr, gain in chain)
+
+    lowest = None
+    for level in sorted(CONDUCTION_LEVELS_DBM, reverse=True):
+        if not holds(level):
+            break
+        lowest = level
+    return lowest
 
 
 def gather(build, lo_level, model, channels, model_channels):
@@ -245,11 +266,21 @@ def gather(build, lo_level, model, channels, model_channels):
 
     data["compression"] = read_compression(build / "compression" / "slow_cold" / "post.log")
 
-    # switch conduction against LO level
-    conduction = {NOMINAL_LO_DBM: build / "chain" / "typical" / "run.log"}
-    conduction.update({level: lo_level_folder(lo_level, level) / "run.log" for level in LO_LEVELS_DBM})
-    data["conduction"] = {level: read_figures(path, ("conduction_pct",), every_line=False)["conduction_pct"]
-                          for level, path in sorted(conduction.items())}
+    # conduction against LO level at every corner, gain and rejection at typical and slow_hot
+    data["lo_conduction"] = {corner: {} for corner in CORNERS}
+    for corner in CORNERS:
+        for level in CONDUCTION_LEVELS_DBM:
+            figures = read_figures(lo_level_folder(lo_level, "lo_conduction", corner, level) / "run.log",
+                                   ("conduction_i_pct", "conduction_q_pct"), every_line=False)
+            data["lo_conduction"][corner][level] = (figures["conduction_i_pct"], figures["conduction_q_pct"])
+    data["lo_chain"] = {corner: {} for corner in CHAIN_LEVEL_CORNERS}
+    for corner in CHAIN_LEVEL_CORNERS:
+        for level in CHAIN_LEVELS_DBM:
+            figures = read_figures(lo_level_folder(lo_level, "chain", corner, level) / "post.log",
+                                   ("irr_min_db", "gain_min_db"), every_line=False)
+            data["lo_chain"][corner][level] = (figures["irr_min_db"], figures["gain_min_db"])
+    data["lowest_lo_dbm"] = lowest_lo_level(data)
+    progress(f"lowest LO level of the sweep at which every row holds: {data['lowest_lo_dbm']} dBm")
 
     # model sweeps and band minima
     for corner in CORNERS:
@@ -340,17 +371,39 @@ def draw_spread(data, path):
 
 
 def draw_conduction(data, path):
-    levels = list(data["conduction"])
-    figure, axes = new_plot("Switch conduction against LO level, typical", CHAIN_SOURCE)
-    axes.plot(levels, [data["conduction"][level] for level in levels], "o-", label="conduction")
+    figure, axes = new_plot(f"Switch conduction against LO level, {LO_MODE_MHZ:g} MHz mode, LO alone",
+                            "transistors, schematic")
+    for corner in CORNERS:
+        levels = list(data["lo_conduction"][corner])
+        line, = axes.plot(levels, [data["lo_conduction"][corner][level][0] for level in levels], "o-",
+                          label=f"{corner}, i switch")
+        axes.plot(levels, [data["lo_conduction"][corner][level][1] for level in levels], "s--",
+                  color=line.get_color(), label=f"{corner}, q switch")
     axes.axhspan(*CONDUCTION_PCT, color="tab:green", alpha=0.12,
                  label=f"limits {CONDUCTION_PCT[0]} to {CONDUCTION_PCT[1]} %")
-    for value in CONDUCTION_PCT:
-        axes.axhline(value, color="0.3", linestyle="--", linewidth=1)
     axes.set_xlabel("LO level (dBm)")
     axes.set_ylabel("Switch conduction (% of LO period)")
-    axes.set_xticks(levels)
-    axes.legend(fontsize=8, loc="best")
+    axes.set_xticks(CONDUCTION_LEVELS_DBM)
+    axes.legend(fontsize=7, loc="best", ncol=2)
+    save(figure, path)
+
+
+def draw_lo_level_chain(data, path):
+    figure, (rejection, gain) = plt.subplots(1, 2, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    figure.suptitle(f"Rejection and gain against LO level, {LO_MODE_MHZ:g} MHz mode, worst IF point\n"
+                    f"{CHAIN_SOURCE}", fontsize=10)
+    for corner in CHAIN_LEVEL_CORNERS:
+        levels = list(data["lo_chain"][corner])
+        rejection.plot(levels, [data["lo_chain"][corner][level][0] for level in levels], "o-", label=corner)
+        gain.plot(levels, [data["lo_chain"][corner][level][1] for level in levels], "o-", label=corner)
+    limit_line(rejection, IRR_TYPICAL_MIN_DB, f"{IRR_TYPICAL_MIN_DB} dB")
+    limit_line(gain, GAIN_MIN_DB, f"{GAIN_MIN_DB} dB")
+    for axes, label in ((rejection, "Image rejection (dB)"), (gain, "Conversion gain (dB)")):
+        axes.grid(True, color="0.85")
+        axes.set_xlabel("LO level (dBm)")
+        axes.set_ylabel(label)
+        axes.set_xticks(CHAIN_LEVELS_DBM)
+        axes.legend(fontsize=8, loc="best")
     save(figure, path)
 
 
@@ -407,6 +460,7 @@ PLOTS = (
     ("datasheet_compression.png", draw_compression),
     ("datasheet_spread.png", draw_spread),
     ("datasheet_conduction.png", draw_conduction),
+    ("datasheet_lo_level.png", draw_lo_level_chain),
     ("datasheet_model_vs_chain.png", draw_model_vs_chain),
     ("datasheet_channel_rejection.png", draw_channel_rejection),
     ("datasheet_channel_gain.png", draw_channel_gain),
@@ -416,7 +470,7 @@ PLOTS = (
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the sign-off outputs.")
     parser.add_argument("--build", type=Path, default=BUILD, help="sign-off spec folder (chain, compression)")
-    parser.add_argument("--lo-level", type=Path, help="spec folder of the lo_conduction runs (default: --build)")
+    parser.add_argument("--lo-level", type=Path, default=LO_LEVEL, help="spec folder of make lo-level")
     parser.add_argument("--model", type=Path, help="folder holding model/<corner>/ (default: --build)")
     parser.add_argument("--channels", type=Path, default=CHANNELS, help="spec folder of make channels")
     parser.add_argument("--model-channels", type=Path, default=MODEL_CHANNELS,
@@ -425,7 +479,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        data = gather(arguments.build, arguments.lo_level or arguments.build, arguments.model or arguments.build,
+        data = gather(arguments.build, arguments.lo_level, arguments.model or arguments.build,
                       arguments.channels, arguments.model_channels)
         for name, draw in PLOTS:
             draw(data, arguments.out / name)

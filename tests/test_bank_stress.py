@@ -41,6 +41,8 @@ def quiet_waves(found, override=None):
         waves[switch.vector(path, "vgs")] = lambda t: np.full_like(t, 0.5)
         waves[switch.vector(path, "vds")] = lambda t: np.full_like(t, 0.1)
         waves[switch.vector(path, "vsb")] = lambda t: np.full_like(t, 0.3)
+        waves[switch.vector(path, "ijd")] = lambda t: np.full_like(t, -2e-15)
+        waves[switch.vector(path, "ijs")] = lambda t: np.full_like(t, -1e-15)
         if switch.largest:
             waves[switch.vector(path, "gds")] = lambda t: np.full_like(t, 1 / 5.0)
     waves.update(override or {})
@@ -116,6 +118,23 @@ def test_known_worst_of_each_figure(tmp_path):
     assert worst["bank_ron_max_ohm"][1] == rf_top
     assert worst["lo_ppf_ron_max_ohm"][0] == pytest.approx(5.0)
     assert worst["rf_ppf_vgc_max_v"][0] == pytest.approx(0.5)
+    assert worst["bank_junction_forward_max_a"] == (pytest.approx(-1e-15), found[0])
+
+
+def test_forward_junction_current(tmp_path):
+    print("bank_stress: forward current of the drain and of the source junction")
+    found = switches()
+    drain_side, source_side = found[1], found[2]
+    waves = quiet_waves(found, {
+        # 3 fA forward at the crest of one drain junction, 1 fA at the source junction of another
+        drain_side.vector("xdut.xrf_ppf", "ijd"): sine(1e-15, 2e-15),
+        source_side.vector("xdut.xlo_ppf", "ijs"): sine(0.0, 1e-15),
+    })
+    worst, _ = bank_stress.stress(record(tmp_path, waves), found, PATHS)
+    assert worst["bank_junction_forward_max_a"][0] == pytest.approx(3e-15, rel=2e-3)
+    assert worst["bank_junction_forward_max_a"][1] == drain_side
+    assert worst["lo_ppf_junction_forward_max_a"][0] == pytest.approx(1e-15, rel=2e-3)
+    assert worst["lo_ppf_junction_forward_max_a"][1] == source_side
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -128,10 +147,13 @@ def test_picks_the_worst_in_either_order(tmp_path, order):
         high.vector("xdut.xlo_ppf", "vgs"): lambda t: np.full_like(t, 0.9),
         low.vector("xdut.xlo_ppf", "vsb"): lambda t: np.full_like(t, 0.05),
         high.vector("xdut.xlo_ppf", "vsb"): lambda t: np.full_like(t, 0.15),
+        low.vector("xdut.xlo_ppf", "ijd"): lambda t: np.full_like(t, 4e-16),
+        high.vector("xdut.xlo_ppf", "ijd"): lambda t: np.full_like(t, 1e-16),
     })
     worst, _ = bank_stress.stress(record(tmp_path, waves), found, {"lo_ppf": "xdut.xlo_ppf"})
     assert worst["bank_vgc_max_v"] == (pytest.approx(0.9), high)
     assert worst["bank_junction_min_v"] == (pytest.approx(0.05), low)
+    assert worst["bank_junction_forward_max_a"] == (pytest.approx(4e-16), low)
 
 
 def test_no_on_resistance_when_every_unit_is_off(tmp_path):

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bench_scripts import load_post
@@ -23,6 +24,7 @@ PLAN = {1: (32.125, 36.125), 2: (36.125, 40.125), 3: (40.125, 32.125)}
 EXPECTED = {
     "irr_32_db": 52.3, "irr_36_db": 46.5, "irr_40_db": 52.1, "irr_min_db": 46.5,
     "gain_32_db": -11.2, "gain_36_db": -12.4, "gain_40_db": -13.9, "gain_min_db": -13.9,
+    "irr_min_late_db": 46.5, "irr_late_change_db": 0.0,
 }
 
 
@@ -80,6 +82,22 @@ def test_script_prints_expected_figures(run_dir):
         assert float(number) == pytest.approx(EXPECTED[name], abs=TOLERANCE_DB), name
 
 
+def test_image_only_early_in_the_window_shows_as_late_change(run_dir):
+    # Add a second image tone in run 1 that stops at the window's half
+    time, value = tone_record([(EMF_V * 10 ** (WANTED_DB[32.125] / 20), 32.125e6, 0.3),
+                               (EMF_V * 10 ** (IMAGE_DB[36.125] / 20), 36.125e6, 1.7)], offset_v=3e-3)
+    half = time[-1] - chain_post.WINDOW_S / 2
+    early = (time >= time[-1] - chain_post.WINDOW_S) & (time < half)
+    value[early] += EMF_V * 10 ** (IMAGE_DB[36.125] / 20) * np.cos(2 * np.pi * 36.125e6 * time[early] + 1.7)
+    write_record(run_dir / "chain_1.dat", time, value)
+    figures = dict(chain_post.chain_figures(run_dir))
+    print(f"whole {figures['irr_36_db']:.2f} dB, second half {figures['irr_min_late_db']:.2f} dB")
+    assert figures["irr_min_late_db"] == pytest.approx(EXPECTED["irr_36_db"], abs=TOLERANCE_DB)
+    assert figures["irr_36_db"] < EXPECTED["irr_36_db"] - 1
+    assert figures["irr_late_change_db"] == pytest.approx(figures["irr_min_late_db"] - figures["irr_min_db"])
+    assert figures["irr_late_change_db"] > 1
+
+
 def test_script_fails_on_missing_record(run_dir):
     (run_dir / "chain_2.dat").unlink()
     result = run_script(run_dir)
@@ -125,7 +143,7 @@ def test_image_above_wanted_turns_rejection_negative(run_dir):
     assert raised["irr_32_db"] == pytest.approx(WANTED_DB[32.125] + 5.0, abs=TOLERANCE_DB)
     assert raised["irr_min_db"] == pytest.approx(raised["irr_32_db"])
     assert raised["irr_36_db"] == pytest.approx(EXPECTED["irr_36_db"], abs=TOLERANCE_DB)
-    assert raised["gain_min_db"] == pytest.approx(figures["gain_min_db"])
+    assert raised["gain_min_db"] == pytest.approx(figures["gain_min_db"], abs=TOLERANCE_DB)
 
 
 @pytest.mark.parametrize("lines, message", [

@@ -56,10 +56,16 @@ def build_tree(root):
     shutil.copy(CASES / "run.log", build / "chain" / "typical" / "run.log")
     (build / "compression" / "slow_cold").mkdir(parents=True)
     shutil.copy(CASES / "compression.log", build / "compression" / "slow_cold" / "post.log")
-    for level in datasheet.LO_LEVELS_DBM:
-        folder = datasheet.lo_level_folder(lo_level, level)
-        folder.mkdir(parents=True)
-        shutil.copy(CASES / "run.log", folder / "run.log")
+    for corner in datasheet.CORNERS:
+        for level in datasheet.CONDUCTION_LEVELS_DBM:
+            folder = datasheet.lo_level_folder(lo_level, "lo_conduction", corner, level)
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "lo_conduction.log", folder / "run.log")
+    for corner in datasheet.CHAIN_LEVEL_CORNERS:
+        for level in datasheet.CHAIN_LEVELS_DBM:
+            folder = datasheet.lo_level_folder(lo_level, "chain", corner, level)
+            folder.mkdir(parents=True)
+            shutil.copy(CASES / "post.log", folder / "post.log")
     return build, lo_level
 
 
@@ -118,10 +124,40 @@ def test_missing_file_names_it(tmp_path, capsys):
     assert not (tmp_path / "doc").exists()
 
 
+def test_lo_conduction_log_known_answer():
+    print("reading the i and q conduction from an lo_conduction log")
+    assert datasheet.read_figures(CASES / "lo_conduction.log", ("conduction_i_pct", "conduction_q_pct"),
+                                  every_line=False) == {"conduction_i_pct": 24.75, "conduction_q_pct": 25.25}
+
+
+def sweep(conduction, chain):
+    """Sweep data with conduction(corner, level) and chain(corner, level) as (i, q) and (irr, gain)."""
+    return {"lo_conduction": {corner: {level: conduction(corner, level) for level in datasheet.CONDUCTION_LEVELS_DBM}
+                              for corner in datasheet.CORNERS},
+            "lo_chain": {corner: {level: chain(corner, level) for level in datasheet.CHAIN_LEVELS_DBM}
+                         for corner in datasheet.CHAIN_LEVEL_CORNERS}}
+
+
+def test_lowest_lo_level_known_answers():
+    print("finding the lowest LO level from sweeps with known answers")
+    good_chain = lambda corner, level: (60.0, -13.0)  # noqa: E731
+    rising = lambda corner, level: (min(20.0 + level, 24.0), min(20.5 + level, 25.0))  # noqa: E731
+    assert datasheet.lowest_lo_level(sweep(rising, good_chain)) == 2.0
+    late_hot = lambda corner, level: (21.5, 22.5) if corner == "slow_hot" and level < 5 else (24.0, 25.0)  # noqa: E731
+    assert datasheet.lowest_lo_level(sweep(late_hot, good_chain)) == 5.0
+    weak_gain = lambda corner, level: (60.0, -16.5 if level <= 4 else -13.0)  # noqa: E731
+    assert datasheet.lowest_lo_level(sweep(late_hot, weak_gain)) == 5.0
+    assert datasheet.lowest_lo_level(sweep(lambda corner, level: (24.0, 25.0), weak_gain)) == 5.0
+    low_rejection = lambda corner, level: (47.0 if corner == "typical" and level == 6 else 60.0, -13.0)  # noqa: E731
+    assert datasheet.lowest_lo_level(sweep(lambda corner, level: (24.0, 25.0), low_rejection)) == 8.0
+    wide = lambda corner, level: (24.0, 28.5) if level == 10 else (24.0, 25.0)  # noqa: E731
+    assert datasheet.lowest_lo_level(sweep(wide, good_chain)) is None
+
+
 def test_missing_lo_level_run_names_it(tmp_path, capsys):
-    print("drawing with the +10 dBm LO run left out")
+    print("drawing with the slow_hot +10 dBm LO run left out")
     build, lo_level = build_tree(tmp_path)
-    run_log = datasheet.lo_level_folder(lo_level, 10.0) / "run.log"
+    run_log = datasheet.lo_level_folder(lo_level, "lo_conduction", "slow_hot", 10.0) / "run.log"
     run_log.unlink()
     assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--out", str(tmp_path / "doc")]) == 1
     assert str(run_log) in capsys.readouterr().err
@@ -227,14 +263,17 @@ def test_missing_channel_run_names_it(tmp_path, capsys):
 
 
 def test_draws_every_curve(tmp_path, capsys):
-    print("drawing all eight curves from the case files")
+    print("drawing all nine curves from the case files")
     build, lo_level = build_tree(tmp_path)
     channels, model_channels = build_channels(tmp_path)
     out = tmp_path / "doc"
     assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--channels", str(channels),
                            "--model-channels", str(model_channels), "--out", str(out)]) == 0
     printed = capsys.readouterr().out
-    assert printed.count("reading ") == 4 + 1 + 3 + 2 * 4 + 49 + 1
+    sweep_runs = len(datasheet.CORNERS) * len(datasheet.CONDUCTION_LEVELS_DBM) + \
+        len(datasheet.CHAIN_LEVEL_CORNERS) * len(datasheet.CHAIN_LEVELS_DBM)
+    assert printed.count("reading ") == 4 + 1 + sweep_runs + 2 * 4 + 49 + 1
+    assert "lowest LO level of the sweep at which every row holds: 0.0 dBm" in printed
     for name, _ in datasheet.PLOTS:
         path = out / name
         assert f"wrote {path}" in printed

@@ -148,10 +148,11 @@ bout_p out_p vss v=out_pv
 bout_n out_n vss v=out_nv
 .ends if_amp
 
-.subckt lo_bias vdd vss vcm vblo lo_i_p lo_q_p lo_i_n lo_q_n
+.subckt lo_bias vdd vss vcm vblo vf sense_i_p sense_q_p sense_i_n sense_q_n
 rtop vdd vcm 30k
 rbot vcm vss 10k
 rblo vblo vss 1meg
+rvf vf vss 1meg
 .ends lo_bias
 
 .subckt if_ppf a_i_p a_q_p a_i_n a_q_n b_i_p b_q_p b_i_n b_q_n out_p out_n vss

@@ -21,7 +21,7 @@ def bench_lines(pattern):
     return "\n".join(lines)
 
 
-def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s, gate_v=0.4):
+def fake_deck(corner_lib, fch_mhz, i_phase_deg, q_lag_deg, drift_v_per_s, gate_v=0.4, q_drift_v_per_s=0.0):
     """Gates of known phase and DC ramp, and two mixer switches for the threshold vectors."""
     control = BENCH[BENCH.index(".control"):BENCH.index(".endc") + len(".endc")]
     saves = re.search(r"^\.save .*?(?=^\s*$)", BENCH, re.M | re.S).group(0)
@@ -51,8 +51,8 @@ xm1 d g s 0 sg13_lv_nmos w=24u l=0.2u ng=4
 .subckt fake
 b1 lo_i_p 0 v = {gate_v} + {drift_v_per_s}*time + 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
 b2 lo_i_n 0 v = {gate_v} + {drift_v_per_s}*time - 0.3*sin(2*pi*{lo_hz}*time + {i_phase_deg}*pi/180)
-b3 lo_q_p 0 v = {gate_v} + 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
-b4 lo_q_n 0 v = {gate_v} - 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+b3 lo_q_p 0 v = {gate_v} + {q_drift_v_per_s}*time + 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
+b4 lo_q_n 0 v = {gate_v} + {q_drift_v_per_s}*time - 0.25*sin(2*pi*{lo_hz}*time + {i_phase_deg - 90 - q_lag_deg}*pi/180)
 vrf rf_i_p 0 0.3
 vblo vblo 0 0.38
 xmix_ii rf_i_p lo_i_p rf_i_p switch
@@ -84,8 +84,20 @@ def test_phase_error_of_known_gates(tmp_path, fch_mhz, i_phase_deg, q_lag_deg):
 def test_gate_drift_of_a_known_ramp(tmp_path, drift_v_per_s):
     print(f"lo_conduction: gate ramp of {drift_v_per_s * 1e-4:+.1f} mV a 100 ns")
     figures = simulate(tmp_path, fake_deck(kit_lib(), 1220, 0.0, 0.0, drift_v_per_s), kit=True)
+    assert figures["gate_i_drift_mv"] == pytest.approx(drift_v_per_s * 1e-7 * 1e3, abs=0.05)
+    assert figures["gate_q_drift_mv"] == pytest.approx(0.0, abs=0.05)
     assert figures["gate_drift_mv"] == pytest.approx(drift_v_per_s * 1e-7 * 1e3, abs=0.05)
     assert figures["vblo_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("i_drift, q_drift", [(-2e4, 3e4), (3e4, -2e4), (-3e4, 2e4)])
+def test_gate_drift_takes_the_larger_phase(tmp_path, i_drift, q_drift):
+    print(f"lo_conduction: i ramp {i_drift * 1e-4:+.1f} and q ramp {q_drift * 1e-4:+.1f} mV a 100 ns")
+    figures = simulate(tmp_path, fake_deck(kit_lib(), 1220, 0.0, 0.0, i_drift, q_drift_v_per_s=q_drift), kit=True)
+    assert figures["gate_i_drift_mv"] == pytest.approx(i_drift * 1e-4, abs=0.05)
+    assert figures["gate_q_drift_mv"] == pytest.approx(q_drift * 1e-4, abs=0.05)
+    larger = max((i_drift, q_drift), key=abs)
+    assert figures["gate_drift_mv"] == pytest.approx(larger * 1e-4, abs=0.05)
 
 
 @pytest.mark.parametrize("fch_mhz", [1220, 474])

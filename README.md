@@ -49,10 +49,11 @@ filter array has zero DRC errors and an LVS match. The four planted faults are c
 mixer's LO pair swapped fails uhf_ch21_rejection, filter B fed without its rotation fails
 model_gain_agreement_typical, one LO filter unit on its neighbouring bit fails
 lo_phase_error_typical, and one IF filter unit wired to the wrong phase fails LVS.
-signoff/pending holds the rows still unmet, each with its best figure: model_irr_spread,
-and the conduction rows at slow_hot with the LO at +6 dBm (conduction_i_lo_6dbm,
-conduction_q_lo_6dbm, conduction_i_uhf and conduction_q_uhf), all after three recorded
-attempts.
+signoff/pending held model_irr_spread and the conduction rows at slow_hot with the LO at
++6 dBm. The gate bias has since been redesigned (doc/design_notes.rst, Gate bias settling
+after the LO starts, and Gate bias tracking over the corners): the conduction rows read 24.0
+to 25.8 % at every corner in runs of 2026-12-24 and are off the pending list, which now
+holds model_irr_spread alone. The table below is still the CI run of c4aea28.
 
 <!-- results table: begin -->
 
@@ -152,6 +153,7 @@ capacitance. These targets run outside CI, and their results are written in doc/
 | `make crossings` | each block's shortest bench at the crossings, channels 21 and 69 and the 1220 MHz mode, and the LO at +6 and +10 dBm | doc/crossings.rst |
 | `make split` | chain mismatch in one block group at a time, 16 samples | doc/matching.rst |
 | `make tuning` | the tuning bench at every corner | doc/design_review.rst, R26 |
+| `make settling` | gate bias settling after the LO starts, LO alone, every corner at +6 and +10 dBm | doc/datasheet.rst, Bias settling |
 | `make band-table` | regenerates cells/band_table.csv and benches/band_table.spice | cells/band_table.csv |
 | `make review` | the first review's runs | doc/design_review.rst |
 | `make datasheet` | the datasheet's curves, from the build folders of a sign-off run and of `make channels` and `make model-channels` | doc/datasheet.rst |
