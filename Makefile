@@ -13,7 +13,7 @@ UHF_CENTRES := $(shell seq -s, 474 8 858)
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all test pytest signoff layout-spread chain channels model-channels ports mismatch-uhf noise other-corners gmid poles layout band-table tuning settling split mismatch16 crossings lo-level review r1 r2 r3 r5 r6 r8 datasheet clean
+.PHONY: all test pytest signoff layout-spread chain channels model-channels ports mismatch-uhf noise other-corners gmid poles layout band-table tuning settling split mismatch16 mismatch16-10dbm crossings lo-level review r1 r2 r3 r5 r6 r8 datasheet clean
 
 all: gmid layout
 
@@ -63,6 +63,10 @@ split: layout
 # chain mismatch in every block, 16 samples at typical and slow_hot
 mismatch16: layout
 	for corner in typical slow_hot; do $(PYTHON) scripts/mismatch_split.py all --corner $$corner || exit 1; done
+
+# chain mismatch in every block with the LO at +10 dBm, 16 samples at slow_hot
+mismatch16-10dbm: layout
+	$(PYTHON) scripts/mismatch_split.py all --corner slow_hot --plo-dbm 10
 
 # each block's shortest bench at the crossings of the ranges, with the UHF band edges, and
 # the LO at +6 and +10 dBm (a missed row fails the target only after every run has been made)

@@ -24,6 +24,7 @@ GROUPS = {
 CELLS = GROUPS["all"]
 KIT_DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;]*?)(\s*;.*)?$", re.I)
 FIGURES = ("irr_32_db", "irr_36_db", "irr_40_db", "irr_min_db")
+LATE = ("irr_min_late_db", "irr_late_change_db")
 
 
 class SplitError(Exception):
@@ -57,7 +58,7 @@ def read_values(out):
         figures = {}
         for line in log.read_text(errors="replace").splitlines():
             match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if not match or match.group(1) not in FIGURES:
+            if not match or match.group(1) not in FIGURES + LATE:
                 continue
             try:
                 value = float(match.group(2))
@@ -66,8 +67,8 @@ def read_values(out):
             if not math.isfinite(value) or match.group(1) in figures:
                 raise SplitError(f"{log}: line {line.strip()!r} is not finite or repeats a figure")
             figures[match.group(1)] = value
-        if set(figures) != set(FIGURES):
-            raise SplitError(f"{log} lacks {sorted(set(FIGURES) - set(figures))}")
+        if set(figures) != set(FIGURES + LATE):
+            raise SplitError(f"{log} lacks {sorted(set(FIGURES + LATE) - set(figures))}")
         runs[str(log.parent.relative_to(out / "spec" / "chain"))] = figures
     if not runs:
         raise SplitError(f"no post.log under {out}, the run did not finish")
@@ -83,6 +84,13 @@ def summarise(samples):
     return worst, median
 
 
+def worst_sample(samples):
+    """Name of the sample with the lowest band-minimum rejection."""
+    if not samples:
+        raise SplitError("no samples to rank")
+    return min(samples, key=lambda name: samples[name]["irr_min_db"])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("group", choices=sorted(GROUPS))
@@ -91,11 +99,13 @@ def main():
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--fch-mhz", type=float, default=None, help="channel centre, for a UHF channel")
+    parser.add_argument("--plo-dbm", type=float, default=None, help="LO level, when not the bench's own")
     arguments = parser.parse_args()
 
     # copy the project and quiet the other groups
     channel = "" if arguments.fch_mhz is None else f"_{arguments.fch_mhz:g}mhz"
-    copy = ROOT / "build" / "mismatch_split" / f"{arguments.group}_{arguments.corner}{channel}"
+    level = "" if arguments.plo_dbm is None else f"_{arguments.plo_dbm:g}dbm"
+    copy = ROOT / "build" / "mismatch_split" / f"{arguments.group}_{arguments.corner}{channel}{level}"
     progress(f"mismatch in {', '.join(GROUPS[arguments.group])} only, copy in {copy.relative_to(ROOT)}")
     shutil.rmtree(copy, ignore_errors=True)
     copy.mkdir(parents=True)
@@ -115,6 +125,8 @@ def main():
                "-j", str(arguments.cores), "--out", str(out)]
     if arguments.fch_mhz is not None:
         command += ["--at", f"fch_mhz={arguments.fch_mhz:g}"]
+    if arguments.plo_dbm is not None:
+        command += ["--at", f"plo_dbm={arguments.plo_dbm:g}"]
 
     # Simulate the schematic IF filter where its mismatch must be off, because the
     # extracted netlist brings its own kit devices, which mm_ok in the schematic does not reach.
@@ -138,6 +150,10 @@ def main():
     for figure in FIGURES:
         print(f"{arguments.group} {arguments.corner} {figure}: worst {worst[figure]:.2f} dB, "
               f"median {median[figure]:.2f} dB")
+    name = worst_sample(samples)
+    print(f"{arguments.group} {arguments.corner} worst sample {name}: {samples[name]['irr_min_db']:.2f} dB over "
+          f"the window, {samples[name]['irr_min_late_db']:.2f} dB over its second half "
+          f"(change {samples[name]['irr_late_change_db']:+.2f} dB)")
     return 0
 
 

@@ -29,7 +29,8 @@ def write_run(out, name, values):
 
 
 def figures(worst, middle):
-    return {"irr_32_db": worst + 3, "irr_36_db": middle, "irr_40_db": worst, "irr_min_db": worst}
+    return {"irr_32_db": worst + 3, "irr_36_db": middle, "irr_40_db": worst, "irr_min_db": worst,
+            "irr_min_late_db": worst - 0.1, "irr_late_change_db": -0.1}
 
 
 def test_quiet_cell_marks_every_kit_device(tmp_path):
@@ -93,3 +94,24 @@ def test_no_runs_fails(tmp_path):
         split.read_values(tmp_path / "out")
     with pytest.raises(split.SplitError):
         split.summarise({})
+
+
+@pytest.mark.parametrize("order", [(48.0, 61.0), (61.0, 48.0)])
+def test_worst_sample_in_both_orders(tmp_path, order):
+    print(f"two samples with worst points {order}")
+    out = tmp_path / "out"
+    for index, worst in enumerate(order, 1):
+        write_run(out, f"slow_hot_sample_11000{index}", figures(worst, worst + 2))
+    samples = split.read_values(out)
+    name = split.worst_sample(samples)
+    assert samples[name]["irr_min_db"] == 48.0
+    assert name == f"slow_hot_sample_11000{order.index(48.0) + 1}"
+
+
+def test_missing_late_reading_fails(tmp_path):
+    out = tmp_path / "out"
+    values = figures(50.0, 52.0)
+    del values["irr_late_change_db"]
+    write_run(out, "typical_sample_110001", values)
+    with pytest.raises(split.SplitError, match="irr_late_change_db"):
+        split.read_values(out)
