@@ -149,8 +149,8 @@ capacitance. These targets run outside CI, and their results are written in doc/
 | `make model-channels` | the model at all 49 UHF channels, with its rms rejection | doc/datasheet.rst, curves against channel |
 | `make ports` | RF and LO port impedances at channels 21, 45, 69 and the 1220 MHz mode | doc/datasheet.rst, Interface |
 | `make mismatch16` | chain mismatch in every block, 16 samples at typical and slow_hot | doc/matching.rst |
-| `make mismatch16-10dbm` | chain mismatch in every block with the LO at +10 dBm, 16 samples at slow_hot | doc/matching.rst |
 | `make mismatch-uhf` | the same at channel 21 | doc/matching.rst |
+| `make mismatch16-10dbm` | chain mismatch in every block with the LO at +10 dBm, 16 samples at slow_hot | doc/matching.rst |
 | `make crossings` | each block's shortest bench at the crossings, channels 21 and 69 and the 1220 MHz mode, and the LO at +6 and +10 dBm | doc/crossings.rst |
 | `make split` | chain mismatch in one block group at a time, 16 samples | doc/matching.rst |
 | `make tuning` | the tuning bench at every corner | doc/design_review.rst, R26 |
