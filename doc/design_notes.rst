@@ -1476,6 +1476,51 @@ the gate stress at ff, 1.32 V, 105 C with +10 dBm from 1.170 V to 1.249 V. The 0
 +6 dBm is the vf at which the largest unit reaches 10 ohm, between the 8.02 ohm read at
 0.27 V and the 25.4 ohm at 0.40 V with the overdrive taken as linear in vf.
 
+A vf floor that follows the LO, built and not kept
+--------------------------------------------------
+
+The vf network of attempt 3 was then built in a copy of the project (2026-12-24). A second
+loop in lo_bias, the floor, sourced current into vf beside XMdrv and never sank it, so vf was
+the larger of the replica's value and the lowest stage-1 excursion plus 85.6 mV (0.079 vdd).
+Four PMOS detectors took the stage-1 nodes through 0.25 pF each against a reference on the
+other side of a 4 uA pair, and drove a PMOS the size of XMdrv, compensated by 0.22 pF with
+38 kohm in series. vhi moved to 0.71 vdd. Each run below is ``signoff sim
+signoff/downconverter.toml BENCH --samples 0 -j 1`` at the corner and ``--at`` values given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, LO, channel
+     - Figure with the floor
+     - Committed cells
+   * - bank_stress, slow_cold, +10 dBm, channel 21
+     - lowest junction +0.040 V, largest unit 30.2 ohm
+     - -0.087 V
+   * - bank_stress, slow_hot, +10 dBm, 1220 MHz mode
+     - lowest junction +0.064 V
+     - -0.066 V
+   * - bank_stress, slow_cold, +6 dBm, channel 21
+     - largest unit 8.89 ohm, lowest junction +0.067 V
+     - 8.02 ohm, +0.044 V
+   * - gate_loops, four corners
+     - floor margin 78.8 to 82.0 degrees, vf and vblo margins as before
+     - no floor
+   * - gate_settling, slow_cold, +10 dBm, 1220 MHz mode
+     - gates within 1 mV after 525 ns, vblo 458 ns, conduction 459 ns
+     - 245, 133 and 249 ns
+
+The floor meets both junction rows and the on-resistance at +6 dBm, but it breaks the gate
+settling. At +10 dBm it lifts vf by about 0.14 V after the LO starts, and that step reaches
+the gates through the 5 pF gate coupling and the vblo detectors through their 216 fF. The
+gates stand 65 mV high at 150 ns and return with the gate network's slowest mode, near
+70 ns, so even a vf step that ended at once would leave about 2 mV at 0.25 us, where the
+chain's window opens. The floor also engages at +8 dBm at the slow corners, where the locked
+rows run, and at +10 dBm it leaves the largest unit at 30 ohm at slow_cold. A later window
+for every chain run would cost about 17 % of CI's chain time. The floor was therefore not
+kept, and the two junction rows stay pending with the committed cells' figures. Closing them
+needs a vf step that does not reach the gates, for example a gate network whose slowest mode
+is below 45 ns, at some cost of gate amplitude.
+
 Rejection at +10 dBm read while the gate bias settles
 -----------------------------------------------------
 
@@ -1573,8 +1618,10 @@ it as a DC sag: the inner node of XMb1b4 sits at 0.642 V and that of XMb1a4 at 0
 against 0.686 V on their line, so about 0.2 uA flows through the phase-b unit's 200 kohm
 and none through the phase-a unit's. The quadrature phases therefore carry a loss that the
 in-phase ones do not. The raised vf of attempt 3 takes the gate 0.1 V further below the
-drain and recovers 7.2 dB, so the vf that follows the LO, which the junction rows need, also
-mends this fall. An off gate that followed its drain more than its inner node would stay
+drain and recovers 7.2 dB, so the vf that follows the LO, which the junction rows need, would
+also mend this fall. That vf breaks the gate settling (A vf floor that follows the LO, built
+and not kept), so the settled chain at slow_hot with +10 dBm stays at 64.5 dB without
+mismatch, 16.5 dB above the specification's 48 dB. An off gate that followed its drain more than its inner node would stay
 off without it, but would then sit up to vhi plus about half of the 0.8 V between inner node
 and drain away from its inner node at ff, 1.32 V, 105 C (near 1.29 V by that estimate, against
 1.32 V), so it was not drawn.
