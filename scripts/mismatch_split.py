@@ -23,6 +23,8 @@ GROUPS = {
 }
 CELLS = GROUPS["all"]
 KIT_DEVICE = re.compile(r"^(X\S+\s.*\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b[^;]*?)(\s*;.*)?$", re.I)
+CHAIN_FCH_MHZ = 1220.0
+CHAIN_PLO_DBM = 8.0
 FIGURES = ("irr_32_db", "irr_36_db", "irr_40_db", "irr_min_db")
 LATE = ("irr_min_late_db", "irr_late_change_db")
 
@@ -98,13 +100,13 @@ def main():
     parser.add_argument("--samples", type=int, default=16)
     parser.add_argument("--seed", type=int, default=11)
     parser.add_argument("--cores", type=int, default=8)
-    parser.add_argument("--fch-mhz", type=float, default=None, help="channel centre, for a UHF channel")
-    parser.add_argument("--plo-dbm", type=float, default=None, help="LO level, when not the bench's own")
+    parser.add_argument("--fch-mhz", type=float, default=CHAIN_FCH_MHZ, help="channel centre")
+    parser.add_argument("--plo-dbm", type=float, default=CHAIN_PLO_DBM, help="LO level")
     arguments = parser.parse_args()
 
     # copy the project and quiet the other groups
-    channel = "" if arguments.fch_mhz is None else f"_{arguments.fch_mhz:g}mhz"
-    level = "" if arguments.plo_dbm is None else f"_{arguments.plo_dbm:g}dbm"
+    channel = "" if arguments.fch_mhz == CHAIN_FCH_MHZ else f"_{arguments.fch_mhz:g}mhz"
+    level = "" if arguments.plo_dbm == CHAIN_PLO_DBM else f"_{arguments.plo_dbm:g}dbm"
     copy = ROOT / "build" / "mismatch_split" / f"{arguments.group}_{arguments.corner}{channel}{level}"
     progress(f"mismatch in {', '.join(GROUPS[arguments.group])} only, copy in {copy.relative_to(ROOT)}")
     shutil.rmtree(copy, ignore_errors=True)
@@ -123,10 +125,9 @@ def main():
     command = ["signoff", "sim", "signoff/downconverter.toml", "chain", "--corner", arguments.corner,
                "--samples", str(arguments.samples), "--seed", str(arguments.seed),
                "-j", str(arguments.cores), "--out", str(out)]
-    if arguments.fch_mhz is not None:
-        command += ["--at", f"fch_mhz={arguments.fch_mhz:g}"]
-    if arguments.plo_dbm is not None:
-        command += ["--at", f"plo_dbm={arguments.plo_dbm:g}"]
+    # Name both values, because without them signoff also runs every row's own channel and
+    # LO level once without mismatch.
+    command += ["--at", f"fch_mhz={arguments.fch_mhz:g}", "--at", f"plo_dbm={arguments.plo_dbm:g}"]
 
     # Simulate the schematic IF filter where its mismatch must be off, because the
     # extracted netlist brings its own kit devices, which mm_ok in the schematic does not reach.

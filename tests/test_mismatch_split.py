@@ -115,3 +115,10 @@ def test_missing_late_reading_fails(tmp_path):
     write_run(out, "typical_sample_110001", values)
     with pytest.raises(split.SplitError, match="irr_late_change_db"):
         split.read_values(out)
+
+
+def test_defaults_are_the_chain_bench_values():
+    print("reading the chain deck's channel and LO level")
+    deck = (ROOT / "benches" / "chain.sp").read_text()
+    assert f".param fch_mhz = {split.CHAIN_FCH_MHZ:g}\n" in deck
+    assert f".param plo_dbm = {split.CHAIN_PLO_DBM:g}\n" in deck
