@@ -41,18 +41,20 @@ rflo flo_value 0 1meg
 + v(xdut.qi_p) v(xdut.qi_n) v(xdut.qq_p) v(xdut.qq_n)
 
 .control
-* Run 1.1 us and read the last 100 ns. The operating point has no LO, so vblo starts high
-* and the gates take their DC through their coupling; an earlier window reads the bias
-* before it settles. 21 steps a LO period, as the chain takes, read a crest at most 1.2 %
-* low, which is 10 mV at the limit.
+* Run 0.5 us and read the last 100 ns. The operating point has no LO, so vblo and the gates
+* start from their no-LO levels; they settle within 0.25 us of the LO starting at every corner
+* and level, and vgc_drift_mv prints the change from the 100 ns before the window to show it.
+* 21 steps a LO period, as the chain takes, read a crest at most 1.2 % low, which is 10 mV at
+* the limit.
 op
 let step_max = 1/(21*v(flo_value))
 let step_first = step_max/2
 set step_max = "$&step_max"
 set step_first = "$&step_first"
 destroy all
-tran $step_first 1.1u 0 $step_max
+tran $step_first 0.5u 0 $step_max
 let worst = 0
+let worst_before = 0
 
 * scan the 16 switches, each gate against the RF and IF nets it meets, both signs
 foreach rf i q
@@ -61,17 +63,25 @@ foreach rf i q
       foreach channel_side p n
         let to_rf = abs(v(xdut.lo_{$lo}_{$gate_side}) - v(xdut.rf_{$rf}_{$channel_side}))
         let to_if = abs(v(xdut.lo_{$lo}_{$gate_side}) - v(xdut.{$rf}{$lo}_{$channel_side}))
-        meas tran stress_rf max to_rf from=1.0u to=1.1u
-        meas tran stress_if max to_if from=1.0u to=1.1u
+        meas tran stress_rf max to_rf from=0.4u to=0.5u
+        meas tran stress_if max to_if from=0.4u to=0.5u
+        meas tran before_rf max to_rf from=0.3u to=0.4u
+        meas tran before_if max to_if from=0.3u to=0.4u
         let stress = vector(3)
         let stress[0] = worst
         let stress[1] = stress_rf
         let stress[2] = stress_if
         let worst = vecmax(stress)
+        let stress[0] = worst_before
+        let stress[1] = before_rf
+        let stress[2] = before_if
+        let worst_before = vecmax(stress)
       end
     end
   end
 end
+let vgc_drift_mv = 1000*(worst - worst_before)
 echo "vgc_max_v = $&worst"
+echo "vgc_drift_mv = $&vgc_drift_mv"
 .endc
 .end
