@@ -17,11 +17,13 @@ BAND_PINS = ROOT / "benches" / "band_pins.spice"
 TOP_CELL = "downconverter"
 FILTERS = ("rf_ppf", "lo_ppf")
 BITS = 5
-STOP_S = 1.1e-6
+STOP_S = 0.5e-6
 WINDOW_S = 0.1e-6
 STEPS_PER_PERIOD = 42
 TIMEOUT_S = 1800
 RECORD = "bank_stress.dat"
+DRIFTS = {"bank_vgc_max_v": ("bank_vgc_drift_mv", 1e3), "bank_junction_min_v": ("bank_junction_drift_mv", 1e3),
+          "bank_ron_max_ohm": ("bank_ron_drift_ohm", 1.0)}
 
 SWITCH = re.compile(r"^(XMb([12])([a-d])(\d))\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", re.I)
 UNIT = re.compile(r"^(XCb([12])([a-d])(\d))\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.I)
@@ -134,6 +136,9 @@ def deck(header, netlist, switches, paths, fch_mhz, plo_dbm):
     alo = source_amplitude(plo_dbm)
     # Take 42 steps a LO period, so that a sampled crest reads at most 0.3 % low.
     step_s = 1 / (STEPS_PER_PERIOD * (fch_mhz - 36.125) * 1e6)
+
+    # Record the window and the one before it, whose difference shows that the bias has settled.
+    record_from_s = STOP_S - 2 * WINDOW_S
     saves = "\n".join(f".save {vector}" for vector in vectors)
     return f"""bank_stress: band switches of the tuned filters with the LO alone
 .include {header}
@@ -155,7 +160,7 @@ cload outp outn 2p
 rload outp outn 10k
 {saves}
 .control
-tran {step_s:.6e} {STOP_S} {STOP_S - WINDOW_S} {step_s:.6e}
+tran {step_s:.6e} {STOP_S} {record_from_s:.6g} {step_s:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {RECORD} {" ".join(vectors)}
@@ -197,8 +202,9 @@ def bits_on(record):
     return {bit for bit in range(BITS) if np.mean(column(record, f"v(band{bit})")) > vdd / 2}
 
 
-def stress(record, switches, paths, window_s=WINDOW_S):
-    """Worst on-resistance, junction and gate-to-channel voltage over the last window_s, with the device of each.
+def stress(record, switches, paths, window_s=WINDOW_S, before_s=0.0):
+    """Worst on-resistance, junction and gate-to-channel voltage over the window_s that ends before_s ahead of
+    the record's end, with the device of each.
 
     The model reports vgs, vds and vsb from its lower-potential terminal, so vsb is the lower junction
     and vgs, vgs - vds are the gate against both ends of the channel. It reports the junction
@@ -206,9 +212,12 @@ def stress(record, switches, paths, window_s=WINDOW_S):
     figure is the larger of the two and reads negative while every junction stays reverse-biased.
     """
     time = column(record, "time")
-    keep = time >= time[-1] - window_s * (1 + 1e-6)
-    if np.count_nonzero(keep) < 10 or time[-1] - time[keep][0] < 0.9 * window_s:
-        raise BenchError(f"the record covers {1e9 * (time[-1] - time[0]):.1f} ns, not the {1e9 * window_s:.0f} ns window")
+    stop = time[-1] - before_s
+    tolerance = window_s * 1e-6
+    keep = (time >= stop - window_s - tolerance) & (time <= stop + tolerance)
+    if np.count_nonzero(keep) < 10 or stop - time[keep][0] < 0.9 * window_s:
+        raise BenchError(f"the record covers {1e9 * (time[-1] - time[0]):.1f} ns, not the {1e9 * window_s:.0f} ns window "
+                         f"ending {1e9 * before_s:.0f} ns before its end")
     on = bits_on(record)
     worst = {}
 
@@ -233,6 +242,14 @@ def stress(record, switches, paths, window_s=WINDOW_S):
             for prefix in ("bank", switch.cell):
                 take(f"{prefix}_ron_max_ohm", float(np.max(1 / gds)), switch, True)
     return worst, on
+
+
+def drifts(record, switches, paths, window_s=WINDOW_S):
+    """Change of each row's figure from the window_s before the last window to the last one."""
+    late, _ = stress(record, switches, paths, window_s)
+    early, _ = stress(record, switches, paths, window_s, before_s=window_s)
+    return {name: scale * (late[figure][0] - early[figure][0])
+            for figure, (name, scale) in DRIFTS.items() if figure in late and figure in early}
 
 
 # Run
@@ -275,6 +292,7 @@ def main(argv=None):
             progress(f"{cell}: {count} bank switches")
         record = read_record(simulate(folder, deck(header, netlist, switches, paths, fch_mhz, plo_dbm)))
         worst, on = stress(record, switches, paths)
+        changes = drifts(record, switches, paths)
     except (BenchError, OSError, ValueError) as error:
         progress(str(error))
         return 1
@@ -286,6 +304,8 @@ def main(argv=None):
         progress(f"{figure} from {switch.cell} {switch.name}")
     for figure, (value, _) in worst.items():
         print(f"{figure} = {value:.6g}")
+    for name, value in changes.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

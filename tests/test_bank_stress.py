@@ -19,9 +19,9 @@ def switches():
     return bank_stress.bank_switches((CASES / "two_filters.spice").read_text())
 
 
-def record(tmp_path, waves, bits=(1,), vdd=1.2):
-    """A wrdata record over 1.0 to 1.1 us with the given vectors and band pins."""
-    time = np.arange(1.0e-6, 1.1e-6 + STEP_S / 2, STEP_S)
+def record(tmp_path, waves, bits=(1,), vdd=1.2, start_s=1.0e-6, stop_s=1.1e-6):
+    """A wrdata record over 1.0 to 1.1 us, or start_s to stop_s, with the given vectors and band pins."""
+    time = np.arange(start_s, stop_s + STEP_S / 2, STEP_S)
     columns = {"time": time, "v(vdd)": np.full_like(time, vdd)}
     for bit in range(5):
         columns[f"v(band{bit})"] = np.full_like(time, vdd if bit in bits else 0.0)
@@ -189,6 +189,59 @@ def test_a_short_record_fails(tmp_path):
     short = {name: values[keep] for name, values in table.items()}
     with pytest.raises(bank_stress.BenchError, match="not the 100 ns window"):
         bank_stress.stress(short, found, PATHS)
+
+
+def ramp(end_value, per_100ns, stop_s=0.5e-6):
+    return lambda t: end_value + per_100ns * (t - stop_s) / 1e-7
+
+
+def test_drift_of_each_figure_between_the_windows(tmp_path):
+    print("bank_stress: figures ramped over 0.3 to 0.5 us, read over the last two 100 ns")
+    found = switches()
+    lo_top, rf_top = found[3], found[1]
+    waves = quiet_waves(found, {
+        # gate stress falls by 30 mV, the lowest junction rises by 20 mV, on-resistance grows by 1.5 ohm
+        lo_top.vector("xdut.xlo_ppf", "vgs"): ramp(0.90, -0.03),
+        rf_top.vector("xdut.xrf_ppf", "vsb"): ramp(-0.03, 0.02),
+        rf_top.vector("xdut.xrf_ppf", "gds"): lambda t: 1 / ramp(9.5, 1.5)(t),
+    })
+    table = record(tmp_path, waves, bits=(1,), start_s=0.3e-6, stop_s=0.5e-6)
+    worst, _ = bank_stress.stress(table, found, PATHS)
+    assert worst["bank_vgc_max_v"][0] == pytest.approx(0.93)
+    assert worst["bank_junction_min_v"][0] == pytest.approx(-0.05)
+    assert worst["bank_ron_max_ohm"][0] == pytest.approx(9.5)
+    changes = bank_stress.drifts(table, found, PATHS)
+    print(changes)
+    assert changes["bank_vgc_drift_mv"] == pytest.approx(-30.0, abs=1e-6)
+    assert changes["bank_junction_drift_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert changes["bank_ron_drift_ohm"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_settled_figures_read_no_drift(tmp_path):
+    print("bank_stress: steady figures over two windows")
+    found = switches()
+    table = record(tmp_path, quiet_waves(found), bits=(1,), start_s=0.3e-6, stop_s=0.5e-6)
+    changes = bank_stress.drifts(table, found, PATHS)
+    assert set(changes) == {"bank_vgc_drift_mv", "bank_junction_drift_mv", "bank_ron_drift_ohm"}
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in changes.values())
+
+
+def test_drift_needs_the_window_before(tmp_path):
+    print("bank_stress: record of one window only")
+    found = switches()
+    table = record(tmp_path, quiet_waves(found), start_s=0.35e-6, stop_s=0.5e-6)
+    with pytest.raises(bank_stress.BenchError, match="ending 100 ns before its end"):
+        bank_stress.drifts(table, found, PATHS)
+
+
+def test_the_deck_records_two_windows():
+    print("bank_stress: the transient records from two windows before its end")
+    found = switches()
+    text = bank_stress.deck("header.spice", "netlist.spice", found, PATHS, 1220.0, 10.0)
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    stop_s, record_from_s = float(line.split()[2]), float(line.split()[3])
+    assert stop_s == pytest.approx(bank_stress.STOP_S)
+    assert stop_s - record_from_s == pytest.approx(2 * bank_stress.WINDOW_S)
 
 
 def test_garbled_and_missing_records_fail(tmp_path):
