@@ -43,7 +43,7 @@ rflo flo_value 0 1meg
 .control
 * Run 0.5 us and read the last 100 ns. The operating point has no LO, so vblo and the gates
 * start from their no-LO levels; they settle within 0.25 us of the LO starting at every corner
-* and level, and vgc_drift_mv prints the change from the 100 ns before the window to show it.
+* with +6 and +10 dBm, and vgc_drift_mv prints the change from the 100 ns before the window.
 * 21 steps a LO period, as the chain takes, read a crest at most 1.2 % low, which is 10 mV at
 * the limit.
 op
@@ -56,6 +56,10 @@ tran $step_first 0.5u 0 $step_max
 let worst = 0
 let worst_before = 0
 
+* Take the window before from the samples, because a measure that ends inside the run can
+* stop at the wrong point and read zero.
+let early = (time ge 0.3u)*(time lt 0.4u)
+
 * scan the 16 switches, each gate against the RF and IF nets it meets, both signs
 foreach rf i q
   foreach lo i q
@@ -65,16 +69,14 @@ foreach rf i q
         let to_if = abs(v(xdut.lo_{$lo}_{$gate_side}) - v(xdut.{$rf}{$lo}_{$channel_side}))
         meas tran stress_rf max to_rf from=0.4u to=0.5u
         meas tran stress_if max to_if from=0.4u to=0.5u
-        meas tran before_rf max to_rf from=0.3u to=0.4u
-        meas tran before_if max to_if from=0.3u to=0.4u
         let stress = vector(3)
         let stress[0] = worst
         let stress[1] = stress_rf
         let stress[2] = stress_if
         let worst = vecmax(stress)
         let stress[0] = worst_before
-        let stress[1] = before_rf
-        let stress[2] = before_if
+        let stress[1] = vecmax(to_rf*early)
+        let stress[2] = vecmax(to_if*early)
         let worst_before = vecmax(stress)
       end
     end

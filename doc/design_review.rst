@@ -252,7 +252,8 @@ clean clone (2026-12-23, README).
    * - R18
      - lo_stress read the gates before the gate bias had settled.
      - low
-     - lo_stress runs 1.1 us and reads the last 100 ns, 21 steps a LO period.
+     - lo_stress runs 0.5 us, reads the last 100 ns at 21 steps a LO period, and prints the
+       drift of its figure from the 100 ns before (Design notes, CI time).
      - Rows gate_stress (0.568 V worst, slow_cold, CI) and gate_stress_detects (1.443 V at +20 dBm, CI).
    * - R19
      - The conduction rows at +6 and +10 dBm left out slow_hot, where the 22 % bound is
