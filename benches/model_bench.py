@@ -29,7 +29,7 @@ MISMATCH_SAMPLES = 32
 # One tone alone needs no close bin spacing, so 1 us of record is enough
 CHAIN_SETTLE_S = 0.25e-6
 CHAIN_WINDOW_S = 1.0e-6
-BIAS_SETTLE_S = 1.0e-6
+BIAS_SETTLE_S = 0.4e-6
 BIAS_READ_S = 0.1e-6
 MISMATCH_SEED = 7
 SWITCH_STEP_V = 0.01
@@ -437,13 +437,43 @@ def band_pins(code):
     return " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5))
 
 
+BIAS_NODES = {"vcm": "v(vcm)", "vblo": "v(vblo)", "filter_dc": "v(vf)", "line_dc": "v(xlo.vhi)"}
+BIAS_NAMES = tuple(BIAS_NODES)
+
+
+def bias_drift_mv(values, before):
+    """Largest change of any bias level between the window before and the read window, in mV."""
+    return 1e3 * max(abs(values[name] - before[name]) for name in BIAS_NAMES)
+
+
+def window_before(values, integrals, where):
+    """Mean of each bias level over the window before, from integrals over the read window and
+    over both windows. Each read window's integral must give its measured mean, which a failed
+    measure does not."""
+    before = {}
+    for name in BIAS_NAMES:
+        late = integrals[f"{name}_late"] / BIAS_READ_S
+        if abs(late - values[name]) > 1e-4:
+            raise BenchError(f"{where}: {name} reads {values[name]:.6f} V as a mean and {late:.6f} V as an integral")
+        before[name] = (integrals[f"{name}_span"] - integrals[f"{name}_late"]) / BIAS_READ_S
+    return before
+
+
 def measure_bias(simulator, code, lo_hz=model.LO_HZ, lo_dbm=LO_DBM, tag="lo_bias_tran"):
     """vcm, the gate bias and the LO filter's own DC levels with the LO running, because the
-    gate bias follows the LO amplitude."""
+    gate bias follows the LO amplitude, and their largest drift from the window before."""
     alo = math.sqrt(0.4 * 10 ** (lo_dbm / 10)) / math.sqrt(2)
     mixers = "\n".join(f"xmix_{name} vcm vcm lo_{name[1]}_p lo_{name[1]}_n vcm vcm vcm 0 mixer"
                         for name in model.MIXERS)
     window = f"from={BIAS_SETTLE_S} to={BIAS_SETTLE_S + BIAS_READ_S}"
+
+    # Integrate over the read window and over both windows, to the end of the run, because a
+    # measure that ends inside the run can stop at the wrong point. These go first, because
+    # a measure named vcm or vblo hides the node of that name from the measures after it.
+    early, late = BIAS_SETTLE_S - BIAS_READ_S, BIAS_SETTLE_S + BIAS_READ_S
+    integrals = "\n".join(
+        f"meas tran {name}_late integ {node} from={BIAS_SETTLE_S} to={late}\n"
+        f"meas tran {name}_span integ {node} from={early} to={late}" for name, node in BIAS_NODES.items())
     body = f"""vdd vdd 0 {{vdd}}
 vlo_p lo_src_p 0 sin(0 {alo} {lo_hz})
 vlo_n lo_src_n 0 sin(0 {-alo} {lo_hz})
@@ -456,13 +486,18 @@ xbias vdd 0 vcm vblo vf pre_i_p pre_q_p pre_i_n pre_q_n lo_bias
 .save v(vcm) v(vblo) v(vf) v(xlo.vhi)
 .control
 tran 20p {BIAS_SETTLE_S + BIAS_READ_S} 0 40p
+{integrals}
 meas tran vcm avg v(vcm) {window}
 meas tran vblo avg v(vblo) {window}
 meas tran filter_dc avg v(vf) {window}
 meas tran line_dc avg v(xlo.vhi) {window}
 .endc"""
     log = simulator.run(tag, body)
-    return read_values(log, ["vcm", "vblo", "filter_dc", "line_dc"], tag)
+    values = read_values(log, list(BIAS_NAMES), tag)
+    names = [f"{name}_{part}" for name in BIAS_NAMES for part in ("late", "span")]
+    drift = bias_drift_mv(values, window_before(values, read_values(log, names, tag), tag))
+    progress(f"{tag}: bias levels move by at most {drift:.3f} mV from the 100 ns before the window")
+    return values, drift
 
 
 def table_code(fch_mhz):
@@ -758,7 +793,7 @@ def build_chain(simulator):
         return typical[shape] if shape[0] != "cap_cmim" else corner[shape]
 
     code = table_code(MODE_MHZ)
-    bias = measure_bias(simulator, code)
+    bias, bias_drift = measure_bias(simulator, code)
     rf_banks = measure_banks(simulator, capacitor_banks(CELLS / "rf_ppf.spice"), bias["vcm"], code=code)
     lo_banks = measure_banks(simulator, capacitor_banks(CELLS / "lo_ppf.spice"), bias["filter_dc"],
                              bias["line_dc"], code=code)
@@ -807,7 +842,7 @@ def build_chain(simulator):
 
     chain = chain_with(lambda s: corner[s])
     sigma, sensitivity = mismatch_sigma(amp, chain.if_capacitance)
-    return chain, chain_with(typical_r), amp, sigma, sensitivity
+    return chain, chain_with(typical_r), amp, sigma, sensitivity, bias_drift
 
 
 def channel_sweep(simulator, chain, sigma):
@@ -822,7 +857,7 @@ def channel_sweep(simulator, chain, sigma):
     anchors = {}
     for fch_mhz in BIAS_ANCHORS_MHZ:
         lo_hz = (fch_mhz - IF_OFFSET_MHZ) * 1e6
-        anchors[fch_mhz] = measure_bias(simulator, table_code(fch_mhz), lo_hz, tag=f"lo_bias_{fch_mhz:g}")
+        anchors[fch_mhz], _ = measure_bias(simulator, table_code(fch_mhz), lo_hz, tag=f"lo_bias_{fch_mhz:g}")
         progress(f"bias at {fch_mhz:g} MHz: " + ", ".join(f"{k} {v:.4f} V" for k, v in anchors[fch_mhz].items()))
 
     # Each channel at its code
@@ -858,7 +893,7 @@ def main():
         return 2
     try:
         simulator = Simulator(folder, header, netlist)
-        chain, typical_r_chain, amp, sigma, sensitivity = build_chain(simulator)
+        chain, typical_r_chain, amp, sigma, sensitivity, bias_drift = build_chain(simulator)
 
         # Gain against the transistors
         model_gain = model.gain_db(chain, IF_HZ)
@@ -897,7 +932,7 @@ def main():
                ("if_node_length_pct", 100 * sigma.node_length),
                ("model_conduction_pct", 100 * conduction),
                ("nf_db", nf), ("nf_uncorrelated_db", nf_plain), ("if_node_ohm", feed),
-               ("section_gain_db", 20 * math.log10(amp["section_gain"]))]
+               ("section_gain_db", 20 * math.log10(amp["section_gain"])), ("bias_drift_mv", bias_drift)]
     with open(Path(folder) / "spread.dat", "w") as record:
         record.write("r_scale band_min_db\n")
         for scale, minimum in zip(scales, minima):

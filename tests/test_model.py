@@ -278,6 +278,67 @@ def test_bench_refuses_missing_or_garbled_values(log, message):
         model_bench.read_values(log, ["vcm", "vblo"], "lo_bias_op")
 
 
+class LoggedSimulator:
+    """Stands in for the bench's simulator and answers every run with one log."""
+
+    def __init__(self, log):
+        self.log = log
+        self.bodies = []
+
+    def run(self, name, body, header=None, extra=()):
+        self.bodies.append(body)
+        return self.log
+
+
+def bias_log(levels, before, read_s=1e-7):
+    """A bias run's log: each level's mean, and its integrals over the read window and over both."""
+    lines = []
+    for name, level in levels.items():
+        lines += [f"{name}_late = {level * read_s:.9e} from= 4e-07 to= 5e-07",
+                  f"{name}_span = {(level + before[name]) * read_s:.9e} from= 3e-07 to= 5e-07"]
+    lines += [f"{name} = {level:.6f} from= 4e-07 to= 5e-07" for name, level in levels.items()]
+    return "\n".join(lines) + "\n"
+
+
+LEVELS = {"vcm": 0.6, "vblo": 0.41, "filter_dc": 0.30, "line_dc": 0.78}
+BEFORE = {"vcm": 0.6001, "vblo": 0.4125, "filter_dc": 0.299, "line_dc": 0.78}
+
+
+def test_bias_drift_is_the_largest_change_either_way():
+    print("model_bench: bias drift from known levels")
+    assert model_bench.bias_drift_mv(LEVELS, BEFORE) == pytest.approx(2.5)
+    assert model_bench.bias_drift_mv(LEVELS, dict(BEFORE, filter_dc=0.305)) == pytest.approx(5.0)
+
+
+def test_bias_run_reads_two_windows():
+    print("model_bench: bias run with its read window and the window before")
+    simulator = LoggedSimulator(bias_log(LEVELS, BEFORE))
+    values, drift = model_bench.measure_bias(simulator, 0)
+    assert values == LEVELS
+    assert drift == pytest.approx(2.5, abs=1e-6)
+    (body,) = simulator.bodies
+    settle, read = model_bench.BIAS_SETTLE_S, model_bench.BIAS_READ_S
+    assert f"tran 20p {settle + read} 0 40p" in body
+    assert f"meas tran vblo avg v(vblo) from={settle} to={settle + read}" in body
+    assert f"meas tran vblo_late integ v(vblo) from={settle} to={settle + read}" in body
+    assert f"meas tran vblo_span integ v(vblo) from={settle - read} to={settle + read}" in body
+    # a measure named vblo hides the node from every measure after it
+    assert body.index("meas tran vblo_span") < body.index("meas tran vblo avg")
+
+
+def test_bias_run_with_a_failed_integral_fails():
+    print("model_bench: an integral that reads zero")
+    log = bias_log(LEVELS, BEFORE).replace("vcm_late = 6.000000000e-08", "vcm_late = 0.000000000e+00")
+    with pytest.raises(model_bench.BenchError, match="vcm reads 0.600000 V as a mean and 0.000000 V"):
+        model_bench.measure_bias(LoggedSimulator(log), 0)
+
+
+def test_bias_run_without_the_window_before_fails():
+    log = "".join(line + "\n" for line in bias_log(LEVELS, BEFORE).splitlines() if "_span" not in line)
+    with pytest.raises(model_bench.BenchError, match="no value for vcm_span"):
+        model_bench.measure_bias(LoggedSimulator(log), 0)
+
+
 def test_bench_reads_the_filter_cells():
     rf = model_bench.polyphase_geometry(ROOT / "cells" / "rf_ppf.spice")
     lo = model_bench.polyphase_geometry(ROOT / "cells" / "lo_ppf.spice")
@@ -494,7 +555,7 @@ def fake_channel_bench(monkeypatch, biases):
     def bias(simulator, code, lo_hz, tag):
         calls["bias"].append((code, lo_hz))
         fch_mhz = lo_hz / 1e6 + model_bench.IF_OFFSET_MHZ
-        return dict(biases[round(fch_mhz)])
+        return dict(biases[round(fch_mhz)]), 0.0
 
     def banks(simulator, cells, node_v, line_v=None, frequency=0.0, code=0, tag=None):
         calls["banks"].append((tag, code, frequency, node_v))
