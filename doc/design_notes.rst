@@ -1578,3 +1578,203 @@ mends this fall. An off gate that followed its drain more than its inner node wo
 off without it, but would then sit up to vhi plus about half of the 0.8 V between inner node
 and drain away from its inner node at ff, 1.32 V, 105 C (near 1.29 V by that estimate, against
 1.32 V), so it was not drawn.
+
+CI time
+-------
+
+CI's spec group makes 83 simulations, one for each bench, corner, mismatch sample and ``at``
+combination that a row of signoff/downconverter.toml names, where rows that share a run share
+it. The three planted faults of that configuration then rerun their rows, one run each, side
+by side, and signoff/if_ppf.toml runs beside the spec group on two cores. Each time below is
+one run of ``signoff sim signoff/downconverter.toml BENCH --corner CORNER --samples 0 -j 1``,
+with ``--at`` as named (2026-12-24). Other simulations kept the machine's load average at 6 to
+8 throughout, which is about what CI puts on its eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Run timed
+     - Before
+     - Now
+   * - chain, 1220 MHz mode
+     - 21: four corners with four samples each, and typical at +10 dBm
+     - typical; slow_hot
+     - 472 s; 461 s
+     - unchanged
+   * - chain, UHF channels
+     - 3, and 1 fault rerun
+     - channel 21, slow_hot
+     - 220 s
+     - unchanged
+   * - compression
+     - 1
+     - slow_cold
+     - 1039 s
+     - unchanged
+   * - noise
+     - 1
+     - typical
+     - 395 s
+     - unchanged
+   * - model
+     - 4, and 1 fault rerun
+     - typical
+     - 374 s
+     - 220 to 265 s
+   * - lo_stress, +10 dBm
+     - 4
+     - slow_cold
+     - 156 s
+     - 70 s
+   * - lo_stress, +22 dBm
+     - 1
+     - typical
+     - 516 s
+     - 221 s
+   * - bank_stress, 1220 MHz mode
+     - 4
+     - slow_cold and slow_hot at +10 dBm; fast_cold at 105 C
+     - 296 to 315 s; 243 s
+     - 133 s; 115 s
+   * - bank_stress, channel 21
+     - 4
+     - slow_cold and slow_hot at +6 and +10 dBm
+     - 88 to 98 s
+     - 43 s
+   * - lo_conduction
+     - 16
+     - slow_hot, +10 dBm
+     - 79 s
+     - unchanged
+   * - tuning
+     - 4, and 1 fault rerun
+     - typical
+     - 27 s
+     - unchanged
+   * - gate_loops, bias_start, bias_loop, if_op, if_ppf_block
+     - 4 each
+     - typical
+     - 2.5 to 6.5 s
+     - unchanged
+
+The chain runs at channels 45 and 69 were not timed; the estimate takes 285 s and 350 s for
+them, linear in the LO frequency between the two timed runs. The chain at slow_cold and
+fast_cold takes the typical run's time. signoff/if_ppf.toml was not run; the estimate holds two
+cores for its first 300 s. gate_settling runs outside CI, since no row reads it.
+
+The estimate packs the runs onto eight cores, longest first, and adds the longest fault rerun
+and 80 s for setup, layout and tests (what the CI run of 2341 s in the README's Results spent
+outside the spec group and the faults). It is an estimate from single runs, not a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - Before
+     - Now
+   * - Simulation in the spec group
+     - 17,800 s
+     - 15,800 s
+   * - Spec group
+     - 2312 s
+     - 2048 s
+   * - Faults
+     - 374 s (the model rerun)
+     - 243 s (the model rerun)
+   * - CI
+     - 46.1 min
+     - 39.5 min
+
+Taken in the order of the rows in place of longest first, the spec group is 2456 s before and
+2112 s now, and CI 48.5 and 40.6 minutes. The chain's 24 runs take 10,700 s of the 15,800 s,
+so they alone fill 22 minutes of the eight cores, and compression is one run of 17 minutes.
+35 minutes needs about 2,200 s less simulation in the spec group, or a fifth of the chain's.
+The chain run timed here took 472 s, against 331 s in A 1.5 us window and a tone reader that
+solves for the listed tones, which ran the earlier gate bias with two runs side by side. If
+every run shrank in that ratio, the estimates would be 32 minutes before and 28 minutes now.
+
+What changed
+~~~~~~~~~~~~
+
+The gate bias settles within 0.25 us of the LO starting (Gate bias settling after the LO
+starts), so lo_stress and bank_stress now run 0.5 us in place of 1.1 us and read the last
+100 ns, and the model bench reads its bias levels over 0.4 to 0.5 us in place of 1.0 to
+1.1 us. Each prints the drift of what it reads from the 100 ns before its window:
+vgc_drift_mv from lo_stress, bank_vgc_drift_mv, bank_junction_drift_mv and bank_ron_drift_ohm
+from bank_stress, and bias_drift_mv from the model bench. bank_stress keeps 42 steps a LO
+period, because 21 steps would read a crest up to 1.1 % low, 4 mV on the junction rows, on the
+side that passes.
+
+.. list-table:: Figures before and after, same corner and ``at``
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - 1.1 us
+     - 0.5 us
+     - Drift, last 100 ns
+   * - lo_stress, slow_cold, +10 dBm
+     - vgc_max_v
+     - 0.56471 V
+     - 0.56486 V
+     - -0.52 mV
+   * - lo_stress, typical, +22 dBm
+     - vgc_max_v
+     - 1.5872 V
+     - 1.5882 V
+     - -4.5 mV
+   * - bank_stress, slow_cold, +10 dBm, 1220 MHz
+     - bank_junction_min_v; bank_vgc_max_v
+     - -0.097024 V; 0.98819 V
+     - -0.097081 V; 0.98928 V
+     - +0.14 mV; -0.36 mV
+   * - bank_stress, slow_hot, +10 dBm, 1220 MHz
+     - bank_junction_min_v; bank_vgc_max_v
+     - -0.062505 V; 0.97464 V
+     - -0.062638 V; 0.98031 V
+     - +0.18 mV; -1.64 mV
+   * - bank_stress, fast_cold at 105 C, +10 dBm, 1220 MHz
+     - bank_vgc_max_v; bank_junction_min_v
+     - 1.1603 V; 0.15829 V
+     - 1.1615 V; 0.15826 V
+     - -0.56 mV; +0.03 mV
+   * - bank_stress, slow_cold, +10 dBm, channel 21
+     - bank_junction_min_v; bank_ron_max_ohm
+     - -0.082676 V; 8.4323 ohm
+     - -0.082684 V; 8.3676 ohm
+     - +0.14 mV; +0.05 ohm
+   * - bank_stress, slow_cold, +6 dBm, channel 21
+     - bank_ron_max_ohm; bank_junction_min_v
+     - 8.1311 ohm; 0.042615 V
+     - 8.1255 ohm; 0.042595 V
+     - +0.004 ohm; +0.10 mV
+   * - bank_stress, slow_hot, +6 dBm, channel 21
+     - bank_ron_max_ohm
+     - 10.241 ohm
+     - 10.238 ohm
+     - +0.003 ohm
+   * - model, typical
+     - gain_error_db; irr_spread_db
+     - 0.4943 dB; 7.0201 dB
+     - 0.4943 dB; 7.0198 dB
+     - 0.24 mV, the largest of the four bias levels
+
+The slow_hot runs are slow_cold's runs with ``--at temp=105``, because the two corners differ
+only in temperature, so six of the eight bank_stress runs of CI were compared; fast_cold at
+105 C at channel 21 and slow_cold at +6 dBm at the 1220 MHz mode were not, and lo_stress was
+compared at two of its five. Every junction figure agrees within 0.2 mV, the on-resistance at
+the point of bank_on_resistance_slow_cold within 0.006 ohm, and every gate stress within
+1.2 mV, except at slow_hot at the 1220 MHz mode, where the off units' inner nodes (200 kohm
+to their line) still settle and the stress reads 5.7 mV higher, on the side of the limit. At channel 21 with
++10 dBm, where no on-resistance row reads, the on-resistance reads 0.065 ohm low and still
+drifts by 0.05 ohm in 100 ns. The model bench keeps every figure within 0.001 dB. Over CI the
+shorter runs take 2,000 s of simulation out of the spec group, 4.4 minutes of its estimate, and
+131 s out of the faults, 6.6 minutes in all. The model's times vary by 20 % over three runs, so
+the estimate takes their mean, 243 s.
+
+The model bench's first bias reading took every window measure from the node's name after a
+measure of the same name had been made, which hides the node in ngspice, so vcm and vblo read
+zero in the window before and the drift read 443 mV. Its integrals now come first, and each
+read window's integral must give the measured mean, so that a failed measure stops the bench.
