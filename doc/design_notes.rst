@@ -1622,7 +1622,7 @@ with ``--at`` as named (2026-12-24). Other simulations kept the machine's load a
      - 4, and 1 fault rerun
      - typical
      - 374 s
-     - 220 to 265 s
+     - 287 s
    * - lo_stress, +10 dBm
      - 4
      - slow_cold
@@ -1676,21 +1676,21 @@ outside the spec group and the faults). It is an estimate from single runs, not 
      - Now
    * - Simulation in the spec group
      - 17,800 s
-     - 15,800 s
+     - 16,000 s
    * - Spec group
      - 2312 s
-     - 2048 s
+     - 2070 s
    * - Faults
      - 374 s (the model rerun)
-     - 243 s (the model rerun)
+     - 287 s (the model rerun)
    * - CI
      - 46.1 min
-     - 39.5 min
+     - 40.6 min
 
 Taken in the order of the rows in place of longest first, the spec group is 2456 s before and
-2112 s now, and CI 48.5 and 40.6 minutes. The chain's 24 runs take 10,700 s of the 15,800 s,
+2128 s now, and CI 48.5 and 41.6 minutes. The chain's 24 runs take 10,700 s of the 16,000 s,
 so they alone fill 22 minutes of the eight cores, and compression is one run of 17 minutes.
-35 minutes needs about 2,200 s less simulation in the spec group, or a fifth of the chain's.
+35 minutes needs about 2,700 s less simulation in the spec group, or a quarter of the chain's.
 The chain run timed here took 472 s, against 331 s in A 1.5 us window and a tone reader that
 solves for the listed tones, which ran the earlier gate bias with two runs side by side. If
 every run shrank in that ratio, the estimates would be 32 minutes before and 28 minutes now.
@@ -1760,6 +1760,11 @@ side that passes.
      - 0.4943 dB; 7.0201 dB
      - 0.4943 dB; 7.0198 dB
      - 0.24 mV, the largest of the four bias levels
+   * - model, slow_hot
+     - gain_error_db; irr_spread_db
+     - 0.4368 dB; 21.494 dB
+     - 0.4367 dB; 21.494 dB
+     - 0.36 mV
 
 The slow_hot runs are slow_cold's runs with ``--at temp=105``, because the two corners differ
 only in temperature, so six of the eight bank_stress runs of CI were compared; fast_cold at
@@ -1769,10 +1774,12 @@ the point of bank_on_resistance_slow_cold within 0.006 ohm, and every gate stres
 1.2 mV, except at slow_hot at the 1220 MHz mode, where the off units' inner nodes (200 kohm
 to their line) still settle and the stress reads 5.7 mV higher, on the side of the limit. At channel 21 with
 +10 dBm, where no on-resistance row reads, the on-resistance reads 0.065 ohm low and still
-drifts by 0.05 ohm in 100 ns. The model bench keeps every figure within 0.001 dB. Over CI the
-shorter runs take 2,000 s of simulation out of the spec group, 4.4 minutes of its estimate, and
-131 s out of the faults, 6.6 minutes in all. The model's times vary by 20 % over three runs, so
-the estimate takes their mean, 243 s.
+drifts by 0.05 ohm in 100 ns. The model bench keeps every figure within 0.001 dB. Its bias
+run now takes 86 s against 173 s at typical and 85 s against 162 s at slow_hot, while its
+whole runs vary by 30 % with the load (220 to 265 s in three runs at typical), so the estimate
+takes the timed run less the bias run's saving, 287 s. Over CI the shorter runs take 1,800 s
+of simulation out of the spec group, 4.0 minutes of its estimate, and 87 s out of the faults,
+5.5 minutes in all.
 
 The model bench's first bias reading took every window measure from the node's name after a
 measure of the same name had been made, which hides the node in ngspice, so vcm and vblo read
