@@ -1635,14 +1635,14 @@ with ``--at`` as named (2026-12-24). Other simulations kept the machine's load a
      - 221 s
    * - bank_stress, 1220 MHz mode
      - 4
-     - slow_cold and slow_hot at +10 dBm; fast_cold at 105 C
-     - 296 to 315 s; 243 s
-     - 133 s; 115 s
+     - slow_cold and slow_hot at +6 and +10 dBm; fast_cold at 105 C
+     - 243 to 315 s
+     - 115 to 133 s
    * - bank_stress, channel 21
      - 4
-     - slow_cold and slow_hot at +6 and +10 dBm
-     - 88 to 98 s
-     - 43 s
+     - slow_cold and slow_hot at +6 and +10 dBm; fast_cold at 105 C
+     - 88 to 119 s
+     - 43 to 63 s
    * - lo_conduction
      - 16
      - slow_hot, +10 dBm
@@ -1678,17 +1678,17 @@ outside the spec group and the faults). It is an estimate from single runs, not 
      - 17,800 s
      - 16,000 s
    * - Spec group
-     - 2312 s
-     - 2070 s
+     - 2310 s
+     - 2073 s
    * - Faults
      - 374 s (the model rerun)
      - 287 s (the model rerun)
    * - CI
      - 46.1 min
-     - 40.6 min
+     - 40.7 min
 
-Taken in the order of the rows in place of longest first, the spec group is 2456 s before and
-2128 s now, and CI 48.5 and 41.6 minutes. The chain's 24 runs take 10,700 s of the 16,000 s,
+Taken in the order of the rows in place of longest first, the spec group is 2459 s before and
+2133 s now, and CI 48.5 and 41.7 minutes. The chain's 24 runs take 10,700 s of the 16,000 s,
 so they alone fill 22 minutes of the eight cores, and compression is one run of 17 minutes.
 35 minutes needs about 2,700 s less simulation in the spec group, or a quarter of the chain's.
 The chain run timed here took 472 s, against 331 s in A 1.5 us window and a tone reader that
@@ -1745,6 +1745,16 @@ side that passes.
      - -0.082676 V; 8.4323 ohm
      - -0.082684 V; 8.3676 ohm
      - +0.14 mV; +0.05 ohm
+   * - bank_stress, slow_cold, +6 dBm, 1220 MHz
+     - bank_vgc_max_v; bank_junction_min_v
+     - 0.88194 V; 0.034857 V
+     - 0.88252 V; 0.034822 V
+     - -0.19 mV; +0.09 mV
+   * - bank_stress, fast_cold at 105 C, +10 dBm, channel 21
+     - bank_ron_max_ohm; bank_vgc_max_v; bank_junction_min_v
+     - 6.5125 ohm; 1.1494 V; 0.17758 V
+     - 6.5120 ohm; 1.1494 V; 0.17758 V
+     - +0.001 ohm; -0.01 mV; +0.03 mV
    * - bank_stress, slow_cold, +6 dBm, channel 21
      - bank_ron_max_ohm; bank_junction_min_v
      - 8.1311 ohm; 0.042615 V
@@ -1767,10 +1777,9 @@ side that passes.
      - 0.36 mV
 
 The slow_hot runs are slow_cold's runs with ``--at temp=105``, because the two corners differ
-only in temperature, so six of the eight bank_stress runs of CI were compared; fast_cold at
-105 C at channel 21 and slow_cold at +6 dBm at the 1220 MHz mode were not, and lo_stress was
-compared at two of its five. Every junction figure agrees within 0.2 mV, the on-resistance at
-the point of bank_on_resistance_slow_cold within 0.006 ohm, and every gate stress within
+only in temperature, so every one of the eight bank_stress runs of CI was compared, and
+lo_stress at two of its five. Every junction figure agrees within 0.2 mV, the on-resistance at
+the points of both on-resistance rows within 0.006 ohm, and every gate stress within
 1.2 mV, except at slow_hot at the 1220 MHz mode, where the off units' inner nodes (200 kohm
 to their line) still settle and the stress reads 5.7 mV higher, on the side of the limit. At channel 21 with
 +10 dBm, where no on-resistance row reads, the on-resistance reads 0.065 ohm low and still
@@ -1779,7 +1788,7 @@ run now takes 86 s against 173 s at typical and 85 s against 162 s at slow_hot, 
 whole runs vary by 30 % with the load (220 to 265 s in three runs at typical), so the estimate
 takes the timed run less the bias run's saving, 287 s. Over CI the shorter runs take 1,800 s
 of simulation out of the spec group, 4.0 minutes of its estimate, and 87 s out of the faults,
-5.5 minutes in all.
+5.4 minutes in all.
 
 The model bench's first bias reading took every window measure from the node's name after a
 measure of the same name had been made, which hides the node in ngspice, so vcm and vblo read
