@@ -1671,7 +1671,7 @@ outside the spec group and the faults). It is an estimate from single runs, not 
 .. list-table::
    :header-rows: 1
 
-   * - 
+   * - Estimate on 8 cores
      - Before
      - Now
    * - Simulation in the spec group
