@@ -1,4 +1,4 @@
-chain: paired two-tone image rejection
+chain: image rejection from two three-tone runs
 .include cells/downconverter.spice
 
 * KLU, because the extracted IF filter's coupling capacitors slow the default solver 1.6 times.
@@ -17,8 +17,12 @@ chain: paired two-tone image rejection
 .param plo = {plo_dbm}
 .param alo = {sqrt(0.4*pwr(10, plo/10))/sqrt(2)}
 .param atone = 0
+.param atone_second_wanted = 0
+.param atone_second_image = 0
 .param fwanted_mhz = 32.125
+.param fsecond_wanted_mhz = 40.125
 .param fimage_mhz = 36.125
+.param fsecond_image_mhz = 40.125
 
 * supply
 vdd vdd 0 {vdd}
@@ -29,11 +33,15 @@ vlo_n lo_src_n 0 sin(0 {-alo} {flo})
 rlo_p lo_src_p lop 50
 rlo_n lo_src_n lon 50
 
-* RF, wanted above and image below the LO, 50 ohm a side
-vwanted_p rf_mid_p 0 sin(0 {atone} {flo+fwanted_mhz*1e6})
-vimage_p rf_src_p rf_mid_p sin(0 {atone} {flo-fimage_mhz*1e6})
-vwanted_n rf_mid_n 0 sin(0 {-atone} {flo+fwanted_mhz*1e6})
-vimage_n rf_src_n rf_mid_n sin(0 {-atone} {flo-fimage_mhz*1e6})
+* RF, wanted tones above and image tones below the LO, 50 ohm a side
+vwanted_p rf_a_p 0 sin(0 {atone} {flo+fwanted_mhz*1e6})
+vwanted2_p rf_b_p rf_a_p sin(0 {atone_second_wanted} {flo+fsecond_wanted_mhz*1e6})
+vimage_p rf_c_p rf_b_p sin(0 {atone} {flo-fimage_mhz*1e6})
+vimage2_p rf_src_p rf_c_p sin(0 {atone_second_image} {flo-fsecond_image_mhz*1e6})
+vwanted_n rf_a_n 0 sin(0 {-atone} {flo+fwanted_mhz*1e6})
+vwanted2_n rf_b_n rf_a_n sin(0 {-atone_second_wanted} {flo+fsecond_wanted_mhz*1e6})
+vimage_n rf_c_n rf_b_n sin(0 {-atone} {flo-fimage_mhz*1e6})
+vimage2_n rf_src_n rf_c_n sin(0 {-atone_second_image} {flo-fsecond_image_mhz*1e6})
 rrf_p rf_src_p rfp 50
 rrf_n rf_src_n rfn 50
 
@@ -75,21 +83,33 @@ let emf = sqrt(0.4*10^(-40/10))*sqrt(2)
 let atone = emf/2
 alterparam atone = $&atone
 let run = 1
-let wanted_list = vector(3)
-let image_list = vector(3)
-let wanted_list[0] = 32.125
-let wanted_list[1] = 36.125
-let wanted_list[2] = 40.125
-let image_list[0] = 36.125
-let image_list[1] = 40.125
-let image_list[2] = 32.125
 
-repeat 3
-  let k = run - 1
-  let fw = wanted_list[k]
-  let fi = image_list[k]
+* Drive every IF point in each run, so that two runs give each point its wanted and its image
+* gain: 32.125 and 40.125 MHz wanted with 36.125 MHz image, then the reverse.
+repeat 2
+  if run = 1
+    let fw = 32.125
+    let fw2 = 40.125
+    let fi = 36.125
+    let fi2 = 36.125
+    let second_wanted = atone
+    let second_image = 0
+    set tones = "32.125 40.125 36.125"
+  else
+    let fw = 36.125
+    let fw2 = 36.125
+    let fi = 32.125
+    let fi2 = 40.125
+    let second_wanted = 0
+    let second_image = atone
+    set tones = "36.125 32.125 40.125"
+  end
   alterparam fwanted_mhz = $&fw
+  alterparam fsecond_wanted_mhz = $&fw2
   alterparam fimage_mhz = $&fi
+  alterparam fsecond_image_mhz = $&fi2
+  alterparam atone_second_wanted = $&second_wanted
+  alterparam atone_second_image = $&second_image
   reset
   tran $step_first $&window_stop_s 0 $step_max
 
@@ -121,7 +141,7 @@ repeat 3
   let vout = v(outp) - v(outn)
   set index = $&run
   wrdata chain_{$index}.dat vout
-  echo "chain_tone $&run $&fw $&fi $&emf"
+  echo "chain_tone $&run $tones $&emf"
   destroy all
   let run = run + 1
 end

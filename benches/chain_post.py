@@ -9,9 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from filigree.spectrum import SpectrumError, read_tone_amplitudes, rejection_db, worst
 
-TONE_PLAN = {1: (32.125, 36.125), 2: (36.125, 40.125), 3: (40.125, 32.125)}
+# wanted and image IF points of each run
+TONE_PLAN = {1: ((32.125, 40.125), (36.125,)), 2: ((36.125,), (32.125, 40.125))}
 WINDOW_S = 1.5e-6
 IF_LABELS = {32.125: "32", 36.125: "36", 40.125: "40"}
+QUIET_MHZ = 34.125
 FREQUENCY_TOLERANCE_MHZ = 1e-3
 STRAY_MARGIN_DB = 20
 
@@ -38,27 +40,28 @@ def read_tone_lines(log_path):
         if not fields or fields[0] != "chain_tone":
             continue
         try:
-            if len(fields) != 5:
+            if len(fields) != 6:
                 raise ValueError
             run = int(fields[1])
-            wanted_mhz, image_mhz, emf_v = (float(field) for field in fields[2:])
+            frequencies_mhz = tuple(float(field) for field in fields[2:5])
+            emf_v = float(fields[5])
         except ValueError:
             raise ChainPostError(
                 f"{log_path}: garbled line {line.strip()!r} "
-                "(expected chain_tone K WANTED_MHZ IMAGE_MHZ EMF_V)") from None
+                "(expected chain_tone K WANTED_MHZ... IMAGE_MHZ... EMF_V)") from None
         if run not in TONE_PLAN:
             raise ChainPostError(f"{log_path}: run {run} is not in the tone plan {sorted(TONE_PLAN)}")
         if run in tones:
             raise ChainPostError(f"{log_path}: run {run} appears more than once")
-        planned = TONE_PLAN[run]
-        if any(not abs(read - plan) <= FREQUENCY_TOLERANCE_MHZ
-               for read, plan in zip((wanted_mhz, image_mhz), planned)):
+        wanted_plan, image_plan = TONE_PLAN[run]
+        planned = wanted_plan + image_plan
+        if any(not abs(read - plan) <= FREQUENCY_TOLERANCE_MHZ for read, plan in zip(frequencies_mhz, planned)):
             raise ChainPostError(
-                f"{log_path}: run {run} has tones {wanted_mhz} and {image_mhz} MHz, "
-                f"the plan has {planned[0]} and {planned[1]} MHz")
+                f"{log_path}: run {run} has tones {' '.join(map(str, frequencies_mhz))} MHz, "
+                f"the plan has {' '.join(map(str, planned))} MHz")
         if not (math.isfinite(emf_v) and emf_v > 0):
             raise ChainPostError(f"{log_path}: run {run} has source EMF {emf_v} V")
-        tones[run] = (planned[0], planned[1], emf_v)
+        tones[run] = (wanted_plan, image_plan, emf_v)
 
     # Check every run is there
     missing = sorted(set(TONE_PLAN) - set(tones))
@@ -72,20 +75,22 @@ def measure_gains(run_dir, tones, window_s=WINDOW_S):
     image_gains = {}
     for run, (wanted_mhz, image_mhz, emf_v) in sorted(tones.items()):
         record = Path(run_dir) / f"chain_{run}.dat"
-        progress(f"reading {record.name} over its last {window_s * 1e6:g} us, wanted {wanted_mhz} MHz, "
-                 f"image {image_mhz} MHz")
-        unused_mhz = next(if_mhz for if_mhz in IF_LABELS if if_mhz not in (wanted_mhz, image_mhz))
-        wanted_v, image_v, unused_v = read_tone_amplitudes(
-            record, (wanted_mhz * 1e6, image_mhz * 1e6, unused_mhz * 1e6), window_s)
+        progress(f"reading {record.name} over its last {window_s * 1e6:g} us, wanted "
+                 f"{', '.join(map(str, wanted_mhz))} MHz, image {', '.join(map(str, image_mhz))} MHz")
+        frequencies_mhz = (*wanted_mhz, *image_mhz, QUIET_MHZ)
+        amplitudes = read_tone_amplitudes(record, tuple(f * 1e6 for f in frequencies_mhz), window_s)
+        driven = amplitudes[:-1]
 
-        # Check the undriven IF point is quiet
-        # A run whose sources kept another run's frequencies reads an undriven point as loud as its tones.
-        if unused_v > max(wanted_v, image_v) * 10 ** (-STRAY_MARGIN_DB / 20):
+        # Check the undriven point is quiet
+        # A record whose sources sat at other frequencies reads the undriven point as loud as its tones.
+        if amplitudes[-1] > max(driven) * 10 ** (-STRAY_MARGIN_DB / 20):
             raise ChainPostError(
-                f"{record}: {unused_mhz} MHz, which run {run} does not drive, reads within "
+                f"{record}: {QUIET_MHZ} MHz, which no run drives, reads within "
                 f"{STRAY_MARGIN_DB} dB of its tones (the record does not follow the tone plan)")
-        wanted_gains[wanted_mhz] = wanted_v / emf_v
-        image_gains[image_mhz] = image_v / emf_v
+        for if_mhz, amplitude in zip(wanted_mhz, driven):
+            wanted_gains[if_mhz] = amplitude / emf_v
+        for if_mhz, amplitude in zip(image_mhz, driven[len(wanted_mhz):]):
+            image_gains[if_mhz] = amplitude / emf_v
     return wanted_gains, image_gains
 
 

@@ -1742,6 +1742,52 @@ The chain run timed here took 472 s, against 331 s in A 1.5 us window and a tone
 solves for the listed tones, which ran the earlier gate bias with two runs side by side. If
 every run shrank in that ratio, the estimates would be 32 minutes before and 28 minutes now.
 
+Two runs a chain
+~~~~~~~~~~~~~~~~
+
+Each chain run drove one wanted and one image tone in each of three transients, so every IF
+point took its wanted gain from one transient and its image gain from another. The deck now
+drives all three IF points in each of two transients: 32.125 and 40.125 MHz wanted with
+36.125 MHz image, then 36.125 MHz wanted with 32.125 and 40.125 MHz image. At -40 dBm a tone,
+no third-order product of the three tones lands on an IF point, and chain_post.py checks that
+34.125 MHz, which no source drives, stays 20 dB below the tones. The figures agree with the
+three-transient deck at the same corner and channel:
+
+.. list-table:: Chain at slow_hot, +8 dBm, without mismatch (2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - Three transients, 1220 MHz mode
+     - Two transients, 1220 MHz mode
+     - Three transients, channel 21
+     - Two transients, channel 21
+   * - irr_32_db, irr_36_db, irr_40_db
+     - 77.43, 74.54, 73.94 dB
+     - 77.43, 74.55, 73.94 dB
+     - 78.71, 74.60, 78.03 dB
+     - 78.70, 74.64, 77.97 dB
+   * - gain_32_db, gain_36_db, gain_40_db
+     - -13.009, -13.421, -13.798 dB
+     - -13.010, -13.422, -13.799 dB
+     - -12.466, -12.873, -13.245 dB
+     - -12.466, -12.874, -13.245 dB
+   * - conduction, power
+     - 24.751 %, 6.045 mW
+     - 24.751 %, 6.045 mW
+     - not compared
+     - not compared
+   * - Run time
+     - 528 s
+     - 279 s
+     - 199 s
+     - 107 s
+
+The three-transient figures are the nominal runs of ``scripts/mismatch_split.py all --corner
+slow_hot --cores 4``; the two-transient ones are ``signoff sim signoff/downconverter.toml chain
+--corner slow_hot --samples 0 --at fch_mhz=1220,474 --at plo_dbm=8 -j 2``. The machine's load
+average was 7 to 11 during both, so the times compare only roughly. A third of each chain run
+is saved, about 3,600 s of the spec group's simulation by the table above.
+
 What changed
 ~~~~~~~~~~~~
 
