@@ -7,8 +7,9 @@ specification's ranges also allow, the chain and lo_stress at channels 21 and 69
 1220 MHz mode there, and the chain at typical with the LO at +6 and +10 dBm. The crossing
 corners are in benches/crossings.toml, which includes the sign-off configuration and adds
 only corners, so every row is judged as in CI. The run is outside CI. The results below are
-from 2026-12-23, on the tuned design with the extracted IF filter, with the chain at
-16 steps a LO period.
+from 2026-12-24, on the redesigned gate bias with the extracted IF filter, with the chain at
+16 steps a LO period and two transients a run. The commands of ``make crossings`` were run
+with ``-j 2`` and ``-j 4``.
 
 .. list-table::
    :header-rows: 1
@@ -53,101 +54,115 @@ Results at the crossings
      - slow_rc_low
      - fast_rc_high
    * - Rejection, worst IF point, no mismatch, channel 21
-     - 74.3 dB
-     - 77.2 dB
-     - 77.5 dB
-     - 74.0 dB
-   * - Rejection, worst IF point, no mismatch, channel 69
-     - 71.5 dB
-     - 77.0 dB
-     - 77.6 dB
-     - 71.0 dB
-   * - Rejection, worst IF point, no mismatch, 1220 MHz
-     - 73.2 dB
      - 74.4 dB
-     - 77.6 dB
+     - 77.4 dB
+     - 78.2 dB
+     - 75.6 dB
+   * - Rejection, worst IF point, no mismatch, channel 69
+     - 71.8 dB
+     - 77.0 dB
+     - 77.9 dB
+     - 71.4 dB
+   * - Rejection, worst IF point, no mismatch, 1220 MHz
+     - 73.5 dB
+     - 77.0 dB
+     - 77.9 dB
      - 72.3 dB
    * - Conversion gain, worst IF point, channel 21
-     - -10.4 dB
-     - -13.5 dB
-     - -13.5 dB
+     - -10.5 dB
+     - -13.6 dB
+     - -13.6 dB
      - -10.6 dB
    * - Conversion gain, worst IF point, channel 69
-     - -10.5 dB
-     - -13.4 dB
-     - -13.4 dB
+     - -10.6 dB
+     - -13.5 dB
+     - -13.6 dB
      - -10.6 dB
    * - Conversion gain, worst IF point, 1220 MHz
-     - -10.9 dB
-     - -13.7 dB
-     - -13.8 dB
-     - -10.9 dB
+     - -11.0 dB
+     - -13.9 dB
+     - -14.0 dB
+     - -11.0 dB
    * - Switch conduction, +8 dBm, channel 21
-     - 25.3 %
+     - 24.6 %
      - 24.1 %
-     - 23.8 %
-     - 25.2 %
+     - **21.7 %**
+     - 27.3 %
    * - Switch conduction, +8 dBm, channel 69
-     - 25.8 %
-     - 23.9 %
-     - 23.4 %
-     - 25.2 %
+     - 25.4 %
+     - 24.0 %
+     - **21.9 %**
+     - 27.9 %
    * - Switch conduction, +8 dBm, 1220 MHz
      - 25.9 %
-     - 24.1 %
-     - 23.2 %
+     - 24.0 %
+     - **21.5 %**
+     - **28.3 %**
+   * - Switch conduction, +10 dBm, 1220 MHz
      - 25.2 %
+     - 25.1 %
+     - 22.7 %
+     - 27.6 %
    * - Gate-to-channel voltage, +10 dBm, channel 21
-     - 0.597 V
-     - 0.425 V
-     - 0.505 V
-     - 0.501 V
-   * - Gate-to-channel voltage, +10 dBm, channel 69
-     - 0.591 V
-     - 0.406 V
-     - 0.499 V
-     - 0.496 V
-   * - Gate-to-channel voltage, +10 dBm, 1220 MHz
-     - 0.582 V
-     - 0.399 V
+     - 0.588 V
+     - 0.411 V
      - 0.491 V
-     - 0.488 V
-   * - Supply power
-     - 8.93 mW
-     - 7.20 mW
-     - 7.07 mW
-     - 9.06 mW
-   * - IF pair V_SD, smallest
+     - 0.513 V
+   * - Gate-to-channel voltage, +10 dBm, channel 69
+     - 0.583 V
      - 0.404 V
-     - 0.316 V
-     - 0.378 V
-     - 0.349 V
+     - 0.485 V
+     - 0.507 V
+   * - Gate-to-channel voltage, +10 dBm, 1220 MHz
+     - 0.575 V
+     - 0.395 V
+     - 0.476 V
+     - 0.500 V
+   * - Supply power
+     - 9.27 mW
+     - 7.55 mW
+     - 7.35 mW
+     - 9.45 mW
+   * - IF pair V_SD, smallest
+     - 0.402 V
+     - 0.300 V
+     - 0.374 V
+     - 0.342 V
    * - IF tail margin above V_dsat
-     - 0.275 V
-     - 0.157 V
-     - 0.098 V
-     - 0.325 V
+     - 0.278 V
+     - 0.172 V
+     - 0.103 V
+     - 0.332 V
    * - IF output common mode
-     - 0.497 V
-     - 0.410 V
-     - 0.403 V
+     - 0.498 V
+     - 0.411 V
+     - 0.404 V
      - 0.503 V
    * - Bias loop phase margin
-     - 75.9 deg
-     - 81.9 deg
-     - 82.4 deg
-     - 75.0 deg
+     - 74.5 deg
+     - 80.4 deg
+     - 81.1 deg
+     - 73.6 deg
    * - LO gate phase error, worst channel (tuning)
      - 0.61 deg
      - 0.66 deg
      - 0.70 deg
      - 0.64 deg
 
-Every row holds at every crossing, with one exception that the specification does not
-apply there: the tuning bench's lo_phase_error_typical bound of 0.6 deg, set at typical,
-reads 0.61 to 0.70 deg at the crossings, under the 1 deg that lo_phase_error holds at
-every corner. The supply power and common mode are the chain's and if_op's at the
-1220 MHz mode.
+The conduction rows miss at two crossings with the redesigned gate bias: slow_rc_low reads
+21.5 to 21.9 % at +8 dBm, under the 22 % bound, and fast_rc_high 28.3 % at the 1220 MHz mode,
+over 28 %. Both are on signoff/pending as crossings_conduction. The gate bias tracks the switch
+threshold and the LO level, but not the resistor and capacitor corner at a fixed process and
+temperature. lo_conduction at the 1220 MHz mode with +8 dBm (``signoff sim
+benches/crossings.toml lo_conduction --corner slow_rc_low,slow_hot --samples 0 --at
+fch_mhz=1220 --at plo_dbm=8 -j 2``, 2026-12-24) puts vblo 14.8 mV lower at slow_rc_low than at
+slow_hot, which differs from it only in the RC corner, while the gate crest is only 5 mV
+lower (0.2857 against 0.2906 V). About 11 mV of the shift therefore comes from lo_bias itself,
+whose reference current, level shift and detector bias are all set by rppd and rhigh, and not
+from the LO filter. Every other row holds at every crossing, except the tuning bench's
+lo_phase_error_typical bound of 0.6 deg, which the specification sets at typical, and which
+reads 0.61 to 0.70 deg here, under the 1 deg that lo_phase_error holds at every corner. The
+supply power and common mode are the chain's and if_op's at the 1220 MHz mode.
 
 The IF filter's block bench is not part of the target. Its corners are the two RC ends,
 which its own configuration (signoff/if_ppf.toml) already runs, and its rows at R x 0.80
@@ -164,27 +179,29 @@ LO level
      - +8 dBm
      - +10 dBm
    * - Rejection, worst IF point, 1220 MHz
-     - 77.2 dB
-     - 76.9 dB
-     - 65.5 dB
+     - 76.7 dB
+     - 76.4 dB
+     - 75.8 dB
    * - Rejection, worst IF point, channels 21, 45 and 69
-     - 76.4, 76.4, 77.2 dB
-     - CI at channel 45: 75.6 dB
-     - 67.7, 66.9, 64.0 dB
+     - 76.2, 76.0, 76.8 dB
+     - not run
+     - 74.2, 74.3, 75.4 dB
    * - Conversion gain, worst IF point, 1220 MHz
-     - -12.58 dB
-     - -12.24 dB
-     - -11.97 dB
+     - -12.59 dB
+     - -12.28 dB
+     - -12.03 dB
    * - Switch conduction, 1220 MHz
-     - 23.4 %
-     - 24.1 %
-     - 24.3 %
+     - 24.7 %
+     - 25.1 %
+     - 25.7 %
 
-The +8 dBm column is CI's typical chain run and the others come from ``make crossings``
-(2026-12-23). The gate bias follows the LO, so conduction stays within 23 to 25 % from +6 to
-+10 dBm at typical. Rejection without mismatch falls by about 10 dB at +10 dBm, at every
-channel, and stays above the 48 dB row by 16 dB or more. At the 1220 MHz mode the fall is the
-gate bias still settling in the FFT window, and a run to 4.25 us reads 76.5 dB at +10 dBm
+The +6 and +10 dBm columns are ``signoff sim signoff/downconverter.toml chain --corner
+typical --samples 0 --at plo_dbm=6,10 -j 2`` (the LO level part of ``make crossings``,
+2026-12-24, two transients a chain run), and the +8 dBm column is the nominal run of ``make
+mismatch16`` at typical on the same day. With the gate bias settled before the window opens,
+rejection without mismatch moves by under 2.5 dB from +6 to +10 dBm at every channel, and
+every run's reading over the second half of its window agrees with its whole within 0.08 dB.
+The 11 dB fall that the earlier gate bias showed at +10 dBm was its settling in the window
 (Design notes, "Rejection at +10 dBm read while the gate bias settles"). At slow_hot the
-same run still reads 64.5 dB, because off LO bank units conduct at the LO's crest there. The
-UHF channels were not rerun.
+settled chain still falls at +10 dBm, to 66.5 dB at the 1220 MHz mode (nominal run of ``make
+mismatch16-10dbm``), because off LO bank units conduct at the LO's crest there.

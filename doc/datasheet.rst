@@ -898,24 +898,28 @@ These make targets run outside CI, and their results are written in doc/:
      - Runs
      - Result
    * - ``make channels``
-     - chain at all 49 UHF channels at typical, without mismatch, 21 steps a LO period
-       (2026-12-23)
+     - chain at all 49 UHF channels at typical, without mismatch, 21 steps a LO period, on
+       the gate bias before its redesign (2026-12-23)
      - rejection 74.3 to 76.2 dB (worst at channel 21), gain -11.79 to -11.66 dB
    * - ``make model-channels``
      - the model at all 49 channels at typical (2026-12-23)
      - rejection 78.3 to 78.6 dB without mismatch, rms 56.8 to 58.3 dB, gain -11.27 to
        -11.14 dB
    * - ``make ports``
-     - lo_conduction at typical at channels 21, 45 and 69 and the 1220 MHz mode, +8 dBm
-       (2026-12-23)
+     - lo_conduction at typical at channels 21, 45 and 69 and the 1220 MHz mode, +8 dBm, on
+       the gate bias before its redesign (2026-12-23)
      - the port impedances above
    * - ``make mismatch16``
-     - chain, 16 mismatch samples of seed 11 at typical and slow_hot, 1220 MHz mode
-       (2026-12-23)
-     - worst 50.0 dB and median 57.6 dB at typical, 48.0 and 55.6 dB at slow_hot
+     - chain, 16 mismatch samples of seed 11 at typical and slow_hot, 1220 MHz mode, +8 dBm
+       (2026-12-24)
+     - worst 53.1 dB and median 58.7 dB at typical, 53.0 and 58.5 dB at slow_hot
        (doc/matching.rst)
+   * - ``make mismatch16-10dbm``
+     - the same at slow_hot with the LO at +10 dBm (2026-12-24)
+     - MISMATCH10
    * - ``make mismatch-uhf``
-     - the same at channel 21, 21 steps a LO period (2026-12-23)
+     - the same at channel 21, 21 steps a LO period, on the gate bias before its redesign
+       (2026-12-23)
      - worst 53.3 dB and median 59.9 dB at typical, 51.2 and 58.4 dB at slow_hot
    * - ``make crossings``
      - each block's shortest bench at the crossings, with channels 21 and 69

@@ -351,32 +351,62 @@ Review of the gate drive and bank plan
      - Severity
      - Fix
      - Covered by
+   * - R28
+     - Matching fell by 7 dB at slow_hot with the tuned filters.
+     - high
+     - The gate bias was redesigned (PTAT reference, threshold replica, detector ahead of
+       the gate coupling), so the gates settle before the window and conduction sits at
+       24 to 26 % at every corner. The split at slow_hot puts the loss in the switches and
+       the IF section; the RF and LO filters with their banks read above 71 dB alone
+       (Matching, "The split with the banks and the settled gate bias").
+     - ``make mismatch16``: worst 53.1 dB and median 58.7 dB at typical, 53.0 and 58.5 dB
+       at slow_hot; ``make split`` at slow_hot (2026-12-24, doc/matching.rst).
+   * - R29
+     - The FFT window opened while the gates still settled.
+     - high
+     - lo_bias drives vblo and vf from low-impedance loops and the gate network's slowest
+       mode is near 40 ns, so the gates settle within 1 mV in 246 ns at worst. chain_post.py
+       prints the rejection over the window's second half and its change.
+     - irr_late_change_db on every chain run; -0.003 dB on the worst sample of ``make
+       mismatch16`` at slow_hot, -0.004 dB at channel 21, slow_hot, +10 dBm (2026-12-24);
+       ``make settling`` (datasheet, Bias settling).
+   * - R30
+     - Conduction spanned more than its window over the corners and LO levels.
+     - medium
+     - The threshold replica is a switch at the current of its model threshold with its
+       source at vcm, from a PTAT reference, and a level shift with a flat temperature
+       coefficient (Design notes, Gate bias tracking over the corners).
+     - Conduction rows at +6 and +10 dBm at every corner and at channels 21 and 69 (CI).
+       At two crossings outside CI the rows still miss (21.5 % at slow_rc_low, 28.3 % at
+       fast_rc_high, doc/crossings.rst), on signoff/pending as crossings_conduction.
    * - R31
      - The LO bank junctions forward-bias at the slow corners with +10 dBm, where no row
        looked, because vf does not follow the LO.
      - high
      - Rows at slow_cold and slow_hot with +10 dBm. No bank arrangement meets the junction
-       and the 10 ohm on-resistance at one vf without losing gate amplitude; the banks as
-       drawn meet both with vhi at 0.71 vdd and a vf that rises to 0.40 V at +10 dBm, which
-       is a change of the vf network (Design notes, "Bank junctions forward at +10 dBm").
-     - Rows bank_junction_slow_cold_10dbm (-0.101 V) and bank_junction_slow_hot_10dbm
-       (-0.066 V), pending after three recorded attempts (bank_stress, 2026-12-24);
-       tests/test_bank_stress.py.
+       and the 10 ohm on-resistance at one vf without losing gate amplitude. A vf floor
+       loop that meets both was built and measured, but it lifts vf after the LO starts and
+       slows the gates' settling from 245 to 525 ns, so it was not kept (Design notes, "A vf
+       floor that follows the LO, built and not kept").
+     - Rows bank_junction_slow_cold_10dbm (-0.101 V, 1.4e-16 A forward) and
+       bank_junction_slow_hot_10dbm (-0.066 V, 7.5e-12 A forward), pending after three
+       recorded attempts (bank_stress, CI); tests/test_bank_stress.py.
    * - R32
      - Rejection falls by 11 dB at +10 dBm for a cause not traced.
      - medium
-     - At typical, traced to the gate bias still settling in the chain's FFT window: the
-       wanted tone's phase drifts and spreads into the image bin, and run to 4.25 us the
-       chain reads 76.5 dB at +10 dBm. At slow_hot the settled chain still reads 64.5 dB,
-       because off LO bank units in the quadrature phases conduct at the LO's crest; the
-       vf that the junction rows need recovers 7.2 dB (Design notes, "Rejection at +10 dBm
-       read while the gate bias settles").
-     - Row irr_typical_10dbm (65.5 dB at typical, chain, 2026-12-24). The 16-sample target
-       at slow_hot with +10 dBm was not added.
+     - At typical the fall was the gate bias settling in the window and is gone with the
+       settled bias (75.8 dB at +10 dBm against 76.7 dB at +6 dBm). At slow_hot the settled
+       chain falls to 66.5 dB at +10 dBm, because off LO bank units in the quadrature phases
+       conduct at the LO's crest; the vf that would mend it breaks the settling (Design
+       notes, "Rejection at +10 dBm read while the gate bias settles").
+     - Row irr_typical_10dbm (CI); ``make crossings`` (doc/crossings.rst, LO level); ``make
+       mismatch16-10dbm`` (doc/matching.rst).
    * - R37
      - The CI-time levers save too little.
      - medium
-     - The bank resistors cannot be halved while each off gate follows its own node.
-       Shared RF gates save 3 % of a chain run and cost 3.7 dB of rejection, so they were
-       not kept (Design notes, "Bank resistors and the chain's time").
-     - Chain runs side by side at typical, 2026-12-24.
+     - The chain reads its three IF points from two three-tone transients in place of
+       three, with the same figures, and lo_stress, bank_stress and the model bench read
+       the settled bias after 0.5 us. The bank resistors cannot be halved while each off
+       gate follows its own node, and shared RF gates cost 3.7 dB of rejection (Design
+       notes, "CI time" and "Bank resistors and the chain's time").
+     - CI wall time in the README: CITIME.

@@ -254,7 +254,7 @@ def lowest_lo_level(data):
     return lowest
 
 
-def gather(build, lo_level, model, channels, model_channels):
+def gather(build, lo_level, model, channels, model_channels, with_channels=True):
     """Every figure the curves need, read before anything is drawn."""
     build, lo_level, model = Path(build), Path(lo_level), Path(model)
     data = {"chain": {}, "spread": {}, "model_irr": {}, "channels": {}}
@@ -289,6 +289,9 @@ def gather(build, lo_level, model, channels, model_channels):
         data["model_irr"][corner] = read_figures(folder / "command.log", ("model_irr_min_db",))["model_irr_min_db"]
 
     # every UHF channel at typical, transistors and model
+    if not with_channels:
+        progress("channel sweeps left out, their curves are not redrawn")
+        return data
     for centre in CHANNEL_CENTRES_MHZ:
         data["channels"][centre] = read_figures(channel_folder(channels, centre) / "post.log",
                                                 ("irr_min_db", "gain_min_db"))
@@ -466,6 +469,8 @@ PLOTS = (
     ("datasheet_channel_gain.png", draw_channel_gain),
 )
 
+CHANNEL_PLOTS = ("datasheet_channel_rejection.png", "datasheet_channel_gain.png")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the sign-off outputs.")
@@ -476,12 +481,16 @@ def main(argv=None):
     parser.add_argument("--model-channels", type=Path, default=MODEL_CHANNELS,
                         help="spec folder of make model-channels")
     parser.add_argument("--out", type=Path, default=DOC, help="folder for the PNG files")
+    parser.add_argument("--without-channels", action="store_true",
+                        help="leave out the curves against channel, whose sweeps were not run")
     arguments = parser.parse_args(argv)
 
     try:
         data = gather(arguments.build, arguments.lo_level, arguments.model or arguments.build,
-                      arguments.channels, arguments.model_channels)
+                      arguments.channels, arguments.model_channels, not arguments.without_channels)
         for name, draw in PLOTS:
+            if arguments.without_channels and name in CHANNEL_PLOTS:
+                continue
             draw(data, arguments.out / name)
     except (DatasheetError, OSError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)

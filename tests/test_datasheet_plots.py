@@ -279,3 +279,15 @@ def test_draws_every_curve(tmp_path, capsys):
         assert f"wrote {path}" in printed
         assert png_size(path) == (640, 400)
         assert path.stat().st_size < PNG_LIMIT_BYTES
+
+
+def test_without_channels_draws_the_rest(tmp_path, capsys):
+    print("drawing without the channel sweeps")
+    build, lo_level = build_tree(tmp_path)
+    out = tmp_path / "doc"
+    assert datasheet.main(["--build", str(build), "--lo-level", str(lo_level), "--out", str(out),
+                           "--without-channels"]) == 0
+    printed = capsys.readouterr().out
+    for name, _ in datasheet.PLOTS:
+        assert (out / name).exists() == (name not in datasheet.CHANNEL_PLOTS), name
+    assert "channel sweeps left out" in printed
