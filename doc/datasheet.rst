@@ -916,7 +916,7 @@ These make targets run outside CI, and their results are written in doc/:
        (doc/matching.rst)
    * - ``make mismatch16-10dbm``
      - the same at slow_hot with the LO at +10 dBm (2026-12-24)
-     - MISMATCH10
+     - worst 54.1 dB and median 59.3 dB (doc/matching.rst)
    * - ``make mismatch-uhf``
      - the same at channel 21, 21 steps a LO period, on the gate bias before its redesign
        (2026-12-23)
