@@ -329,7 +329,7 @@ Review of the UHF mode plan
      - CI runs channel 45 at typical, 21 at slow_hot and 69 at fast_cold, and the
        tuning bench at every corner. The 49-channel sweep and the UHF mismatch runs are
        make targets, and the model gives rejection and gain against channel.
-     - CI wall time in the README: 2341 s on 8 cores (2026-12-23), over the 35 minutes, because the banks lengthen every chain run (doc/design_notes.rst, CI past its time with the banks).
+     - CI wall time in the README: 2022 s on 8 cores (2026-12-24), within the 35 minutes, with two transients a chain run (R37).
    * - R26
      - A least-error code table lands on a zero of the equal-ripple error and loses the
        corners.
@@ -409,4 +409,4 @@ Review of the gate drive and bank plan
        the settled bias after 0.5 us. The bank resistors cannot be halved while each off
        gate follows its own node, and shared RF gates cost 3.7 dB of rejection (Design
        notes, "CI time" and "Bank resistors and the chain's time").
-     - CI wall time in the README: CITIME.
+     - CI wall time in the README: 2022 s (33.7 minutes) on 8 cores, the .ci/run of commit d3bf8a6 (2026-12-24).
