@@ -1800,6 +1800,18 @@ from bank_stress, and bias_drift_mv from the model bench. bank_stress keeps 42 s
 period, because 21 steps would read a crest up to 1.1 % low, 4 mV on the junction rows, on the
 side that passes.
 
+The 0.5 us form of bank_stress is not settled everywhere. In the CI run of commit d3bf8a6
+(2026-12-24) the junction rows at +10 dBm read -0.097 V at slow_cold and -0.063 V at slow_hot,
+4 mV above the -0.101 V and -0.066 V of the 1.1 us form. Both shifts are on the passing side,
+and at slow_cold the worst device moved from XMb1b4 to XMb1b0. The off units' inner nodes take
+their DC through 200 kohm and still move after 0.5 us. bank_junction_drift_mv compares only
+the last two 100 ns windows, so it reads 0.14 to 0.18 mV and misses this move. The two rows
+stay missed and pending either way. The junction row at slow_cold with +6 dBm reads 0.035 V,
+against 0.036 V in the 1.1 us form, so its 35 mV of margin is not at stake. The bench still
+needs a run long enough for the inner nodes to settle, or a start that sets them, before its
+figures can be taken as settled. Gate stress at slow_hot reads 5.7 mV higher in the short form
+(above), which is on the failing side.
+
 .. list-table:: Figures before and after, same corner and ``at``
    :header-rows: 1
 
