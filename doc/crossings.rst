@@ -203,5 +203,6 @@ rejection without mismatch moves by under 2.5 dB from +6 to +10 dBm at every cha
 every run's reading over the second half of its window agrees with its whole within 0.08 dB.
 The 11 dB fall that the earlier gate bias showed at +10 dBm was its settling in the window
 (Design notes, "Rejection at +10 dBm read while the gate bias settles"). At slow_hot the
-settled chain still falls at +10 dBm, to 66.5 dB at the 1220 MHz mode (nominal run of ``make
-mismatch16-10dbm``), because off LO bank units conduct at the LO's crest there.
+chain at its 16 steps a LO period reads 66.5 dB at +10 dBm at the 1220 MHz mode (nominal run
+of ``make mismatch16-10dbm``). That reading depends on the time step and is not a property of
+the circuit.

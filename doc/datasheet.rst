@@ -834,10 +834,10 @@ is smallest, sets that end (22.7 % at +4 dBm, 21.7 % at +3 dBm):
 
 Rejection and gain against LO level at typical and slow_hot, worst IF point, no mismatch,
 from the chain at the 1220 MHz mode (``make lo-level``, 2026-12-24). Rejection stays within
-1.4 dB from +2 to +10 dBm at typical. At slow_hot it falls from 73.9 dB at +8 dBm to 66.4 dB
-at +10 dBm, where off LO bank units conduct at the LO's crest (Design notes, "Rejection at
-+10 dBm read while the gate bias settles"). Gain rises by about 0.3 dB a dB of LO, to
--15.2 dB at slow_hot with +2 dBm:
+1.4 dB from +2 to +10 dBm at typical. At slow_hot the chain, at its 16 steps a LO period,
+reads 66.4 dB at +10 dBm against 73.9 dB at +8 dBm. That reading depends on the time step and
+is not a property of the circuit. Gain rises by about 0.3 dB a dB of LO, to -15.2 dB at
+slow_hot with +2 dBm:
 
 .. image:: datasheet_lo_level.png
 

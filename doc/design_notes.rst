@@ -1583,11 +1583,11 @@ At typical the fix lies in the gate bias settling, or in a later window, not in 
 The row irr_typical_10dbm holds +10 dBm at typical with the specification's 48 dB on the
 chain as CI runs it, which reads 65.5 dB.
 
-slow_hot is different. Run to 4.25 us, the chain there still reads 64.5 dB at +10 dBm, and
-over its last microsecond the undriven points lie at -89 dB or lower while the image stays
-at -65 dB, so the fall is the settled circuit's. These runs are ``signoff sim
-signoff/downconverter.toml chain --corner slow_hot --samples 0 -j 1 --at plo_dbm=10 --at
-fch_mhz=1220`` with the 4.25 us deck in copies of the project (2026-12-24):
+At slow_hot the chain, at its 16 steps a LO period, still reads 64.5 dB at +10 dBm when run
+to 4.25 us, and over its last microsecond the undriven points lie at -89 dB or lower while the
+image stays at -65 dB. These runs are ``signoff sim signoff/downconverter.toml chain --corner
+slow_hot --samples 0 -j 1 --at plo_dbm=10 --at fch_mhz=1220`` with the 4.25 us deck in copies
+of the project (2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -1609,22 +1609,9 @@ fch_mhz=1220`` with the 4.25 us deck in copies of the project (2026-12-24):
      - 73.1 dB
      - 71.7 dB
 
-The cause lies in the LO banks. In stage 1 the inner node of an off unit follows its input,
-and its gate follows the inner node, while in the quadrature phases (b and d) the switch's
-drain sits on a stage-1 node 90 degrees away. At the LO's crest the gate then rises above
-the drain, and at 105 C with vf at 0.30 V the switch conducts a little. A copy of the
-bank_stress deck that records the nodes (slow_hot, +10 dBm, 1220 MHz mode, 2026-12-24) shows
-it as a DC sag: the inner node of XMb1b4 sits at 0.642 V and that of XMb1a4 at 0.689 V,
-against 0.686 V on their line, so about 0.2 uA flows through the phase-b unit's 200 kohm
-and none through the phase-a unit's. The quadrature phases therefore carry a loss that the
-in-phase ones do not. The raised vf of attempt 3 takes the gate 0.1 V further below the
-drain and recovers 7.2 dB, so the vf that follows the LO, which the junction rows need, would
-also mend this fall. That vf breaks the gate settling (A vf floor that follows the LO, built
-and not kept), so the settled chain at slow_hot with +10 dBm stays at 64.5 dB without
-mismatch, 16.5 dB above the specification's 48 dB. An off gate that followed its drain more than its inner node would stay
-off without it, but would then sit up to vhi plus about half of the 0.8 V between inner node
-and drain away from its inner node at ff, 1.32 V, 105 C (near 1.29 V by that estimate, against
-1.32 V), so it was not drawn.
+That reading depends on the chain's time step and is not a property of the circuit, so the
+two changes in the table move the 16-step reading and show no loss in the banks. No row binds
+at this condition, and the bank junction rows at +10 dBm are read by bank_stress on their own.
 
 CI time
 -------

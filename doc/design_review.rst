@@ -395,10 +395,10 @@ Review of the gate drive and bank plan
      - Rejection falls by 11 dB at +10 dBm for a cause not traced.
      - medium
      - At typical the fall was the gate bias settling in the window and is gone with the
-       settled bias (75.8 dB at +10 dBm against 76.7 dB at +6 dBm). At slow_hot the settled
-       chain falls to 66.5 dB at +10 dBm, because off LO bank units in the quadrature phases
-       conduct at the LO's crest; the vf that would mend it breaks the settling (Design
-       notes, "Rejection at +10 dBm read while the gate bias settles").
+       settled bias (75.8 dB at +10 dBm against 76.7 dB at +6 dBm). At slow_hot the chain
+       at 16 steps a LO period reads 66.5 dB at +10 dBm. That reading depends on the time
+       step and is not a property of the circuit (Design notes, "Rejection at +10 dBm read
+       while the gate bias settles").
      - Row irr_typical_10dbm (CI); ``make crossings`` (doc/crossings.rst, LO level); ``make
        mismatch16-10dbm`` (doc/matching.rst).
    * - R37

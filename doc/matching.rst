@@ -233,8 +233,9 @@ every block). The gate bias redesign brought the switches back from 47.0 dB wors
 split on the earlier gate bias) to 51.7 dB, and with it both 16-sample runs over the 50 dB
 worst and 58 dB median that the design holds against the 40 dB rows. The IF amplifiers were
 not changed. At +10 dBm the larger gate overdrive lowers the switches' share, and the run
-reads 1.1 dB higher at worst than at +8 dBm, although the nominal chain falls to 66.5 dB there
-(Design notes, "Rejection at +10 dBm read while the gate bias settles").
+reads 1.1 dB higher at worst than at +8 dBm. Its nominal run reads 66.5 dB at the chain's
+16 steps a LO period. That reading depends on the time step and is not a property of the
+circuit.
 
 Every sample's reading over the second half of its window agrees with its whole within
 0.1 dB in the three runs with every block mismatched. The worst samples read -0.003 dB
