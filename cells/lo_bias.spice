@@ -45,12 +45,11 @@ XMnf nret pref vdd vdd sg13_lv_pmos w=4u l=2u
 XMnd nret nret vss vss sg13_lv_nmos w=4u l=2u
 XMret vcm nret vss vss sg13_lv_nmos w=80u l=2u ng=20
 
-* level shift above the replica, 115 mV at typical
-* The detector's offset against its replica is flat over temperature but about 100 mV short
-* (Design notes, Gate bias tracking over the corners). 40 uA through rhigh gives a shift that
-* holds within 4 % from -40 to 105 C; the rppd part adds the small rise with temperature.
-XRshift vtop vmid vss rhigh w=2u l=3.31u b=0
-XRshift_pd vmid vrep vss rppd w=2u l=3.85u b=0
+* level shift above the replica, 92 mV at typical
+* rppd under the PTAT current, so the shift is PTAT and free of the resistor corner, and
+* takes up the detectors' offset against their replica, which falls with temperature. rhigh
+* here would follow its ratio to rppd, 15 to 26 mV between the RC corners.
+XRshift vtop vrep vss rppd w=2u l=17.62u b=0
 
 * detector bias, one detector Vsg below vtop
 * 10 uA in one 4 um finger is 2.5 uA/um, near the detectors' density at the valley, where the
@@ -60,17 +59,17 @@ XMvdet vdet nref vss vss sg13_lv_nmos w=200u l=1u ng=20
 
 * coupling to the LO filter outputs, ahead of the gate coupling capacitors
 * Sensing there keeps the gates' DC step off the detectors, which would otherwise carry it into
-* vdet and back to vblo. 216 fF against the shunt, the detector gate and the wire passes 0.85
-* of the filter output, 0.795 of the gate amplitude, which with the detector's own rise against
-* A_LO holds vblo at vcm + Vth - A_LO sin 45 degrees.
+* vdet and back to vblo. 216 fF against the shunt, the detector gate and the wire passes
+* 0.86 of the gate amplitude, which with the detector's own rise against A_LO holds vblo at
+* vcm + Vth - A_LO sin 45 degrees from +6 to +10 dBm.
 XCc_ip sense_i_p det_ip cap_cmim w=11.96u l=11.96u
 XCc_qp sense_q_p det_qp cap_cmim w=11.96u l=11.96u
 XCc_in sense_i_n det_in cap_cmim w=11.96u l=11.96u
 XCc_qn sense_q_n det_qn cap_cmim w=11.96u l=11.96u
-XCs_ip det_ip vss cap_cmim w=5.5u l=5.5u
-XCs_qp det_qp vss cap_cmim w=5.5u l=5.5u
-XCs_in det_in vss cap_cmim w=5.5u l=5.5u
-XCs_qn det_qn vss cap_cmim w=5.5u l=5.5u
+XCs_ip det_ip vss cap_cmim w=3.9u l=3.9u
+XCs_qp det_qp vss cap_cmim w=3.9u l=3.9u
+XCs_in det_in vss cap_cmim w=3.9u l=3.9u
+XCs_qn det_qn vss cap_cmim w=3.9u l=3.9u
 
 * detector gate bias, 27 kohm: 10 ns, so the filter's DC recovery reaches vblo only briefly
 XRb_ip det_ip vdet vss rhigh w=0.5u l=10u b=0
@@ -80,16 +79,25 @@ XRb_qn det_qn vdet vss rhigh w=0.5u l=10u b=0
 
 * valley detector, folded into the vblo loop
 * The detectors' drains meet at fold, which XMfold holds at 16 uA while the cascode takes
-* the 8 uA of XMload, so the detectors carry 8 uA on average whatever vblo must sink. fold
-* sits where the cascode replica puts it, 2 uA across 50 kohm, about 0.1 V and PTAT: four Vt at
-* every temperature for the sink, and at least 0.16 V below vblo for the detectors.
+* the 8 uA of XMload, so the detectors carry 8 uA on average (5.7 uA at slow_cold) whatever
+* vblo must sink. fold sits where the cascode replica puts it, 2 uA across 50 kohm, about
+* 0.1 V and PTAT: four Vt at every temperature for the sink, and at least 0.16 V below vblo
+* for the detectors.
 XMdet_ip fold det_ip vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
 XMdet_qp fold det_qp vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
 XMdet_in fold det_in vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
 XMdet_qn fold det_qn vblo vblo sg13_lv_pmos w=8u l=0.3u ng=2
-XMfold fold nfold vss vss sg13_lv_nmos w=80u l=0.3u ng=8
-XMfold_ref nfold nfold vss vss sg13_lv_nmos w=10u l=0.3u
-XMfold_feed nfold pref vdd vdd sg13_lv_pmos w=4u l=2u
+
+* fold sink, a low-voltage cascode mirror
+* At four Vt XMfold sits at the edge of saturation, so XMfold_rc, a copy of the cascode at
+* its density, holds XMfold_ref at the same drain voltage and the 2:1 ratio holds at every
+* corner. A reference at Vds = Vgs gives 60 % of the ratio at slow_cold, and mismatch can
+* then leave the detectors no current. Long channels and 8 uA in the reference keep the
+* detectors' current within about 5 % a sigma.
+XMfold fold nfold vss vss sg13_lv_nmos w=80u l=1u ng=8
+XMfold_ref nfd nfold vss vss sg13_lv_nmos w=40u l=1u ng=4
+XMfold_rc nfold vcas nfd vss sg13_lv_nmos w=8u l=0.5u ng=2
+XMfold_feed nfold pref vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XMcas drive vcas fold vss sg13_lv_nmos w=8u l=0.5u ng=2
 XMcasb vcas vcas ncas vss sg13_lv_nmos w=2u l=0.5u
 XRcas ncas vss vss rppd w=1u l=192u b=0
@@ -97,11 +105,11 @@ XMicas vcas pref vdd vdd sg13_lv_pmos w=4u l=2u
 XMload drive pref vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 
 * vblo loop compensation
-* 0.15 pF sets the crossing at 70 to 230 MHz over the corners. The gate network behind vblo
-* holds the loop's phase near -118 degrees from 3 to 100 MHz, so the 40 kohm zero near
+* 0.27 pF sets the crossing at 90 to 510 MHz over the corners. The gate network behind vblo
+* holds the loop's phase near -118 degrees from 3 to 100 MHz, so the 22 kohm zero near
 * 26 MHz is needed for the margin (gate_loops).
-XCdrive drive nz cap_cmim w=10u l=10u
-XRz nz vss vss rhigh w=0.5u l=14.8u b=0
+XCdrive drive nz cap_cmim w=13.4u l=13.4u
+XRz nz vss vss rhigh w=0.5u l=8.22u b=0
 
 * vblo output
 * XMsink takes the gates' charge when the LO starts, up to about 0.3 mA. The pull-up is a

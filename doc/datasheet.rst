@@ -81,12 +81,14 @@ Operating conditions
      - bcs
 
 The LO is a sine. The gate bias follows the LO amplitude, so the switches conduct for about
-a quarter of the LO period over the LO range. The lowest LO level is +6 dBm, the bottom of the
-specification's LO range, at which every row is signed off. The LO level sweep (``make
-lo-level``, 2026-12-24) holds conduction, gain and rejection without mismatch at every level
-from +4 dBm up, so +6 dBm leaves 2 dB of margin. From +6 to
+a quarter of the LO period over the LO range of +6 to +10 dBm. The chain, compression, noise
+and model rows are signed off at +8 dBm. The rows at the ends of the range are the
+conduction rows at +6 and +10 dBm at every corner, the band switch rows, rejection and
+conduction under mismatch at slow_cold with +6 dBm, and rejection at typical with +10 dBm.
+The LO level sweep (``make lo-level``, 2026-12-25) holds conduction, gain and rejection
+without mismatch at every level from +4 dBm up, so +6 dBm leaves 2 dB of margin. From +6 to
 +10 dBm, at every corner, at the 1220 MHz mode and at channels 21 and 69, the switches
-conduct for 24.0 to 25.8 % of the period (lo_conduction, 2026-12-24; Design notes, Gate
+conduct for 23.4 to 26.3 % of the period (lo_conduction, 2026-12-24; Design notes, Gate
 bias tracking over the corners).
 
 Band code
@@ -406,11 +408,11 @@ a 100 ohm input, so a gain read against the port voltage is 6 dB higher than thi
      - 0.453 V at typical, 0.400 to 0.503 V over the corners
      - CI, if_op
    * - Lowest LO level
-     - +6 dBm (every row holds from +4 dBm without mismatch)
-     - ``make lo-level``, 2026-12-24
+     - +6 dBm (conduction, gain and rejection hold from +4 dBm without mismatch)
+     - ``make lo-level``, 2026-12-25
    * - Bias settling after the LO starts
-     - 246 ns, gates within 1 mV
-     - ``make settling``, 2026-12-24
+     - 253 ns, gates within 1 mV
+     - ``make settling``, 2026-12-25
    * - Supply current
      - 7.0 mA at typical (8.40 mW)
      - chain, typical, 2026-12-24
@@ -423,7 +425,7 @@ input at that level.
 Bias settling. The operating point has no LO, so the gate bias starts high and settles when
 the LO starts. lo_bias drives vblo and the LO filter's DC from two low-impedance loops, and
 the gates take vblo through 4.5 kohm behind the LO filter's 5 pF coupling capacitors. Allow
-0.25 us after the LO starts or the code changes before you read the IF. The table gives the
+0.26 us after the LO starts or the code changes before you read the IF. The table gives the
 time after the LO starts at which each quantity's mean over whole LO periods stays within
 1 mV of its final value (0.2 % for conduction), from 1.5 us runs with the LO alone
 (``make settling``, which prints it). lo_conduction reads 0.4 to 0.5 us and prints the
@@ -444,66 +446,66 @@ gates' drift over its last 100 ns, 0.17 mV or less at every corner and level.
      - 1220 MHz
      - +6 dBm
      - 174 ns
-     - 38 ns
+     - 39 ns
      - 0 ns
-     - 195 ns
-     - 25.10 %
+     - 202 ns
+     - 24.23 %
    * - typical
      - 1220 MHz
      - +10 dBm
-     - 202 ns
-     - 104 ns
-     - 61 ns
-     - 202 ns
-     - 25.49 %
+     - 206 ns
+     - 106 ns
+     - 71 ns
+     - 215 ns
+     - 24.07 %
    * - slow_cold
      - 1220 MHz
      - +6 dBm
-     - 210 ns
-     - 57 ns
+     - 217 ns
+     - 95 ns
      - 0 ns
-     - 242 ns
-     - 25.52 %
+     - 249 ns
+     - 26.03 %
    * - slow_cold
      - 1220 MHz
      - +10 dBm
-     - 245 ns
-     - 133 ns
-     - 79 ns
-     - 249 ns
-     - 25.12 %
+     - 253 ns
+     - 158 ns
+     - 87 ns
+     - 256 ns
+     - 24.75 %
    * - slow_hot
      - 1220 MHz
      - +6 dBm
      - 210 ns
-     - 46 ns
+     - 50 ns
      - 0 ns
-     - 236 ns
-     - 24.08 %
+     - 242 ns
+     - 23.43 %
    * - slow_hot
      - 1220 MHz
      - +10 dBm
      - 246 ns
-     - 126 ns
-     - 54 ns
-     - 242 ns
-     - 25.26 %
+     - 119 ns
+     - 67 ns
+     - 249 ns
+     - 23.94 %
    * - fast_cold
      - 1220 MHz
      - +6 dBm
      - 138 ns
-     - 31 ns
+     - 30 ns
      - 0 ns
      - 161 ns
-     - 25.41 %
+     - 25.28 %
    * - fast_cold
      - 1220 MHz
      - +10 dBm
-     - 155 ns
+     - 156 ns
+     - 80 ns
      - 73 ns
-     - 65 ns
-     - 168 ns
-     - 25.46 %
+     - 175 ns
+     - 24.53 %
 
 Area. Only the IF filter array is drawn so far: 1266.1 x 268.0 um (0.339 mm2, ``make
 layout``). The RF and LO filters, the switches and the bias cells are not drawn, so the
@@ -826,18 +828,19 @@ each curve over the range:
 .. image:: datasheet_spread.png
 
 Switch conduction against LO level at the four corners, i and q switches, with the LO
-alone at the 1220 MHz mode (``make lo-level``, 2026-12-24); the band is the 22 to 28 % row.
+alone at the 1220 MHz mode (``make lo-level``, 2026-12-25); the band is the 22 to 28 % row.
 Conduction holds the band at every corner from +4 dBm up, and slow_hot, where the gate crest
-is smallest, sets that end (22.7 % at +4 dBm, 21.7 % at +3 dBm):
+is smallest, sets that end (22.5 % at +4 dBm, 21.8 % at +3 dBm):
 
 .. image:: datasheet_conduction.png
 
 Rejection and gain against LO level at typical and slow_hot, worst IF point, no mismatch,
-from the chain at the 1220 MHz mode (``make lo-level``, 2026-12-24). Rejection stays within
-1.4 dB from +2 to +10 dBm at typical. At slow_hot the chain, at its 16 steps a LO period,
-reads 66.4 dB at +10 dBm against 73.9 dB at +8 dBm. That reading depends on the time step and
-is not a property of the circuit. Gain rises by about 0.3 dB a dB of LO, to -15.2 dB at
-slow_hot with +2 dBm:
+from the chain at the 1220 MHz mode (``make lo-level``, 2026-12-25). Rejection stays within
+0.6 dB from +2 to +8 dBm at typical. At +10 dBm the chain, at its 16 steps a LO period, reads
+72.4 dB at typical and 66.1 dB at slow_hot, against 76.7 and 73.5 dB at +8 dBm. Those
+readings depend on the time step and are not properties of the circuit: at 50 steps the
+typical point reads 75.5 dB (doc/crossings.rst, LO level). Gain rises by about 0.3 dB a dB
+of LO, from -15.1 dB at slow_hot with +2 dBm:
 
 .. image:: datasheet_lo_level.png
 

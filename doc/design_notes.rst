@@ -926,7 +926,7 @@ What was changed:
      - the filter's charge comes from vf
    * - vblo
      - valley detector with an 8 uA pull-up, about 5 kohm
-     - the detectors folded into a loop whose sink takes the gates' charge, 13 to 52 ohm at
+     - the detectors folded into a loop whose sink takes the gates' charge, 9 to 44 ohm at
        1 MHz
      - the gates' charge goes into vblo
    * - Detector input
@@ -951,7 +951,7 @@ Both drivers are feedback loops, so benches/gate_loops.sp breaks each at its dri
 as bias_loop does, with the LO filter, the gates and the 16 switches as the load, and the
 rows vblo_loop_stability and vf_loop_stability hold 60 degrees. The vblo loop's phase stays
 near -118 degrees from 3 to 100 MHz, because the gate network behind vblo adds a distributed
-lag, so its compensation capacitor carries a 40 kohm zero. The reference of lo_bias is
+lag, so its 0.27 pF compensation capacitor carries a 22 kohm zero. The reference of lo_bias is
 self-biased, so benches/bias_start.sp powers the cell up from a 2 us supply ramp and the row
 gate_bias_startup compares it with a cell at a steady supply.
 
@@ -966,30 +966,30 @@ gate_bias_startup compares it with a cell at a steady supply.
      - vf at 5 MHz
      - Start-up error
    * - typical
-     - 106.2 deg
-     - 132 MHz
-     - 25 and 97 ohm
+     - 96.9 deg
+     - 294 MHz
+     - 19 and 90 ohm
      - 97.4 deg
      - 88 ohm
      - under 1 uV
    * - slow_cold
-     - 106.5 deg
-     - 70 MHz
-     - 52 and 245 ohm
-     - 93.8 deg
+     - 82.2 deg
+     - 326 MHz
+     - 22 and 112 ohm
+     - 93.7 deg
      - 91 ohm
      - under 1 uV
    * - slow_hot
-     - 108.2 deg
-     - 70 MHz
-     - 51 and 173 ohm
-     - 96.0 deg
+     - 122.9 deg
+     - 91 MHz
+     - 44 and 187 ohm
+     - 95.9 deg
      - 134 ohm
      - under 1 uV
    * - fast_cold
-     - 101.2 deg
-     - 225 MHz
-     - 13 and 55 ohm
+     - 74.7 deg
+     - 514 MHz
+     - 9 and 46 ohm
      - 97.7 deg
      - 63 ohm
      - under 1 uV
@@ -998,7 +998,7 @@ The loops are linearized at the operating point, which has no LO. There vblo sit
 0.6 V and its pull-up carries the least current, so the margins and impedances are those of
 the weakest case.
 
-Settling, read by the gate_settling bench from 1.5 us LO-alone runs (``make settling``): the
+Settling, read by the gate_settling bench from 1.5 us LO-alone runs (``make settling``, 2026-12-25): the
 time after the LO starts at which each quantity's mean over a whole LO period stays within
 its tolerance of the mean over the last 100 ns, 1 mV for the gates (i and q), vblo and vcm,
 0.2 % for the i and q switches' conduction.
@@ -1018,71 +1018,72 @@ its tolerance of the mean over the last 100 ns, 1 mV for the gates (i and q), vb
      - 1220 MHz
      - +6 dBm
      - 174 ns
-     - 38 ns
+     - 39 ns
      - 0 ns
-     - 195 ns
-     - 25.10 %
+     - 202 ns
+     - 24.23 %
    * - typical
      - 1220 MHz
      - +10 dBm
-     - 202 ns
-     - 104 ns
-     - 61 ns
-     - 202 ns
-     - 25.49 %
+     - 206 ns
+     - 106 ns
+     - 71 ns
+     - 215 ns
+     - 24.07 %
    * - slow_cold
      - 1220 MHz
      - +6 dBm
-     - 210 ns
-     - 57 ns
+     - 217 ns
+     - 95 ns
      - 0 ns
-     - 242 ns
-     - 25.52 %
+     - 249 ns
+     - 26.03 %
    * - slow_cold
      - 1220 MHz
      - +10 dBm
-     - 245 ns
-     - 133 ns
-     - 79 ns
-     - 249 ns
-     - 25.12 %
+     - 253 ns
+     - 158 ns
+     - 87 ns
+     - 256 ns
+     - 24.75 %
    * - slow_hot
      - 1220 MHz
      - +6 dBm
      - 210 ns
-     - 46 ns
+     - 50 ns
      - 0 ns
-     - 236 ns
-     - 24.08 %
+     - 242 ns
+     - 23.43 %
    * - slow_hot
      - 1220 MHz
      - +10 dBm
      - 246 ns
-     - 126 ns
-     - 54 ns
-     - 242 ns
-     - 25.26 %
+     - 119 ns
+     - 67 ns
+     - 249 ns
+     - 23.94 %
    * - fast_cold
      - 1220 MHz
      - +6 dBm
      - 138 ns
-     - 31 ns
+     - 30 ns
      - 0 ns
      - 161 ns
-     - 25.41 %
+     - 25.28 %
    * - fast_cold
      - 1220 MHz
      - +10 dBm
-     - 155 ns
+     - 156 ns
+     - 80 ns
      - 73 ns
-     - 65 ns
-     - 168 ns
-     - 25.46 %
+     - 175 ns
+     - 24.53 %
 
-At the UHF channels, LO-alone runs of 1.0 us read at 40 ps (2026-12-24) put the gates within
-1 mV at 249 ns at slow_hot, channel 21, +10 dBm, the largest step of all, 215 ns at slow_hot,
-channel 21, +6 dBm, 212 ns at slow_hot, channel 69, +6 dBm, and 136 to 155 ns at fast_cold,
-channels 21 and 69.
+At the UHF channels the same bench (``signoff sim signoff/downconverter.toml gate_settling
+--corner slow_hot,fast_cold --samples 0 --at fch_mhz=474,858 --at plo_dbm=6,10``,
+2026-12-25) puts the gates within 1 mV at 249 ns at slow_hot, channel 21, +10 dBm, 251 ns
+at slow_hot, channel 69, +10 dBm, 217 and 219 ns at slow_hot with +6 dBm, and 139 to 161 ns
+at fast_cold, channels 21 and 69.
 
 lo_conduction now runs 0.5 us and reads the last 100 ns, against 1.1 us before, and prints
 the drift of an i and a q gate and of vblo between the last two 100 ns. On every row's point
@@ -1169,13 +1170,14 @@ The detector's valley Vsg against a DC PMOS replica was measured at each corner 
 process (-42.8 to -50.0 mV at +6 dBm) but about 50 mV too low. With the replica at a
 quarter of that density it rose by 51 mV at slow_cold and 85 mV at slow_hot, so
 slow_cold fell to 17.6 % (attempt recorded below). A PTAT shift cannot make up a flat
-offset, so the replica stays dense (2.5 uA/um) and a level shift of 115 mV at typical sits
-between the threshold replica and the PMOS replica: 40 uA through rhigh, whose negative
-temperature coefficient against the PTAT current holds the shift within 4 % from -40 to
-105 C, and a small rppd part that adds the rise with temperature the fit asked for. The
-coupling ratio sets the slope against A_LO: 216 fF gives 0.795 of the gate amplitude at the
-detector, against 0.82 before, because the detector's own valley Vsg rises with the
-amplitude it sees.
+offset, so the replica stays dense (2.5 uA/um). The detectors now carry a fixed multiple of
+the reference current at every corner (Valley detectors starved at slow_cold under
+mismatch), and their offset against the replica then falls with temperature. A level shift
+of 92 mV at typical, all rppd under the PTAT current, sits between the threshold replica and
+the PMOS replica and takes that fall up. It does not move with the RC corner, where a shift
+in rhigh would follow the ratio of rhigh to rppd, 15 to 26 mV between the RC corners. The
+coupling divider sets the slope against A_LO: 0.86 of the gate amplitude reaches the
+detector, because the detector's own valley Vsg rises with the amplitude it sees.
 
 .. list-table:: Conduction, i and q switch, lo_conduction (0.4 to 0.5 us), ``signoff sim signoff/downconverter.toml lo_conduction --corner typical,slow_cold,slow_hot,fast_cold --samples 0``, 2026-12-24
    :header-rows: 1
@@ -1188,37 +1190,39 @@ amplitude it sees.
      - Channel 69, +6 dBm
      - Channel 69, +10 dBm
    * - typical
-     - 25.04, 25.28 %
-     - 25.42, 25.68 %
-     - 25.55, 25.57 %
-     - 25.71, 25.74 %
-     - 25.27, 25.38 %
-     - 25.52, 25.65 %
+     - 24.17, 24.42 %
+     - 24.01, 24.28 %
+     - 24.55, 24.56 %
+     - 24.22, 24.23 %
+     - 24.31, 24.42 %
+     - 24.05, 24.17 %
    * - slow_cold
-     - 25.49, 25.75 %
-     - 25.10, 25.37 %
-     - 25.65, 25.74 %
-     - 25.16, 25.25 %
-     - 25.49, 25.69 %
-     - 25.05, 25.26 %
+     - 26.00, 26.26 %
+     - 24.73, 25.01 %
+     - 25.89, 25.98 %
+     - 24.61, 24.71 %
+     - 25.82, 26.01 %
+     - 24.56, 24.78 %
    * - slow_hot
-     - 24.04, 24.32 %
-     - 25.24, 25.52 %
-     - 24.87, 24.97 %
-     - 25.64, 25.74 %
-     - 24.46, 24.68 %
-     - 25.38, 25.62 %
+     - 23.39, 23.69 %
+     - 23.92, 24.25 %
+     - 23.99, 24.09 %
+     - 24.22, 24.32 %
+     - 23.66, 23.89 %
+     - 23.99, 24.25 %
    * - fast_cold
-     - 25.33, 25.55 %
-     - 25.38, 25.60 %
-     - 25.71, 25.69 %
-     - 25.63, 25.61 %
-     - 25.49, 25.53 %
-     - 25.46, 25.51 %
+     - 25.20, 25.42 %
+     - 24.46, 24.68 %
+     - 25.41, 25.39 %
+     - 24.60, 24.57 %
+     - 25.23, 25.26 %
+     - 24.46, 24.49 %
 
-The ends are slow_hot at +6 dBm, 1220 MHz (24.04 %) and slow_cold at +6 dBm (25.75 %, q),
-so both ends lie within 23.5 to 26.5 %. The chain reads 25.0 % at typical with +8 dBm.
-The mismatch of the replicas and the rhigh shift was not run.
+The ends are slow_hot at +6 dBm, 1220 MHz (23.39 %, i) and slow_cold at +6 dBm (26.26 %, q),
+where the gate crest is smallest and the slope of conduction against vblo largest. The
+gates drift by 0.17 mV or less and vblo by 0.10 mV or less over the last 100 ns. Under
+mismatch the same bench reads 0.61 to 0.70 % a sigma at +6 dBm (Valley detectors starved at
+slow_cold under mismatch).
 
 Attempt with the PMOS replica at a quarter of its density
 ---------------------------------------------------------
@@ -1612,6 +1616,71 @@ of the project (2026-12-24):
 That reading depends on the chain's time step and is not a property of the circuit, so the
 two changes in the table move the 16-step reading and show no loss in the banks. No row binds
 at this condition, and the bank junction rows at +10 dBm are read by bank_stress on their own.
+
+Valley detectors starved at slow_cold under mismatch
+----------------------------------------------------
+
+At slow_cold with the LO at +6 dBm, the chain under CI's four mismatch samples read 39.5 dB
+worst rejection on sample 4, with the switches never above threshold and the gain at
+-19.7 dB, and 44.3 dB on sample 1 at 22.8 % conduction (``signoff sim
+signoff/downconverter.toml chain --corner slow_cold --samples 4 --at plo_dbm=6``,
+2026-12-24). lo_conduction read 0.0 % on the same sample. No row looked there: the mismatch
+rows read +8 dBm, and the conduction rows ran without mismatch.
+
+The four detectors carry the difference of two mirror outputs, XMfold less XMload. XMfold
+mirrored eight times a diode at Vds = Vgs, while its own drain, fold, sits at four Vt, about
+82 mV at slow_cold. At 0.3 um the drain-induced shift gave 6.7 of the 11 uA it was meant to
+sink, and with the LO off the detectors carried 1.25 uA at slow_cold against 4.6 uA at
+typical and 5.9 uA at slow_hot. An operating point of lo_bias alone over 30 seeds at
+slow_cold (2026-12-24) read 1.43 uA mean, 0.72 uA a sigma and 0.41 uA at worst, so a sample
+could leave the vblo loop almost nothing to close on. On sample 4 vblo then sat 83 mV below
+its nominal value.
+
+The sink is now a low-voltage cascode mirror: XMfold_rc, a copy of the cascode at its
+density, holds the reference at fold's drain voltage, the ratio is 2 to 1 at 1 um, and the
+reference carries 8 uA. With the LO off the detectors carry 8.54 uA at typical, 5.64 uA at
+slow_cold, 9.31 uA at slow_hot and 8.02 uA at fast_cold, and the same 30 seeds read 5.74 uA
+mean, 0.37 uA a sigma and 5.05 uA at worst at slow_cold.
+
+The old bias had been centred with the starved detector in it. With the sink mended and
+nothing else changed, the detectors' valley Vsg rose by 27 to 56 mV, about 23 mV more at
+slow_cold than at the other corners, and lo_conduction read 28.6 to 35.0 % over the four
+corners. The level shift was recentred in three steps, each run with lo_conduction at the
+four corners and the four crossings at +6 and +10 dBm: all of it in rppd (PTAT and free of
+the RC corner) brought the whole set to 24.2 to 27.9 %, a divider that passes 0.86 of the
+gate amplitude in place of 0.795, with the shift at 92 mV, balanced +6 against +10 dBm (23.5
+to 26.4 %), and a smaller shunt in place of a larger coupling capacitor brought the gates'
+settling back from 281 to 253 ns at slow_cold with +10 dBm. The vblo loop's gain rose with
+the sink's output resistance, which left 54 degrees at fast_cold, so its compensation is now
+0.27 pF with a 22 kohm zero (74.7 degrees at worst).
+
+.. list-table:: slow_cold, 1220 MHz mode, CI's four mismatch samples, 2026-12-24 and 2026-12-25
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - Chain at +6 dBm, worst rejection over the four samples
+     - 39.48 dB (sample 4)
+     - 48.77 dB (sample 4)
+   * - Chain at +6 dBm, worst gain over the four samples
+     - -19.66 dB
+     - -11.94 dB
+   * - Chain at +6 dBm, conduction of the four samples
+     - 0.0 to 26.1 %
+     - 25.7 to 26.9 %
+   * - lo_conduction at +6 dBm, i switch, the four samples
+     - 0.0 to 25.9 %
+     - 25.5 to 26.9 %
+
+The rows irr_mismatch_slow_cold_6dbm, conduction_i_mismatch_slow_cold and
+conduction_q_mismatch_slow_cold hold this case in CI. Over 16 samples (``signoff sim
+signoff/downconverter.toml lo_conduction --corner slow_cold,slow_hot --samples 16 --at
+plo_dbm=6,10 --at fch_mhz=1220``, 2026-12-25) conduction reads 25.0 to 27.8 % at slow_cold
+and 22.2 to 25.5 % at slow_hot with +6 dBm, 0.61 to 0.70 % a sigma, and 23.1 to 26.1 % at
++10 dBm, 0.42 to 0.43 % a sigma. About half of that variance is the switches' own threshold
+mismatch (the same bench with only the mixers mismatched, 8 samples, read 0.45 to 0.48 %), so
+the two ends at +6 dBm sit about 2.3 sigma from the 22 and 28 % bounds.
 
 CI time
 -------

@@ -320,7 +320,7 @@ Review of the UHF mode plan
      - high
      - 5 pF with 4.5 kohm from a low-impedance vblo, the filter's DC through 0.8 kohm from
        a low-impedance vf, and the detector ahead of the gate coupling; the gates settle
-       within 1 mV in 246 ns at worst (Design notes, Gate bias settling after the LO
+       within 1 mV in 253 ns at worst (Design notes, Gate bias settling after the LO
        starts), and lo_conduction prints the i and q gates' drift beside vblo's.
      - Conduction rows at the 1220 MHz mode and at channels 21 and 69 (gate drift 0.17 mV or less from 0.4 to 0.5 us, 2026-12-24); ``make settling``.
    * - R25
@@ -365,7 +365,7 @@ Review of the gate drive and bank plan
      - The FFT window opened while the gates still settled.
      - high
      - lo_bias drives vblo and vf from low-impedance loops and the gate network's slowest
-       mode is near 40 ns, so the gates settle within 1 mV in 246 ns at worst. chain_post.py
+       mode is near 40 ns, so the gates settle within 1 mV in 253 ns at worst. chain_post.py
        prints the rejection over the window's second half and its change.
      - irr_late_change_db on every chain run; -0.003 dB on the worst sample of ``make
        mismatch16`` at slow_hot, -0.004 dB at channel 21, slow_hot, +10 dBm (2026-12-24);
@@ -374,11 +374,11 @@ Review of the gate drive and bank plan
      - Conduction spanned more than its window over the corners and LO levels.
      - medium
      - The threshold replica is a switch at the current of its model threshold with its
-       source at vcm, from a PTAT reference, and a level shift with a flat temperature
-       coefficient (Design notes, Gate bias tracking over the corners).
+       source at vcm, from a PTAT reference, and a PTAT level shift in rppd that does not
+       move with the RC corner (Design notes, Gate bias tracking over the corners).
      - Conduction rows at +6 and +10 dBm at every corner and at channels 21 and 69 (CI).
-       At two crossings outside CI the rows still miss (21.5 % at slow_rc_low, 28.3 % at
-       fast_rc_high, doc/crossings.rst), on signoff/pending as crossings_conduction.
+       At the four crossings outside CI conduction reads 23.1 to 25.4 % in the chain
+       (``make crossings``, 2026-12-25, doc/crossings.rst).
    * - R31
      - The LO bank junctions forward-bias at the slow corners with +10 dBm, where no row
        looked, because vf does not follow the LO.
@@ -410,3 +410,9 @@ Review of the gate drive and bank plan
        gate follows its own node, and shared RF gates cost 3.7 dB of rejection (Design
        notes, "CI time" and "Bank resistors and the chain's time").
      - CI wall time in the README: 2022 s (33.7 minutes) on 8 cores, the .ci/run of commit d3bf8a6 (2026-12-24).
+   * - R38
+     - Detectors starved at slow_cold under mismatch, so no conduction and 39.5 dB at +6 dBm.
+     - high
+     - Cascode-matched fold sink, shift and divider recentred (Design notes, "Valley
+       detectors starved at slow_cold under mismatch").
+     - Rows irr_mismatch_slow_cold_6dbm and conduction_i/q_mismatch_slow_cold (CI).

@@ -149,11 +149,11 @@ runs at the current where its Vgs equals the model threshold, about 40 uA at typ
 from a PTAT reference over rppd so that it follows the threshold over process and
 temperature. A valley detector of four PMOS followers, each coupled to one LO filter output
 ahead of the gate coupling, sets vblo one Vsg above the deepest output, and its coupling
-ratio of 0.795 of the gate amplitude, with a 115 mV level shift above the replica, makes
-vblo = V_th - A_LO sin 45 deg from +6 to +10 dBm within 24.0 to 25.8 % conduction at every
+ratio of 0.86 of the gate amplitude, with a 92 mV PTAT level shift above the replica, makes
+vblo = V_th - A_LO sin 45 deg from +6 to +10 dBm within 23.4 to 26.3 % conduction at every
 corner. The detectors sit in a loop that drives vblo with a few tens of ohm, and vblo
 reaches the gates through 4.5 kohm behind the LO filter's 5 pF output coupling, so the gates
-settle within 0.25 us of the LO starting (Design notes, Gate bias settling after the LO
+settle within 0.26 us of the LO starting (Design notes, Gate bias settling after the LO
 starts).
 
 .. list-table::
