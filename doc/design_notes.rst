@@ -1682,6 +1682,13 @@ and 22.2 to 25.5 % at slow_hot with +6 dBm, 0.61 to 0.70 % a sigma, and 23.1 to 
 mismatch (the same bench with only the mixers mismatched, 8 samples, read 0.45 to 0.48 %), so
 the two ends at +6 dBm sit about 2.3 sigma from the 22 and 28 % bounds.
 
+The three rows add four chain runs and eight lo_conduction runs to CI, which took 1914 s on
+8 cores (the .ci/run of commit 88eccd1, 2026-12-25). The shorter conduction at typical, near
+24 % in place of 25 %, raises the IF port's resistance from 2234 to 2411 ohm, and the noise
+estimate from 21.84 to 22.04 dB, over its 22 dB stretch goal (noise bench at typical on both
+cells, 2026-12-25). Raising typical conduction would take the margin from slow_cold under
+mismatch, so the stretch row stays unmet and is listed in signoff/pending.
+
 CI time
 -------
 
@@ -1847,7 +1854,7 @@ is saved, about 3,600 s of the spec group's simulation by the table above.
 What changed
 ~~~~~~~~~~~~
 
-The gate bias settles within 0.25 us of the LO starting (Gate bias settling after the LO
+The gate bias settles within 0.26 us of the LO starting (Gate bias settling after the LO
 starts), so lo_stress and bank_stress now run 0.5 us in place of 1.1 us and read the last
 100 ns, and the model bench reads its bias levels over 0.4 to 0.5 us in place of 1.0 to
 1.1 us. Each prints the drift of what it reads from the 100 ns before its window:

@@ -329,7 +329,7 @@ Review of the UHF mode plan
      - CI runs channel 45 at typical, 21 at slow_hot and 69 at fast_cold, and the
        tuning bench at every corner. The 49-channel sweep and the UHF mismatch runs are
        make targets, and the model gives rejection and gain against channel.
-     - CI wall time in the README: 2022 s on 8 cores (2026-12-24), within the 35 minutes, with two transients a chain run (R37).
+     - CI wall time in the README: 1914 s on 8 cores (2026-12-25), within the 35 minutes, with two transients a chain run (R37).
    * - R26
      - A least-error code table lands on a zero of the equal-ripple error and loses the
        corners.
@@ -395,10 +395,9 @@ Review of the gate drive and bank plan
      - Rejection falls by 11 dB at +10 dBm for a cause not traced.
      - medium
      - At typical the fall was the gate bias settling in the window and is gone with the
-       settled bias (75.8 dB at +10 dBm against 76.7 dB at +6 dBm). At slow_hot the chain
-       at 16 steps a LO period reads 66.5 dB at +10 dBm. That reading depends on the time
-       step and is not a property of the circuit (Design notes, "Rejection at +10 dBm read
-       while the gate bias settles").
+       settled bias. At +10 dBm the chain at 16 steps a LO period reads 72.4 dB at typical
+       (75.5 dB at 50 steps) and 66.1 dB at slow_hot. Those readings depend on the time step
+       and are not properties of the circuit (doc/crossings.rst, LO level).
      - Row irr_typical_10dbm (CI); ``make crossings`` (doc/crossings.rst, LO level); ``make
        mismatch16-10dbm`` (doc/matching.rst).
    * - R37
@@ -409,7 +408,7 @@ Review of the gate drive and bank plan
        the settled bias after 0.5 us. The bank resistors cannot be halved while each off
        gate follows its own node, and shared RF gates cost 3.7 dB of rejection (Design
        notes, "CI time" and "Bank resistors and the chain's time").
-     - CI wall time in the README: 2022 s (33.7 minutes) on 8 cores, the .ci/run of commit d3bf8a6 (2026-12-24).
+     - CI wall time in the README: 1914 s (31.9 minutes) on 8 cores, the .ci/run of commit 88eccd1 (2026-12-25).
    * - R38
      - Detectors starved at slow_cold under mismatch, so no conduction and 39.5 dB at +6 dBm.
      - high

@@ -185,7 +185,11 @@ LO starts), with the RF and LO banks in place, at the 1220 MHz mode with +8 dBm 
 16 samples of seed 11 each (2026-12-24). The groups are those of ``make split``, each run as
 ``scripts/mismatch_split.py GROUP --corner slow_hot`` with two cores. The group runs take the
 IF filter from its schematic, and the runs with every block mismatched take the extracted
-array. The chain reads 73.9 dB at slow_hot without mismatch.
+array. The chain reads 73.9 dB at slow_hot without mismatch. These runs predate the gate
+bias's cascode-matched fold sink and recentred shift (Design notes, "Valley detectors starved
+at slow_cold under mismatch") and were not repeated on it. With it, CI's four samples read
+49.3 dB worst over every corner at +8 dBm and 48.8 dB at slow_cold with +6 dBm (the .ci/run
+of commit 88eccd1, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
