@@ -46,9 +46,9 @@ XMnd nret nret vss vss sg13_lv_nmos w=4u l=2u
 XMret vcm nret vss vss sg13_lv_nmos w=80u l=2u ng=20
 
 * level shift above the replica, 92 mV at typical
-* rppd under the PTAT current, so the shift is PTAT and free of the resistor corner, and
-* takes up the detectors' offset against their replica, which falls with temperature. rhigh
-* here would follow its ratio to rppd, 15 to 26 mV between the RC corners.
+* rppd under the PTAT current makes the shift PTAT and free of the resistor corner. It takes
+* up the detectors' offset against their replica, which falls with temperature. A shift in
+* rhigh would move with the rhigh to rppd ratio, by 15 to 26 mV between the RC corners.
 XRshift vtop vrep vss rppd w=2u l=17.62u b=0
 
 * detector bias, one detector Vsg below vtop

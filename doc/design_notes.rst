@@ -1220,9 +1220,8 @@ detector, because the detector's own valley Vsg rises with the amplitude it sees
 
 The ends are slow_hot at +6 dBm, 1220 MHz (23.39 %, i) and slow_cold at +6 dBm (26.26 %, q),
 where the gate crest is smallest and the slope of conduction against vblo largest. The
-gates drift by 0.17 mV or less and vblo by 0.10 mV or less over the last 100 ns. Under
-mismatch the same bench reads 0.61 to 0.70 % a sigma at +6 dBm (Valley detectors starved at
-slow_cold under mismatch).
+gates drift by 0.17 mV or less and vblo by 0.10 mV or less over the last 100 ns. The spread
+under mismatch is in Valley detectors starved at slow_cold under mismatch.
 
 Attempt with the PMOS replica at a quarter of its density
 ---------------------------------------------------------
